@@ -1,0 +1,56 @@
+# Yarlo regulator macro
+
+CELLS := yarlo_refcore yarlo_refout yarlo_bias yarlo_ea yarlo_pass yarlo_divider
+BENCHES := regulation untrimmed trim loop bias_loop psrr startup startup_slow iq model noise load_step
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=build/netlists/%.spice)
+
+.PHONY: all netlists typical check test signoff refcore-sweep loop-block divider-block clean
+
+all: netlists typical
+
+netlists: $(NETLISTS)
+
+# Netlist each leaf as a subcircuit
+build/netlists/%.spice: xschem/%.sch
+	@mkdir -p $(dir $@) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Print the typical results, bench by bench
+typical: netlists
+	@for bench in $(BENCHES); do \
+	  echo "== $$bench at tt"; \
+	  signoff sim signoff/yarlo.toml $$bench --corner tt > build/typical_$$bench.log 2>&1; \
+	  tail -n +3 build/signoff/yarlo.sim.$$bench/spec/table.md 2>/dev/null || tail -n 5 build/typical_$$bench.log; \
+	done
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+# Run every configuration whole
+signoff: netlists
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  start=$$(date +%s); \
+	  signoff run $$config || status=1; \
+	  echo "== $$config took $$(( $$(date +%s) - start )) s"; \
+	done; exit $$status
+
+# Block benches, outside CI
+refcore-sweep: build/netlists/yarlo_refcore.spice build/netlists/yarlo_refout.spice
+	$(PYTHON) benches/refcore_sweep.py
+
+loop-block: build/netlists/yarlo_bias.spice build/netlists/yarlo_ea.spice build/netlists/yarlo_pass.spice
+	$(PYTHON) benches/loop_block.py
+
+divider-block: build/netlists/yarlo_divider.spice
+	$(PYTHON) benches/divider_block.py
+
+clean:
+	rm -rf build

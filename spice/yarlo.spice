@@ -1,0 +1,31 @@
+* Yarlo regulator macro
+
+* Macro with the regulation loop open at the amplifier input
+.subckt yarlo_open vin vss vout trim0 trim1 trim2 trim3 trim4 fb_divider fb_amplifier
+xrefcore vin vss vcore yarlo_refcore
+xrefout vin vss vcore vref yarlo_refout
+xbias vin vss vref vbp vbpc vbnc vbn yarlo_bias
+xea vin vss fb_amplifier vref gate isense vbp vbpc vbnc vbn yarlo_ea
+xpass vin gate vout isense yarlo_pass
+xdivider vin vss vout trim0 trim1 trim2 trim3 trim4 fb_divider yarlo_divider
+
+* Output capacitor, 100 pF at 1.5 fF/um2
+xcout vout vss cap_cmim w=258.2u l=258.2u
+
+* Estimated wire loads, from the floorplan distances between the leaves
+cwire_vcore vcore vss 10f
+cwire_vref vref vss 30f
+cwire_fb_divider fb_divider vss 15f
+cwire_fb_amplifier fb_amplifier vss 15f
+cwire_gate gate vss 60f
+cwire_isense isense vss 20f
+cwire_vbp vbp vss 20f
+cwire_vbpc vbpc vss 20f
+cwire_vbnc vbnc vss 20f
+cwire_vbn vbn vss 20f
+.ends yarlo_open
+
+* Macro
+.subckt yarlo vin vss vout trim0 trim1 trim2 trim3 trim4
+xmacro vin vss vout trim0 trim1 trim2 trim3 trim4 fb fb yarlo_open
+.ends yarlo
