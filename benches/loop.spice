@@ -6,10 +6,11 @@
 * Loop opened for AC only at the amplifier input
 vsupply supply 0 {vdd}
 rsupply supply vin 1
-xdut vin 0 vout 0 0 0 0 vin fb_divider fb_amplifier yarlo_open
+xdut vin 0 vout 0 0 0 0 vin fb_divider fb_amplifier rb rb yarlo_open
 vinject fb_amplifier fb_divider dc 0 ac {inject_v}
 iinject 0 fb_divider dc 0 ac {inject_i}
-iload vout 0 {iload}
+* Resistive load, since an ideal current sink defeats the operating point when the loop is not yet regulating
+rload vout 0 {1.2 / max(iload, 1e-12)}
 
 .control
 * Inject voltage
@@ -35,7 +36,8 @@ echo "dc_sign = $&dc_sign"
 echo "dc_gain_db = $&dc_gain"
 meas ac ugf_hz when loop_db=0 fall=1
 meas ac phase_at_ugf find loop_phase at=ugf_hz
-let pm = 180 + phase_at_ugf
+* Wrap the phase, since a low-frequency pole of the sense path can lift it by 360 degrees
+let pm = (phase_at_ugf + 180) - 360 * floor((phase_at_ugf + 180) / 360)
 echo "pm_deg = $&pm"
 .endc
 .end

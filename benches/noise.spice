@@ -5,7 +5,7 @@
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vin 1
 xdut vin 0 vout 0 0 0 0 vin yarlo
-iload vout 0 10m
+rload vout 0 120
 
 .control
 noise v(vout) vsupply dec 20 10 100k

@@ -5,7 +5,8 @@
 vsupply supply 0 dc {vdd} ac 1
 rsupply supply vin 1
 xdut vin 0 vout 0 0 0 0 vin yarlo
-iload vout 0 10m
+* Resistive load, since an ideal current sink defeats the operating point when the loop is not yet regulating
+rload vout 0 120
 
 .control
 ac dec 20 100 10k

@@ -32,7 +32,8 @@ vtrim2 trim2 0 {{bit2 * supply_v}}
 vtrim3 trim3 0 {{bit3 * supply_v}}
 vtrim4 trim4 0 {{bit4 * supply_v}}
 xdut vin 0 vout trim0 trim1 trim2 trim3 trim4 yarlo
-iload vout 0 {{load_a}}
+* Resistive load, since an ideal current sink defeats the operating point
+rload vout 0 {{1.2 / max(load_a, 1e-12)}}
 .end
 """
 

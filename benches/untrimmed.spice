@@ -6,7 +6,8 @@
 vsupply supply 0 2.5
 rsupply supply vin 1
 xdut vin 0 vout 0 0 0 0 vin yarlo
-iload vout 0 5m
+* Resistive load of 5 mA at 1.2 V, since an ideal current sink defeats the operating point
+rload vout 0 240
 
 .control
 op

@@ -1,10 +1,10 @@
 * Yarlo regulator macro
 
-* Macro with the regulation loop open at the amplifier input
-.subckt yarlo_open vin vss vout trim0 trim1 trim2 trim3 trim4 fb_divider fb_amplifier
+* Macro with both feedback loops broken out, for loop-gain benches
+.subckt yarlo_open vin vss vout trim0 trim1 trim2 trim3 trim4 fb_divider fb_amplifier rb rb_sense
 xrefcore vin vss vcore yarlo_refcore
 xrefout vin vss vcore vref yarlo_refout
-xbias vin vss vref vbp vbpc vbnc vbn yarlo_bias
+xbias vin vss vref vbp vbpc vbnc vbn rb rb_sense yarlo_bias
 xea vin vss fb_amplifier vref gate isense vbp vbpc vbnc vbn yarlo_ea
 xpass vin gate vout isense yarlo_pass
 xdivider vin vss vout trim0 trim1 trim2 trim3 trim4 fb_divider yarlo_divider
@@ -23,9 +23,10 @@ cwire_vbp vbp vss 20f
 cwire_vbpc vbpc vss 20f
 cwire_vbnc vbnc vss 20f
 cwire_vbn vbn vss 20f
+cwire_rb rb vss 10f
 .ends yarlo_open
 
 * Macro
 .subckt yarlo vin vss vout trim0 trim1 trim2 trim3 trim4
-xmacro vin vss vout trim0 trim1 trim2 trim3 trim4 fb fb yarlo_open
+xmacro vin vss vout trim0 trim1 trim2 trim3 trim4 fb fb rb rb yarlo_open
 .ends yarlo

@@ -37,7 +37,7 @@ class Session:
     """Keeps one parsed circuit, so a mismatch sample survives alterparam and reset."""
 
     def __init__(self, folder):
-        self.folder = Path(folder)
+        self.folder = Path(folder).resolve()
         self.folder.mkdir(parents=True, exist_ok=True)
         write_spiceinit(self.folder)
         self.log = []
@@ -96,3 +96,19 @@ class Session:
     def operating_point(self, vectors):
         self.command("op")
         return {name: self.value(name) for name in vectors}
+
+    def vectors(self):
+        """Return the names of the vectors in the current plot."""
+        self.library.ngSpice_CurPlot.restype = ctypes.c_char_p
+        self.library.ngSpice_AllVecs.restype = ctypes.POINTER(ctypes.c_char_p)
+        names = self.library.ngSpice_AllVecs(self.library.ngSpice_CurPlot())
+        found = []
+        index = 0
+        while names and names[index]:
+            found.append(names[index].decode())
+            index += 1
+        return found
+
+    def fell_back(self, since):
+        """Tell whether an operating point after log line `since` became a transient one."""
+        return any("Transient op started" in line for line in self.log[since:])

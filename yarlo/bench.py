@@ -1,0 +1,153 @@
+"""Macro testbenches that start from a powered-up state."""
+
+import os
+from pathlib import Path
+
+from yarlo.session import Session
+from yarlo.spice import ROOT, SimulationError
+
+# Supply ramps tried in turn, since ngspice stops on some of them with a too small timestep
+POWER_UP_ATTEMPTS = [
+    (100e-6, "vsupply supply 0 dc 0 pwl(0 0 {ramp} {{supply_v}})\nrsupply supply vin 1"),
+    (10e-6, "vsupply supply 0 dc 0 pwl(0 0 {ramp} {{supply_v}})\nrsupply supply vin 1"),
+    (100e-6, "vsupply vin 0 dc 0 pwl(0 0 {ramp} {{supply_v}})"),
+    (1e-3, "vsupply vin 0 dc 0 pwl(0 0 {ramp} {{supply_v}})"),
+    (100e-6, "vsupply supply 0 dc 0 pwl(0 0 {ramp} {{supply_v}})\nrsupply supply vin 1\nrbleed supply 0 1k"),
+    (20e-6, "vsupply vin 0 dc 0 pwl(0 0 {ramp} {{supply_v}})"),
+    (300e-6, "vsupply supply 0 dc 0 pwl(0 0 {ramp} {{supply_v}})\nrsupply supply vin 10"),
+]
+SETTLE_S = 10e-3
+SETTLE_WINDOW = 0.8
+SETTLED_V = 0.5e-3
+NODESETS_PER_LINE = 8
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimulationError(f"{name} is not set: run this bench through signoff")
+    return value
+
+
+def parameter(name, default=None):
+    """Return a row parameter that signoff passes as SIGNOFF_<NAME>, or the default."""
+    value = os.environ.get(f"SIGNOFF_{name.upper()}")
+    if value in (None, ""):
+        if default is None:
+            raise SimulationError(f"SIGNOFF_{name.upper()} is not set")
+        return default
+    return float(value)
+
+
+class Macro:
+    """One macro in a testbench, driven through one ngspice session.
+
+    The kit's models and the self-biased reference leave several stable DC states, and Newton
+    iteration from zero lands in any of them or none. So every operating point starts from the
+    node voltages of a real power-up transient, and a result that left that state is refused.
+    """
+
+    def __init__(self, body, parameters):
+        self.header = environment("SIGNOFF_HEADER")
+        self.netlist = environment("SIGNOFF_NETLIST")
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.temp = float(environment("SIGNOFF_TEMP"))
+        self.body = body
+        self.parameters = dict(parameters)
+        self.session = Session(self.folder)
+        self.nodesets = ""
+
+    def deck(self, supply):
+        values = " ".join(f"{name}={value:.12g}" for name, value in self.parameters.items())
+        return f"""* Yarlo testbench
+.include {self.header}
+.include {self.netlist}
+.include {ROOT}/spice/yarlo.spice
+.options method=gear reltol=1e-4
+.param {values}
+
+{supply}
+{self.body}
+{self.nodesets}
+.end
+"""
+
+    def array(self, vector):
+        info = self.session.library.ngGet_Vec_Info(vector.encode())
+        if not info or not info.contents.real:
+            raise SimulationError(f"vector {vector} has no real values")
+        length = info.contents.length
+        return [info.contents.real[index] for index in range(length)]
+
+    def power_up(self, settle_s=SETTLE_S):
+        """Ramp the supply, let the macro settle, and keep its node voltages as nodesets."""
+        failures = []
+        for ramp_s, source in POWER_UP_ATTEMPTS:
+            try:
+                final = self._power_up_once(settle_s, ramp_s, source)
+            except SimulationError as error:
+                failures.append(f"ramp {ramp_s * 1e6:g} us: {error}")
+                print(f"# power-up with a {ramp_s * 1e6:g} us ramp failed: {error}", flush=True)
+                continue
+            self.session.load(self.deck("vsupply supply 0 dc {supply_v} ac {supply_ac}\nrsupply supply vin 1"))
+            self.session.command(f"option temp={self.temp:g}")
+            return final
+        self.session.write_log()
+        raise SimulationError("no power-up settled: " + "; ".join(failures))
+
+    def _power_up_once(self, settle_s, ramp_s, source):
+        self.nodesets = ""
+        self.session.load(self.deck(source.format(ramp=f"{ramp_s:g}")))
+        self.session.command(f"option temp={self.temp:g}")
+        self.session.command(f"tran {settle_s / 2000:g} {settle_s:g} 0 {settle_s / 500:g}")
+
+        # Refuse a transient that stopped early, or an output that still moves at its end
+        time = self.array("time")
+        if time[-1] < 0.999 * settle_s:
+            self.session.write_log()
+            raise SimulationError(f"the transient stopped at {time[-1] * 1e3:.3f} ms")
+        vout = self.array("vout")
+        earlier = next(index for index, value in enumerate(time) if value >= SETTLE_WINDOW * settle_s)
+        drift = abs(vout[-1] - vout[earlier])
+        if drift > SETTLED_V:
+            raise SimulationError(f"vout still moves by {drift * 1e3:.2f} mV at the end")
+
+        # Keep every node voltage
+        names = [name for name in self.session.vectors() if "#" not in name and name != "time"]
+        final = {name: self.array(name)[-1] for name in names}
+        entries = [f"v({name})={value:.9g}" for name, value in sorted(final.items())]
+        lines = [".nodeset " + " ".join(entries[start:start + NODESETS_PER_LINE])
+                 for start in range(0, len(entries), NODESETS_PER_LINE)]
+        self.nodesets = "\n".join(lines)
+        self.powered_vout = vout[-1]
+        return final
+
+    def operating_point(self, vectors=("v(vout)",), near=None):
+        """Run an operating point and refuse one that fell back to a transient or left the state."""
+        mark = len(self.session.log)
+        self.session.command("op")
+        if self.session.fell_back(mark):
+            raise SimulationError("the operating point fell back to a transient one")
+        values = {name: self.session.value(name) for name in vectors}
+        if near is not None and abs(values["v(vout)"] - near) > 2e-3:
+            raise SimulationError(f"the operating point left the powered-up state: vout "
+                                  f"{values['v(vout)']:.4f} V against {near:.4f} V")
+        return values
+
+    def change(self, temp=None, **parameters):
+        """Set parameters (and the temperature) for the next analysis."""
+        for name, value in parameters.items():
+            self.parameters[name] = value
+            self.session.command(f"alterparam {name}={value:.12g}")
+        if parameters:
+            self.session.command("reset")
+        if temp is not None:
+            self.temp = temp
+        self.session.command(f"option temp={self.temp:g}")
+
+    def finish(self):
+        self.session.write_log()
+
+
+def show(name, value):
+    print(f"{name} = {value:.6g}", flush=True)
