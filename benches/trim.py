@@ -1,14 +1,12 @@
 """Yarlo trim bench: one reading, the procedure's code, then the trimmed output."""
 
-import os
 import sys
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from yarlo import trim  # noqa: E402
-from yarlo.session import Session  # noqa: E402
+from yarlo.bench import Macro, show  # noqa: E402
 from yarlo.spice import SimulationError  # noqa: E402
 
 READING_TEMP_C = 27.0
@@ -17,81 +15,67 @@ TESTER_LOAD_A = 5e-3
 SUPPLIES_V = (1.8, 3.3)
 LOADS_A = (0.0, 10e-3)
 
-CIRCUIT = """* Yarlo trim evaluation
-.include {header}
-.include {netlist}
-.include {root}/spice/yarlo.spice
-.options method=gear reltol=1e-4
-.param supply_v={supply} load_a={load} bit0=0 bit1=0 bit2=0 bit3=0 bit4=1
-
-vsupply supply 0 {{supply_v}}
-rsupply supply vin 1
-vtrim0 trim0 0 {{bit0 * supply_v}}
-vtrim1 trim1 0 {{bit1 * supply_v}}
-vtrim2 trim2 0 {{bit2 * supply_v}}
-vtrim3 trim3 0 {{bit3 * supply_v}}
-vtrim4 trim4 0 {{bit4 * supply_v}}
+# Trim pins driven from the supply, and a resistive load, since an ideal current sink defeats
+# the operating point
+BODY = """vtrim0 trim0 0 {bit0 * supply_v}
+vtrim1 trim1 0 {bit1 * supply_v}
+vtrim2 trim2 0 {bit2 * supply_v}
+vtrim3 trim3 0 {bit3 * supply_v}
+vtrim4 trim4 0 {bit4 * supply_v}
 xdut vin 0 vout trim0 trim1 trim2 trim3 trim4 yarlo
-* Resistive load, since an ideal current sink defeats the operating point
-rload vout 0 {{1.2 / max(load_a, 1e-12)}}
-.end
+rload vout 0 {1.2 / max(load_a, 1e-12)}
 """
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise SimulationError(f"{name} is not set: run this bench through signoff")
-    return value
+def bits(code):
+    return {f"bit{bit}": (code >> bit) & 1 for bit in range(5)}
 
 
-def output(session, temp, supply, load, code):
-    for bit in range(5):
-        session.command(f"alterparam bit{bit}={(code >> bit) & 1}")
-    session.command(f"alterparam supply_v={supply}")
-    session.command(f"alterparam load_a={load}")
-    session.command("reset")
-    session.command(f"option temp={temp}")
-    return session.operating_point(["v(vout)"])["v(vout)"]
+def output(macro, temp, supply, load, code):
+    """Return vout at one point, powering the macro up again where the nodesets do not hold."""
+    macro.change(temp=temp, supply_v=supply, load_a=load, **bits(code))
+    try:
+        return macro.operating_point()["v(vout)"]
+    except SimulationError as error:
+        print(f"# {supply:g} V, {load * 1e3:g} mA, code {code}: {error}, powering up again", flush=True)
+        macro.power_up()
+        return macro.operating_point(near=macro.powered_vout)["v(vout)"]
 
 
 def main():
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    folder = Path(environment("SIGNOFF_DIR"))
-    corner_temp = float(environment("SIGNOFF_TEMP"))
-    session = Session(folder)
-    session.load(CIRCUIT.format(header=header, netlist=netlist, root=ROOT,
-                                supply=TESTER_SUPPLY_V, load=TESTER_LOAD_A))
+    corner_temp = float(Macro.corner_temp())
+    macro = Macro(BODY, {"supply_v": TESTER_SUPPLY_V, "supply_ac": 0, "load_a": TESTER_LOAD_A,
+                         **bits(trim.MID_CODE)})
 
-    # Take the reading at the tester point
-    reading = output(session, READING_TEMP_C, TESTER_SUPPLY_V, TESTER_LOAD_A, trim.MID_CODE)
-    print(f"reading_temp_c = {READING_TEMP_C:g}")
-    print(f"reading_v = {reading:.6f}")
+    # Take the reading at the tester point and 27 C
+    macro.temp = READING_TEMP_C
+    macro.power_up()
+    reading = macro.operating_point(near=macro.powered_vout)["v(vout)"]
+    show("reading_temp_c", READING_TEMP_C)
+    show("reading_v", reading)
 
     # Pick the code
-    code = trim.pick_code(reading)
-    print(f"code = {code}")
+    code = trim.pick_code(f"{reading:.4f}")
+    show("code", code)
 
     # Evaluate the trimmed part at its own corner
-    trimmed = output(session, corner_temp, TESTER_SUPPLY_V, TESTER_LOAD_A, code)
-    print(f"trimmed_v = {trimmed:.6f}")
+    trimmed = output(macro, corner_temp, TESTER_SUPPLY_V, TESTER_LOAD_A, code)
+    show("trimmed_v", trimmed)
+    dropout = None
     for supply in SUPPLIES_V:
         for load in LOADS_A:
-            value = output(session, corner_temp, supply, load, code)
-            error = abs(value - trim.TARGET_V) / trim.TARGET_V * 100
-            print(f"# {supply:g} V, {load * 1e3:g} mA: {value:.6f} V")
-            print(f"error_pct = {error:.4f}")
+            value = output(macro, corner_temp, supply, load, code)
+            print(f"# {supply:g} V, {load * 1e3:g} mA: {value:.6f} V", flush=True)
+            show("error_pct", abs(value - trim.TARGET_V) / trim.TARGET_V * 100)
             if supply == min(SUPPLIES_V) and load == max(LOADS_A):
                 dropout = abs(value - trimmed) / trimmed * 100
-    print(f"dropout_pct = {dropout:.4f}")
-    session.write_log()
-    return 0
+    show("dropout_pct", dropout)
+    macro.finish()
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        main()
     except (SimulationError, trim.TrimError) as error:
         print(f"trim bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,17 +6,15 @@ from pathlib import Path
 from yarlo.session import Session
 from yarlo.spice import ROOT, SimulationError
 
-# Supply ramps tried in turn, since ngspice stops on some of them with a too small timestep
+# Supply ramps tried in turn. ngspice stops with a too small timestep in the first microseconds
+# of a ramp unless the step is held under a microsecond.
 POWER_UP_ATTEMPTS = [
-    (100e-6, "vsupply supply 0 dc 0 pwl(0 0 {ramp} {{supply_v}})\nrsupply supply vin 1"),
-    (10e-6, "vsupply supply 0 dc 0 pwl(0 0 {ramp} {{supply_v}})\nrsupply supply vin 1"),
-    (100e-6, "vsupply vin 0 dc 0 pwl(0 0 {ramp} {{supply_v}})"),
-    (1e-3, "vsupply vin 0 dc 0 pwl(0 0 {ramp} {{supply_v}})"),
-    (100e-6, "vsupply supply 0 dc 0 pwl(0 0 {ramp} {{supply_v}})\nrsupply supply vin 1\nrbleed supply 0 1k"),
-    (20e-6, "vsupply vin 0 dc 0 pwl(0 0 {ramp} {{supply_v}})"),
-    (300e-6, "vsupply supply 0 dc 0 pwl(0 0 {ramp} {{supply_v}})\nrsupply supply vin 10"),
+    (100e-6, "vsupply supply 0 dc 0 pwl(0 0 {ramp} {{supply_v}})\nrsupply supply vin 1", 0.5e-6),
+    (10e-6, "vsupply supply 0 dc 0 pwl(0 0 {ramp} {{supply_v}})\nrsupply supply vin 1", 0.5e-6),
+    (100e-6, "vsupply vin 0 dc 0 pwl(0 0 {ramp} {{supply_v}})", 0.5e-6),
+    (100e-6, "vsupply supply 0 dc 0 pwl(0 0 {ramp} {{supply_v}})\nrsupply supply vin 1", 0.2e-6),
 ]
-SETTLE_S = 10e-3
+SETTLE_S = 3e-3
 SETTLE_WINDOW = 0.8
 SETTLED_V = 0.5e-3
 NODESETS_PER_LINE = 8
@@ -57,6 +55,10 @@ class Macro:
         self.session = Session(self.folder)
         self.nodesets = ""
 
+    @staticmethod
+    def corner_temp():
+        return float(environment("SIGNOFF_TEMP"))
+
     def deck(self, supply):
         values = " ".join(f"{name}={value:.12g}" for name, value in self.parameters.items())
         return f"""* Yarlo testbench
@@ -82,9 +84,9 @@ class Macro:
     def power_up(self, settle_s=SETTLE_S):
         """Ramp the supply, let the macro settle, and keep its node voltages as nodesets."""
         failures = []
-        for ramp_s, source in POWER_UP_ATTEMPTS:
+        for ramp_s, source, max_step_s in POWER_UP_ATTEMPTS:
             try:
-                final = self._power_up_once(settle_s, ramp_s, source)
+                final = self._power_up_once(settle_s, ramp_s, source, max_step_s)
             except SimulationError as error:
                 failures.append(f"ramp {ramp_s * 1e6:g} us: {error}")
                 print(f"# power-up with a {ramp_s * 1e6:g} us ramp failed: {error}", flush=True)
@@ -95,11 +97,11 @@ class Macro:
         self.session.write_log()
         raise SimulationError("no power-up settled: " + "; ".join(failures))
 
-    def _power_up_once(self, settle_s, ramp_s, source):
+    def _power_up_once(self, settle_s, ramp_s, source, max_step_s):
         self.nodesets = ""
         self.session.load(self.deck(source.format(ramp=f"{ramp_s:g}")))
         self.session.command(f"option temp={self.temp:g}")
-        self.session.command(f"tran {settle_s / 2000:g} {settle_s:g} 0 {settle_s / 500:g}")
+        self.session.command(f"tran {max_step_s / 5:g} {settle_s:g} 0 {max_step_s:g}")
 
         # Refuse a transient that stopped early, or an output that still moves at its end
         time = self.array("time")
@@ -133,6 +135,20 @@ class Macro:
             raise SimulationError(f"the operating point left the powered-up state: vout "
                                   f"{values['v(vout)']:.4f} V against {near:.4f} V")
         return values
+
+    def command_checked(self, text):
+        """Run an analysis and refuse it when its operating point fell back to a transient."""
+        mark = len(self.session.log)
+        self.session.command(text)
+        if self.session.fell_back(mark):
+            raise SimulationError(f"the operating point of '{text}' fell back to a transient one")
+
+    def start_from_zero(self, ramp):
+        """Load the macro with every node at zero and a supply ramp through the source resistance."""
+        nodesets, self.nodesets = self.nodesets, ""
+        self.session.load(self.deck(f"vsupply supply 0 dc 0 {ramp}\nrsupply supply vin 1"))
+        self.nodesets = nodesets
+        self.session.command(f"option temp={self.temp:g}")
 
     def change(self, temp=None, **parameters):
         """Set parameters (and the temperature) for the next analysis."""
