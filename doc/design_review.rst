@@ -96,4 +96,4 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
      - The start-up rows compare the output with its "final value". If that is the end of the same transient, a macro whose bias generator never leaves its zero state sits at the same wrong voltage at 2 ms and at the end, so the rows pass, and the quiescent row (a maximum only) passes a dead macro too.
      - major
      - The final value of both start-up benches is the regulated operating point at the same corner, supply and load, and no figure is printed unless that point lies within 6 % of 1.20 V (the regulation row). The quiescent bench prints no figure unless the output regulates at the end of its transient. A missing figure fails its row.
-     - startup, startup_slow and iq benches.
+     - startup, startup_slow and iq benches (``benches/macro.py``). In the first whole sign-off run the fast_hot operating point sat 7.06 % off 1.20 V, and both start-up benches printed no figure there, so the rows stay open instead of passing on a wrong final value.

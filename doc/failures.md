@@ -35,3 +35,35 @@ Each entry is a failure met while the first cut of the regulator was designed on
 **A bench figure went missing without an error.** Lines printed with `print v(trim0)` do not match the `name = value` form that the bench reads, so the figure was simply absent. The bench now assigns each value with `let` first.
 
 **A DC test current into fb started gmin stepping.** fb is a high-impedance node, so the bench now measures its source resistance with an AC test current at 1 Hz.
+
+## Reference
+
+**A zero-Vgs PMOS-only core runs on leakage.** A 10 um by 1 um hv PMOS at zero Vgs passes 1.2e-13 A at 27 C and 2.5e-15 A at -20 C, and nothing else in a PMOS-only network sets a current, so every branch current was leakage-limited. The first cut closes a self-biased body-effect loop with hv NMOS mirrors instead. M1 keeps its bulk on vbody, so its forward-biased source-bulk junction still lowers its threshold, but the core is no longer PMOS-only. This stays open.
+
+**The published sizing drifts the other way.** With the published sizes (M1 30/5, M3 2/15, M4 150/2, two 5/5 diodes) vcore was 0.715 V, 0.676 V and 0.619 V at -20 C, 27 C and 85 C. That is a negative slope, not the +0.5 mV/K per diode that the hand analysis predicted, because the zero-Vgs currents are not ideal weak-inversion currents.
+
+**The zero-Vgs left branch set vbody from leakage.** Gate-induced drain leakage of M4 and M1's drain-to-well leakage from vbody set Vsb (0.13 V at 1.8 V against 0.27 V at 3.3 V). The self-biased loop replaced that branch.
+
+**The loop latched at high current.** It sat at 100 uA to 200 uA with vgate at 0 V, because M5 loses its body boost in strong inversion. About 50 kOhm of rppd at the source of M8 removes that state.
+
+**The loop is bistable when cold.** At tt and -20 C there are stable states at 0.455 V and 0.31 V. A stronger kick (MST1 at L 4 um, MST2 at 1 um by 2 um) reaches the good state after 25 ms, but the risk stays open, and the line figure at ff and -20 C shows it.
+
+**Line sensitivity was 28 mV/V without cascodes.** The loop amplifies the Vds dependence of M6 and the NMOS leakage, about 0.18 V of vcore for each e-fold of the loop ratio. Self-biased cascodes (M9 from vgate, M7C on vn) bring it to -0.11 mV/V at tt.
+
+**Equal channel lengths gave a PTAT drift** of +10 % at 85 C, since the body voltage difference is then n VT ln K. M6 now has L of 0.5 um against 5 um for M5 and M1.
+
+**Wide cascodes coupled vin into vcore.** With 64 um cascodes the rejection at 1 kHz was -31 dB, from their drain-well capacitance. 4 um cascodes give -40.7 dB at tt. The 1 pF bypass capacitors gave no measurable gain. The figure still misses -64 dB.
+
+**The first start-up circuit released too early.** With cascodes the zero-current state is stable at 27 C. A kick on vcasp that vcore released failed, because the supply ramp coupled vcore up and released it early. The kick now goes into vcasn and is released by vn.
+
+**The slow and cold corner does not start.** At ss, -20 C and 1.8 V the core carries picoamperes and has not settled after 25 ms, and its operating point collapses to the zero-current state. This stays open.
+
+## Macro operating point
+
+**Newton iteration could not find the macro's operating point.** With all six leaves connected, the operating point failed in direct iteration, in both gmin stepping methods and in source stepping, and ngspice then fell back to a 10 us transient that left vref at 0.27 V. Each block alone converged, and so did the macro without the Mf-Cf filter, but adding a capacitor to the gigaohm vref node, or a nodeset, changed which corners failed. A long transient operating point (`optran`) stopped on a too small timestep at some corners. Every macro bench now powers the macro up with a real supply ramp, keeps every node voltage of the settled state as a nodeset, and runs its operating point from there. A result that falls back to a transient, or that leaves the powered-up state by more than 2 mV, is refused.
+
+**The power-up transient stopped on a too small timestep.** In the first tens of microseconds of a ramp, at a few hundred millivolts of supply, ngspice stopped with a timestep of 1e-17 s at vin or vbody. The node that failed moved with small changes anywhere in the circuit (the width of the divider's tap switches, a bleed resistor on the supply). Holding the maximum step at 0.5 us lets the ramp through. The bench tries a 100 us ramp first, then a 10 us ramp, and reports each attempt that fails.
+
+**A PWL supply with a DC value did not start from zero.** ngspice takes a source's DC value for the initial operating point of a transient, so a supply written as `dc 3.3 pwl(0 0 10u 3.3)` began the start-up transient at 3.3 V. The start-up benches now load the circuit with a DC value of 0 for the transient, and take the final value from a separate operating point.
+
+**An ideal current load defeated the operating point** whenever the loop was not yet regulating, since it drives vout negative. Every DC bench loads vout with a resistor of 1.2 V divided by the load current.
