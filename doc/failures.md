@@ -20,7 +20,7 @@ Each entry is a failure met while the first cut of the regulator was designed on
 
 **The output stage is short of headroom at fast_hot.** At light load the top of the folded cascode has only 0.37 V (vin minus gate), which held the gain to 50 dB. The top mirror Vsd was set to 0.21 V by RPC and the top devices were doubled in width, which gives 71.1 dB at ff, 85 C, 3.3 V and 10 uA, still 0.9 dB short of the 72 dB target. This miss stays open.
 
-**A phase margin of about 450 degrees was printed at 10 mA.** The sense path forms a local positive loop, which puts a right-half-plane pole near 1 Hz into the loop gain measured at the amplifier input, and the unwrapped phase then sits 360 degrees high at the crossing. The closed loop is stable (10 uV peak to peak in a 10 mA transient at tt). The loop benches now wrap the phase to the distance from -180 degrees.
+**A phase margin of about 450 degrees was printed at 10 mA.** The sense path forms a local positive loop, which puts a right-half-plane pole near 1 Hz into the loop gain measured at the amplifier input, and the unwrapped phase then sits 360 degrees high at the crossing. The closed loop is stable (10 uV peak to peak in a 10 mA transient at tt). The loop benches now wrap the phase to the distance from -180 degrees. For the same reason the sign of the loop gain that the loop bench prints at 10 Hz is -1 at 3.3 V from 100 uA up, although the closed loop regulates there.
 
 **An ideal current load defeated the operating point.** With a bare current source on vout, the operating point failed at ss, -20 C, 1.8 V and 10 mA although a DC sweep reaches the same solution. The block bench loads vout with a resistor of 1.2 V divided by the load current.
 
