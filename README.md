@@ -67,7 +67,7 @@ A higher code gives a higher output. Each step is about 0.39 % of the output, an
 You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice with its shared library, xschem, Python 3 with pytest, and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```sh
-make          # netlists the leaves and prints the typical results, bench by bench
+make          # netlists the leaves and prints the typical results, bench by bench (about 12 minutes)
 make check    # what CI runs: the Python tests, then signoff run on every configuration in signoff/
 ```
 
