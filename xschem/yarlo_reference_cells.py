@@ -62,34 +62,36 @@ def refcore():
     lines = [HEAD.rstrip("\n")]
     ports(lines, ["vin", "vss", "vcore"])
     mos(lines, "p", "M3", 0, 0, "vbody", "vbody", "vin", "vin", P["w3"], P["l3"], comment="left diode M3, wide and short so that vin - vbody stays near 0.27 V")
-    mos(lines, "n", "M4C", 0, 300, "vbody", "vcasn", "vleft", "vss", P["wnc"], P["lnc"])
+    mos(lines, "n", "M4C", 0, 300, "vbody", "vcasn", "vleft", "vss", P["wnc"], P["lnc"], comment="NMOS cascode, holds M4 Vds against vin")
     mos(lines, "n", "M4", 0, 400, "vleft", "vn", "vss", "vss", P["wn4"], P["ln"], comment="left-branch sink M4, 8 times M7 to set the vbody current")
 
     mos(lines, "p", "M5", 200, 0, "vgate", "vgate", "vin", "vbody", P["w1"], P["l1"],
         extra=junction(P["w1"], 1), comment="gate diode M5, bulk on vbody, L 5 um against M6 at 0.5 um cancels the PTAT drift")
     mos(lines, "p", "M9", 200, 100, "vcasp", "vcasp", "vgate", "vgate", P["w9"], P["l9"], comment="self-biased cascode from vgate, narrow to keep vin coupling low")
-    mos(lines, "n", "M8C", 200, 300, "vcasp", "vcasn", "vgfoot", "vss", P["wnc"], P["lnc"])
-    mos(lines, "n", "M8", 200, 400, "vgfoot", "vn", "vdegen", "vss", P["wn8"], P["ln"])
+    mos(lines, "n", "M8C", 200, 300, "vcasp", "vcasn", "vgfoot", "vss", P["wnc"], P["lnc"], comment="as M4C")
+    mos(lines, "n", "M8", 200, 400, "vgfoot", "vn", "vdegen", "vss", P["wn8"], P["ln"], comment="gate-branch sink, 8 times M7 sets the loop gain ratio")
     # Degeneration of about 50 kOhm keeps the loop out of its high-current state
     resistor(lines, "R1", 200, 500, "vdegen", "vss", 0.5, P["lr"])
 
     mos(lines, "p", "M1", 400, 0, "vdrain", "vgate", "vin", "vbody", P["w1r"], P["l1"],
         extra=junction(P["w1r"], 1), comment="current-setting M1, bulk on vbody (forward-biased source-bulk junction), half of M5")
-    mos(lines, "p", "M1C", 400, 100, "vcore", "vcasp", "vdrain", "vdrain", P["w9"], P["l9"])
+    mos(lines, "p", "M1C", 400, 100, "vcore", "vcasp", "vdrain", "vdrain", P["w9"], P["l9"], comment="cascode holds M1 Vsd equal to M5, narrow for low vin coupling")
     mos(lines, "p", "M21", 400, 300, "vmid", "vmid", "vcore", "vcore", P["wd"], P["ld"], comment="two-diode stack, 150 um wide so that each diode sits near 0.25 V")
-    mos(lines, "p", "M22", 400, 400, "vss", "vss", "vmid", "vmid", P["wd"], P["ld"])
+    mos(lines, "p", "M22", 400, 400, "vss", "vss", "vmid", "vmid", P["wd"], P["ld"], comment="as M21")
 
     mos(lines, "p", "M6", 600, 0, "vsense", "vgate", "vin", "vin", P["w6"], P["l6"], comment="loop sense M6, bulk on vin, short channel sets the threshold offset")
-    mos(lines, "p", "M6C", 600, 100, "vcasn", "vcasp", "vsense", "vsense", P["wc"], P["lc"])
-    mos(lines, "n", "M7C", 600, 300, "vcasn", "vcasn", "vn", "vss", P["wnx"], P["lnx"])
-    mos(lines, "n", "M7", 600, 400, "vn", "vn", "vss", "vss", P["wn"], P["ln"])
+    mos(lines, "p", "M6C", 600, 100, "vcasn", "vcasp", "vsense", "vsense", P["wc"], P["lc"], comment="as M1C")
+    mos(lines, "n", "M7C", 600, 300, "vcasn", "vcasn", "vn", "vss", P["wnx"], P["lnx"], comment="diode that biases the NMOS cascodes")
+    mos(lines, "n", "M7", 600, 400, "vn", "vn", "vss", "vss", P["wn"], P["ln"], comment="mirror input, long for matching at nanoamperes")
 
+    # Bypass capacitors of 1 pF tie vbody, vgate and vcasp to vin at high frequency, though they gave
+    # no measurable gain at 1 kHz. CST (96 fF) sets the start-up kick
     cap(lines, "CB1", 1200, 0, "vin", "vbody", P["cb"], P["cb"])
     cap(lines, "CB2", 1400, 0, "vin", "vgate", P["cb"], P["cb"])
     cap(lines, "CB3", 1600, 0, "vin", "vcasp", P["cb"], P["cb"])
     cap(lines, "CST", 800, 0, "vin", "vstart", P["cst"], P["cst"])
     mos(lines, "n", "MST1", 800, 300, "vstart", "vn", "vss", "vss", P["wst"], P["lst"], comment="start-up kick into vcasn, released by vn")
-    mos(lines, "n", "MST2", 1000, 300, "vin", "vstart", "vcasn", "vss", P["wst2"], P["lst2"])
+    mos(lines, "n", "MST2", 1000, 300, "vin", "vstart", "vcasn", "vss", P["wst2"], P["lst2"], comment="kick device, small so that it leaks little once off")
     return "\n".join(lines) + "\n"
 
 
@@ -97,6 +99,7 @@ def refout():
     lines = [HEAD.rstrip("\n")]
     ports(lines, ["vin", "vss", "vcore", "vref"])
     mos(lines, "p", "Mf", 0, 0, "vref", "vss", "vcore", "vcore", P["wf"], P["lf"], comment="filter device Mf, gate on vss for a gigaohm pseudo-resistor")
+    # Cf of 1.5 pF for noise, CS of 216 fF for the kick
     cap(lines, "Cf", 0, 200, "vref", "vss", P["cf"], P["cf"])
     cap(lines, "CS", 200, 0, "vin", "vkick", P["cs"], P["cs"])
     mos(lines, "n", "MS1", 200, 200, "vkick", "vref", "vss", "vss", P["ws1"], P["ls1"], comment="kick reset")
