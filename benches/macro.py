@@ -16,28 +16,33 @@ CODE16 = "xdut vin 0 vout 0 0 0 0 vin yarlo\n"
 LOAD = "rload vout 0 {1.2 / max(load_a, 1e-12)}\n"
 
 
-def regulation():
-    macro = Macro(CODE16 + LOAD, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": parameter("iload")})
+def powered(body, parameters, **changes):
+    """Power the macro up, apply the analysis settings, and show its operating point."""
+    macro = Macro(body, parameters)
     macro.power_up()
+    if changes:
+        macro.change(**changes)
     vout = macro.operating_point(near=macro.powered_vout)["v(vout)"]
     show("vout", vout)
+    return macro, vout
+
+
+def regulation():
+    macro, vout = powered(CODE16 + LOAD, {"supply_v": parameter("vdd"), "supply_ac": 0,
+                                          "load_a": parameter("iload")})
     show("error_pct", abs(vout - TARGET_V) / TARGET_V * 100)
     return macro
 
 
 def untrimmed():
     # Tester point, 2.5 V and 5 mA at code 16
-    macro = Macro(CODE16 + LOAD, {"supply_v": 2.5, "supply_ac": 0, "load_a": 5e-3})
-    macro.power_up()
-    show("vout", macro.operating_point(near=macro.powered_vout)["v(vout)"])
+    macro, _ = powered(CODE16 + LOAD, {"supply_v": 2.5, "supply_ac": 0, "load_a": 5e-3})
     return macro
 
 
 def psrr():
-    macro = Macro(CODE16 + LOAD, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": 10e-3})
-    macro.power_up()
-    macro.change(supply_ac=1)
-    show("vout", macro.operating_point(near=macro.powered_vout)["v(vout)"])
+    macro, _ = powered(CODE16 + LOAD, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": 10e-3},
+                       supply_ac=1)
     macro.command_checked("ac dec 20 100 10k")
     macro.session.command("let rejection = -db(v(vout) / v(vin))")
     macro.session.command("meas ac psrr_db find rejection at=1k")
@@ -59,13 +64,13 @@ def loop_gain(macro, forward, returned, source):
     run("let loop = ({$voltage_run}.ratio_v * ratio_i - 1) / ({$voltage_run}.ratio_v + ratio_i + 2)")
     run("let loop_db = db(loop)")
     run("let loop_phase = 180 / pi * cph(loop)")
-    run("let dc_sign = real(loop[0]) / abs(real(loop[0]))")
-    run("let dc_gain_db = loop_db[0]")
+    run("let sign_10hz = real(loop[0]) / abs(real(loop[0]))")
+    run("let gain_10hz_db = loop_db[0]")
     run("meas ac ugf_hz when loop_db=0 fall=1")
     run("meas ac phase_at_ugf find loop_phase at=ugf_hz")
     # Wrap the phase, since a low-frequency pole of the sense path can lift it by 360 degrees
     run("let pm_deg = (phase_at_ugf + 180) - 360 * floor((phase_at_ugf + 180) / 360)")
-    for name in ("dc_sign", "dc_gain_db", "ugf_hz", "pm_deg"):
+    for name in ("sign_10hz", "gain_10hz_db", "ugf_hz", "pm_deg"):
         show(name, macro.session.value(name))
 
 
@@ -74,10 +79,8 @@ def loop():
     body = ("xdut vin 0 vout 0 0 0 0 vin fb_divider fb_amplifier rb rb yarlo_open\n"
             "vinject fb_amplifier fb_divider dc 0 ac {inject_v}\n"
             "iinject 0 fb_divider dc 0 ac {inject_i}\n" + LOAD)
-    macro = Macro(body, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": parameter("iload"),
-                         "inject_v": 0, "inject_i": 0})
-    macro.power_up()
-    show("vout", macro.operating_point(near=macro.powered_vout)["v(vout)"])
+    macro, _ = powered(body, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": parameter("iload"),
+                              "inject_v": 0, "inject_i": 0})
     loop_gain(macro, "fb_amplifier", "fb_divider", "vinject")
     return macro
 
@@ -87,19 +90,15 @@ def bias_loop():
     body = ("xdut vin 0 vout 0 0 0 0 vin fb fb rb rb_sense yarlo_open\n"
             "vinject rb_sense rb dc 0 ac {inject_v}\n"
             "iinject 0 rb dc 0 ac {inject_i}\n" + LOAD)
-    macro = Macro(body, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": 1e-3,
-                         "inject_v": 0, "inject_i": 0})
-    macro.power_up()
-    show("vout", macro.operating_point(near=macro.powered_vout)["v(vout)"])
+    macro, _ = powered(body, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": 1e-3,
+                              "inject_v": 0, "inject_i": 0})
     loop_gain(macro, "rb_sense", "rb", "vinject")
     return macro
 
 
 def noise():
-    macro = Macro(CODE16 + LOAD, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": 10e-3})
-    macro.power_up()
-    macro.change(supply_ac=1)
-    show("vout", macro.operating_point(near=macro.powered_vout)["v(vout)"])
+    macro, _ = powered(CODE16 + LOAD, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": 10e-3},
+                       supply_ac=1)
     macro.command_checked("noise v(vout) vsupply dec 20 10 100k")
     # Read the integrated noise, which ngspice leaves in the newest plot
     macro.session.command("let vn_uvrms = onoise_total * 1e6")
@@ -131,9 +130,7 @@ def startup():
     # Final value from the regulated operating point, then a 10 us ramp to 3.3 V from zero
     rload = parameter("rload")
     body = CODE16 + "rload vout 0 {rload_ohm}\n"
-    macro = Macro(body, {"supply_v": 3.3, "supply_ac": 0, "rload_ohm": rload})
-    macro.power_up()
-    final = macro.operating_point(near=macro.powered_vout)["v(vout)"]
+    macro, final = powered(body, {"supply_v": 3.3, "supply_ac": 0, "rload_ohm": rload})
     settled = settle(macro, "pwl(0 0 10u {supply_v})", 2e-3, 0.5e-6)
     judge_start(macro, final, settled)
     return macro
@@ -142,9 +139,7 @@ def startup():
 def startup_slow():
     # Final value from the regulated operating point, then a 1 ms ramp from zero, no load
     body = CODE16 + "rload vout 0 1e9\n"
-    macro = Macro(body, {"supply_v": parameter("vdd"), "supply_ac": 0})
-    macro.power_up()
-    final = macro.operating_point(near=macro.powered_vout)["v(vout)"]
+    macro, final = powered(body, {"supply_v": parameter("vdd"), "supply_ac": 0})
     settled = settle(macro, "pwl(0 0 1m {supply_v})", 20e-3, 1e-6)
     judge_start(macro, final, settled)
     return macro
@@ -152,14 +147,11 @@ def startup_slow():
 
 def iq():
     # Pins tied at code 16, where their pull devices carry no current, and no load
-    macro = Macro(CODE16, {"supply_v": 3.3, "supply_ac": 0})
-    macro.power_up()
-    vout = macro.operating_point(near=macro.powered_vout)["v(vout)"]
+    macro, _ = powered(CODE16, {"supply_v": 3.3, "supply_ac": 0})
     macro.command_checked("tran 1u 1m 0 5u")
     macro.session.command("meas tran supply_current avg i(vsupply) from=0.5m to=1m")
     macro.session.command("meas tran vout_end find v(vout) at=1m")
     vout_end = macro.session.value("vout_end")
-    show("vout", vout)
     show("vout_end", vout_end)
     # Print no figure unless the output regulates, so that a dead macro cannot pass
     if abs(vout_end - TARGET_V) / TARGET_V * 100 > REGULATION_LIMIT_PCT:
@@ -172,10 +164,7 @@ def iq():
 def load_step():
     # Step from 0.1 mA to 5 mA in 1 us at step_s, kept far away during the power-up
     body = CODE16 + "iload vout 0 pwl(0 0.1m {step_s} 0.1m {step_s + 1u} 5m)\n"
-    macro = Macro(body, {"supply_v": parameter("vdd"), "supply_ac": 0, "step_s": 1})
-    macro.power_up()
-    macro.change(step_s=20e-6)
-    show("vout", macro.operating_point(near=macro.powered_vout)["v(vout)"])
+    macro, _ = powered(body, {"supply_v": parameter("vdd"), "supply_ac": 0, "step_s": 1}, step_s=20e-6)
     macro.command_checked("tran 20n 80u 0 50n")
     macro.session.command("meas tran before find v(vout) at=19u")
     macro.session.command("meas tran lowest min v(vout) from=20u to=80u")

@@ -61,7 +61,7 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
      - vref on the non-inverting input with the inverting pass stage is positive feedback and latches the output near vin.
      - minor
      - fb on inp, vref on inn.
-     - loop bench prints the sign of the DC loop gain.
+     - loop bench prints the sign of the loop gain at 10 Hz.
    * - R11
      - A reading at the corner's temperature would let the trim absorb the drift, so trimmed_accuracy would pass falsely.
      - minor
