@@ -1,7 +1,7 @@
 # Yarlo regulator macro
 
 CELLS := yarlo_refcore yarlo_refout yarlo_bias yarlo_ea yarlo_pass yarlo_divider
-BENCHES := regulation untrimmed trim loop bias_loop psrr startup startup_slow iq model noise load_step
+BENCHES := regulation untrimmed trim loop bias_loop psrr startup startup_slow iq model noise load_step load_steps
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -43,7 +43,7 @@ signoff: netlists
 	done; exit $$status
 
 # Block benches, outside CI
-refcore-sweep: build/netlists/yarlo_refcore.spice build/netlists/yarlo_refout.spice
+refcore-sweep: build/netlists/yarlo_refcore.spice build/netlists/yarlo_bias.spice
 	$(PYTHON) benches/refcore_sweep.py
 
 loop-block: build/netlists/yarlo_bias.spice build/netlists/yarlo_ea.spice build/netlists/yarlo_pass.spice

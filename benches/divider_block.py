@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from yarlo import divider as model  # noqa: E402
-from yarlo import spice  # noqa: E402
+import spice  # noqa: E402
 
 WORK = ROOT / "build" / "work" / "divider"
 run_folder = WORK

@@ -9,7 +9,7 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from yarlo import spice  # noqa: E402
+import spice  # noqa: E402
 
 CELLS = ["yarlo_bias", "yarlo_ea", "yarlo_pass"]
 LOADS = [1e-5, 1e-4, 1e-3, 1e-2]
@@ -48,7 +48,7 @@ def rppd_length(ohms, width=1.0):
     return (ohms - 70e-6 / (width * 1e-6)) * (width + 0.006) / 260.0
 
 
-def loop_core(bias_cell="yarlo_bias", bias_extra="rb rb"):
+def loop_core(bias_extra="og og"):
     """Return the closed loop: stand-in divider, filtered vref, output capacitor, load."""
     return f"""
 vs vsup 0 dc {{vdd}} ac 0
@@ -57,9 +57,9 @@ vbm vin vinb dc 0
 vr vrs 0 dc {VREF}
 rr vrs vref 10meg
 cf vref 0 {CF}
-xb vinb 0 vref vbp vbpc vbnc vbn {bias_extra} {bias_cell}
-xe vin 0 inp vref gate isense vbp vbpc vbnc vbn yarlo_ea
-xp vin gate vout isense yarlo_pass
+xb vinb 0 vref vbp vbpc vbnc vbn {bias_extra} yarlo_bias
+xe vin 0 inp vref gate vbp vbpc vbnc vbn yarlo_ea
+xp vin gate vout vin yarlo_pass
 xrt vout fbd 0 rppd w=1u l={rppd_length(60e3 * (1 - VREF / 1.2)):.2f}u m=1 b=0
 xrb fbd 0 0 rppd w=1u l={rppd_length(60e3 * VREF / 1.2):.2f}u m=1 b=0
 xco vout 0 cap_cmim w=258.2u l=258.2u m=1
@@ -86,8 +86,6 @@ def regulation_deck(point, vdd):
               "alter rload = 120", "op",
               f'echo "vout_{tag}_10ma = $&v(vout)"',
               f'echo "gate_{tag}_10ma = $&v(gate)"',
-              "let isense = -@n.xp.xms.nsg13_hv_pmos[ids]*1e6",
-              f'echo "isense_{tag}_10ma_ua = $&isense"',
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -109,26 +107,9 @@ def loop_deck(point, vdd):
     return "\n".join(lines) + "\n"
 
 
-def bias_open_netlist(folder):
-    """Split the follower gate from the bias OTA output so that a bench can inject there."""
-    text = spice.netlist("yarlo_bias").read_text()
-    out = []
-    for line in text.splitlines():
-        if line.lower().startswith(".subckt yarlo_bias"):
-            line = line.replace("yarlo_bias", "yarlo_bias_open", 1) + " fbx og"
-        elif line.upper().startswith("XMF "):
-            tokens = line.split()
-            tokens[2] = "fbx"
-            line = " ".join(tokens)
-        out.append(line)
-    path = Path(folder) / "yarlo_bias_open.spice"
-    path.write_text("\n".join(out) + "\n")
-    return path
-
-
-def bias_loop_deck(point, vdd, netlist):
-    core = loop_core("yarlo_bias_open", "rb rb bx bxr").replace(f".include {FRAGMENT.name}", "")
-    lines = [header(point, "bias loop gain"), f".include {netlist}",
+def bias_loop_deck(point, vdd):
+    core = loop_core("bxr bx").replace(f".include {FRAGMENT.name}", "")
+    lines = [header(point, "bias loop gain"),
              f".param vdd={vdd} iload=1e-4", core,
              "vinj bx bxr dc 0 ac 1", "iinj 0 bx dc 0 ac 0",
              "vinjr inp fbd dc 0", ".control",
@@ -248,13 +229,12 @@ def main():
         print(f"  done {name}", flush=True)
         return folder, result
 
-    bias_netlist = bias_open_netlist(base)
     jobs = {}
     with ThreadPoolExecutor(max_workers=2) as pool:
         for vdd in args.vdd:
             jobs[f"regulation_{label(vdd)}"] = pool.submit(job, f"regulation_{label(vdd)}", regulation_deck(point, vdd))
             jobs[f"loop_{label(vdd)}"] = pool.submit(job, f"loop_{label(vdd)}", loop_deck(point, vdd))
-            jobs[f"bias_{label(vdd)}"] = pool.submit(job, f"bias_{label(vdd)}", bias_loop_deck(point, vdd, bias_netlist))
+            jobs[f"bias_{label(vdd)}"] = pool.submit(job, f"bias_{label(vdd)}", bias_loop_deck(point, vdd))
         jobs["startup"] = pool.submit(job, "startup", startup_deck(point))
         for seed in range(1, args.samples + 1):
             jobs[f"offset_{seed}"] = pool.submit(job, f"offset_{seed}", offset_deck(point, seed))
@@ -270,7 +250,7 @@ def main():
             print(f"  vout at {vdd:g} V, {load[:-2]} mA = {vout:.5f} V ({(vout / 1.2 - 1) * 100:+.3f} %),"
                   f" gate {values[f'gate_{tag}_{load}']:.3f} V")
         print(f"  I_B = {abs(values[f'ib_{tag}_ua']):.3f} uA, bias generator {abs(values[f'ibias_total_{tag}_ua']):.3f} uA,"
-              f" tail Vsd {values[f'tail_vsd_{tag}']:.3f} V, isense at 10 mA {abs(values[f'isense_{tag}_10ma_ua']):.2f} uA,"
+              f" tail Vsd {values[f'tail_vsd_{tag}']:.3f} V,"
               f" systematic offset {values[f'offset_{tag}_mv']:.3f} mV")
 
     # Report loop gain and supply rejection

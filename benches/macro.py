@@ -1,12 +1,13 @@
 """Yarlo macro benches"""
 
+import math
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from yarlo.bench import Macro, parameter, show  # noqa: E402
-from yarlo.spice import SimulationError  # noqa: E402
+from bench import Macro, parameter, show  # noqa: E402
+from spice import SimulationError  # noqa: E402
 
 TARGET_V = 1.2
 REGULATION_LIMIT_PCT = 6.0
@@ -54,29 +55,47 @@ def loop_gain(macro, forward, returned, source):
     """Combine voltage and current injection into the loop gain, positive for negative feedback."""
     run = macro.session.command
     macro.change(inject_v=1, inject_i=0)
-    macro.command_checked("ac dec 40 10 100meg")
+    macro.command_checked("ac dec 40 1 100meg")
     run("set voltage_run = $curplot")
     run(f"let ratio_v = -v({returned}) / v({forward})")
     macro.change(inject_v=0, inject_i=1)
-    macro.command_checked("ac dec 40 10 100meg")
+    macro.command_checked("ac dec 40 1 100meg")
     run(f"let into_forward = -i({source})")
     run("let ratio_i = -(1 - into_forward) / into_forward")
     run("let loop = ({$voltage_run}.ratio_v * ratio_i - 1) / ({$voltage_run}.ratio_v + ratio_i + 2)")
-    run("let loop_db = db(loop)")
-    run("let loop_phase = 180 / pi * cph(loop)")
-    run("let sign_10hz = real(loop[0]) / abs(real(loop[0]))")
-    run("let gain_10hz_db = loop_db[0]")
-    run("meas ac ugf_hz when loop_db=0 fall=1")
-    run("meas ac phase_at_ugf find loop_phase at=ugf_hz")
-    # Wrap the phase, since a low-frequency pole of the sense path can lift it by 360 degrees
-    run("let pm_deg = (phase_at_ugf + 180) - 360 * floor((phase_at_ugf + 180) / 360)")
-    for name in ("sign_10hz", "gain_10hz_db", "ugf_hz", "pm_deg"):
-        show(name, macro.session.value(name))
+    gain = [abs(value) for value in macro.complex_array("loop")]
+    phase = macro.array_of("180 / pi * cph(loop)")
+    frequency = macro.array_of("real(frequency)")
+    dc_sign = 1.0 if macro.complex_array("loop")[0].real > 0 else -1.0
+    show("dc_sign", dc_sign)
+    show("dc_gain_db", 20 * math.log10(gain[0]))
+
+    # Find every crossing of 0 dB
+    crossings = [index for index in range(1, len(gain)) if (gain[index - 1] - 1) * (gain[index] - 1) <= 0]
+    print(f"# {len(crossings)} crossing(s) of 0 dB from {frequency[0]:g} Hz", flush=True)
+    if dc_sign < 0:
+        print("# the DC loop gain is negative, so no margin is given", flush=True)
+        return
+    if len(crossings) != 1:
+        print("# the loop gain does not cross 0 dB exactly once, so no margin is given", flush=True)
+        return
+
+    # Interpolate the unity-gain point in log frequency
+    index = crossings[0]
+    low, high = math.log10(gain[index - 1]), math.log10(gain[index])
+    share = low / (low - high) if low != high else 0.0
+    ugf = 10 ** (math.log10(frequency[index - 1]) + share * math.log10(frequency[index] / frequency[index - 1]))
+    phase_at_ugf = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    show("ugf_hz", ugf)
+
+    # Wrap the margin to +-180 degrees, so that a negative margin never reads as a large one
+    margin = (phase_at_ugf + 180.0 + 180.0) % 360.0 - 180.0
+    show("pm_deg", margin)
 
 
 def loop():
     # Regulation loop opened for AC only at the amplifier input
-    body = ("xdut vin 0 vout 0 0 0 0 vin fb_divider fb_amplifier rb rb yarlo_open\n"
+    body = ("xdut vin 0 vout 0 0 0 0 vin fb_divider fb_amplifier og og yarlo_open\n"
             "vinject fb_amplifier fb_divider dc 0 ac {inject_v}\n"
             "iinject 0 fb_divider dc 0 ac {inject_i}\n" + LOAD)
     macro, _ = powered(body, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": parameter("iload"),
@@ -86,13 +105,13 @@ def loop():
 
 
 def bias_loop():
-    # Bias loop opened for AC only at the OTA feedback input, 1 mA load
-    body = ("xdut vin 0 vout 0 0 0 0 vin fb fb rb rb_sense yarlo_open\n"
-            "vinject rb_sense rb dc 0 ac {inject_v}\n"
-            "iinject 0 rb dc 0 ac {inject_i}\n" + LOAD)
+    # Bias loop opened for AC only between the OTA output and the follower gate, 1 mA load
+    body = ("xdut vin 0 vout 0 0 0 0 vin fb fb og og_sense yarlo_open\n"
+            "vinject og_sense og dc 0 ac {inject_v}\n"
+            "iinject 0 og dc 0 ac {inject_i}\n" + LOAD)
     macro, _ = powered(body, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": 1e-3,
                               "inject_v": 0, "inject_i": 0})
-    loop_gain(macro, "rb_sense", "rb", "vinject")
+    loop_gain(macro, "og_sense", "og", "vinject")
     return macro
 
 
@@ -107,16 +126,22 @@ def noise():
 
 
 def settle(macro, ramp, stop_s, step_s):
-    """Start the macro from zero with a supply ramp and return vout at the end of the run."""
-    macro.start_from_zero(ramp)
-    macro.command_checked(f"tran {step_s / 5:g} {stop_s:g} 0 {step_s:g}")
-    time = macro.array("time")
-    if time[-1] < 0.999 * stop_s:
-        raise SimulationError(f"the start-up transient stopped at {time[-1] * 1e3:.3f} ms")
-    return macro.array("vout")[-1]
+    """Start the macro from zero with a supply ramp and return vout at the end and its peak."""
+    stops = []
+    # Try the other integration method when the first one stops on a too small timestep
+    for method in dict.fromkeys((macro.method, "trap", "gear")):
+        macro.method = method
+        macro.start_from_zero(ramp)
+        macro.command_checked(f"tran {step_s / 5:g} {stop_s:g} 0 {step_s:g}")
+        time = macro.array("time")
+        if time[-1] >= 0.999 * stop_s:
+            vout = macro.array("vout")
+            return vout[-1], max(vout)
+        stops.append(f"{method} stopped at {time[-1] * 1e3:.3f} ms")
+    raise SimulationError("the start-up transient did not finish: " + "; ".join(stops))
 
 
-def judge_start(macro, final, settled):
+def judge_start(macro, final, settled, peak):
     show("final_v", final)
     show("settled_v", settled)
     # Print no figure when the operating point does not regulate, so that the row cannot pass
@@ -124,6 +149,7 @@ def judge_start(macro, final, settled):
         print(f"# final value {final:.4f} V is off regulation, start-up not judged", flush=True)
         return
     show("settle_pct", abs(settled - final) / final * 100)
+    show("peak_v", peak)
 
 
 def startup():
@@ -131,8 +157,8 @@ def startup():
     rload = parameter("rload")
     body = CODE16 + "rload vout 0 {rload_ohm}\n"
     macro, final = powered(body, {"supply_v": 3.3, "supply_ac": 0, "rload_ohm": rload})
-    settled = settle(macro, "pwl(0 0 10u {supply_v})", 2e-3, 0.5e-6)
-    judge_start(macro, final, settled)
+    settled, peak = settle(macro, "pwl(0 0 10u {supply_v})", 2e-3, 0.5e-6)
+    judge_start(macro, final, settled, peak)
     return macro
 
 
@@ -140,8 +166,8 @@ def startup_slow():
     # Final value from the regulated operating point, then a 1 ms ramp from zero, no load
     body = CODE16 + "rload vout 0 1e9\n"
     macro, final = powered(body, {"supply_v": parameter("vdd"), "supply_ac": 0})
-    settled = settle(macro, "pwl(0 0 1m {supply_v})", 20e-3, 1e-6)
-    judge_start(macro, final, settled)
+    settled, peak = settle(macro, "pwl(0 0 1m {supply_v})", 20e-3, 1e-6)
+    judge_start(macro, final, settled, peak)
     return macro
 
 
@@ -172,8 +198,29 @@ def load_step():
     return macro
 
 
+def load_steps():
+    # Step the load by a tenth (at least 10 uA) in 1 us and time the settling into a 1 mV band
+    base = parameter("iload")
+    step = max(0.1 * base, 10e-6)
+    body = CODE16 + LOAD + "istep vout 0 pwl(0 0 {step_s} 0 {step_s + 1u} {step_a})\n"
+    macro, _ = powered(body, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": base,
+                              "step_s": 1, "step_a": step}, step_s=20e-6)
+    macro.command_checked("tran 20n 220u 0 50n")
+    time = macro.array("time")
+    vout = macro.array("vout")
+    final = vout[-1]
+    if abs(final - TARGET_V) / TARGET_V * 100 > REGULATION_LIMIT_PCT:
+        print(f"# output {final:.4f} V is off regulation, settling not judged", flush=True)
+        return macro
+    outside = [moment for moment, value in zip(time, vout) if moment > 20e-6 and abs(value - final) > 1e-3]
+    show("step_ua", step * 1e6)
+    show("settle_us", ((outside[-1] if outside else 20e-6) - 20e-6) * 1e6)
+    return macro
+
+
 BENCHES = {function.__name__: function for function in
-           (regulation, untrimmed, psrr, loop, bias_loop, noise, startup, startup_slow, iq, load_step)}
+           (regulation, untrimmed, psrr, loop, bias_loop, noise, startup, startup_slow, iq, load_step,
+            load_steps)}
 
 
 def main(argv):

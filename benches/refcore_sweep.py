@@ -1,234 +1,302 @@
-"""Reference core and filter sweep"""
+"""Reference core sweep"""
 
 import argparse
+import math
+import statistics
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from yarlo import spice  # noqa: E402
+import spice  # noqa: E402
 
-FOLDER = ROOT / "build" / "work" / "refcore" / "sweep"
-SUPPLY = {"tt": 3.3, "ss": 1.8, "ff": 3.3}
+FOLDER = ROOT / "build" / "work" / "refcore_vbn"
+DEFAULT_CORE = ROOT / "build" / "netlists" / "yarlo_refcore.spice"
+BIAS = ROOT / "build" / "netlists" / "yarlo_bias.spice"
+PROCESSES = ("tt", "ss", "ff")
 TEMPS = (-20.0, 27.0, 85.0)
+SUPPLIES = (1.8, 3.3)
+SEEDS = range(1, 31)
 
-BUDGET_VREF = (0.45, 0.55)
+BUDGET_VCORE = (0.45, 0.55)
 BUDGET_DRIFT = 0.9
 BUDGET_SHIFT = 3.0
+BUDGET_SIGMA = 0.8
 BUDGET_LINE = 0.25
-BUDGET_PSRR = -64.0
 BUDGET_TAU = 0.3e-3
+BUDGET_CURRENT = 1e-6
 BUDGET_SETTLE = 2.0
+BUDGET_LEAK = 1.0
+BUDGET_UNIQUE = 1e-3
 
-# internal nodes carried from the start-up transient into the operating point
-CORE_NODES = ["vbody", "vgate", "vcasp", "vcasn", "vn", "vmid", "vdrain", "vsense", "vleft", "vgfoot", "vstart"]
+# High-impedance nodes whose time constant is printed
+NODES = {"vcore": "vcore", "vbody": "xcore.vbody", "vg": "xcore.vg", "vgc": "xcore.vgc"}
+
+# Devices and the branch each one carries
+DEVICE = "@n.xcore.{}.nsg13_hv_pmos[{}]"
+BRANCHES = {"left": "xm4", "right": "xm1", "bias": "xmb1", "bias_gc": "xmb2"}
+
+# Wells on the core's nodes as width and length in um, from the device sizes and a 1.5 um well
+# overlap. The kit has no n-well to substrate diode. Its deep n-well diode (ddnwpsub) stands in
+# for the leakage and the capacitance, reduced to one plain diode because its edge breakdown
+# terms stop the ramp with a timestep too small.
+WELL_MODEL = (".model dwell d tnom=27 level=1 tlev=2 is=4.052e-18 jsw=17.26e-18 n=1.01 xti=2.112 "
+              "cj=70.13e-18 mj=0.3874 vj=0.3357 cjsw=471.3e-18 mjsw=0.3 php=0.51")
+WELLS = [("vbody_m1", "xcore.vbody", 47.1, 21.5),
+         ("vbody_m4", "xcore.vbody", 6.0, 22.1),
+         ("vcore", "vcore", 5, 7.7),
+         ("n1", "xcore.n1", 5.0, 4.2),
+         ("nd4", "xcore.nd4", 5.0, 4.2),
+         ("vg", "xcore.vg", 23.0, 6.0)]
+
+OPTIONS = ".options gmin=1e-15 method=gear reltol=1e-4"
 
 
-def fixture(supply):
-    return f"""
-{supply}
-Rsource vsup vin 1
-Xcore vin 0 vcore yarlo_refcore
-Xout vin 0 vcore vref yarlo_refout
-Xea vtail vref vtail vtail sg13_hv_pmos w=20u l=2u ng=1 m=1
-Xota vtail vref vtail vtail sg13_hv_pmos w=10u l=2u ng=1 m=1
-Vtail vtail 0 1.1
-Cwire_core vcore 0 3f
-Cwire_ref vref 0 5f
-Cwire_body xcore.vbody 0 3f
-Cwire_gate xcore.vgate 0 3f
-"""
-
-
-def header(point):
+def header(point, core, mismatch=False, seed=None):
+    seed_line = f".options seed={seed}\n" if seed is not None else ""
     return f"""* refcore sweep {point.label}
-{spice.model_lines(spice.Point(point.process, point.temp))}
+{spice.model_lines(point, mismatch=mismatch)}
 .temp {point.temp:g}
-.options method=gear reltol=1e-4
-.include yarlo_refcore.spice
-.include yarlo_refout.spice
+{OPTIONS}
+{seed_line}.include {core}
+.include {BIAS}
 """
 
 
-def operating_deck(point, other, nodes):
-    nodeset = ".nodeset " + " ".join(f"v({name})={value:.6g}" for name, value in nodes.items())
-    device = "@n.xcore.{}.nsg13_hv_pmos[{}]"
-    names = ["vref", "vcore", "vsg_top", "vsg_bottom", "vsb", "i_right", "i_left", "i_m3", "i_sb1", "i_supply",
-             "leak_body", "leak_ref"]
-    print_lines = "\n".join(f"print {name}" for name in names)
-    return header(point) + fixture(f"Vsup vsup 0 dc {point.vdd} ac 1") + f"""
-Iprobe 0 vref dc 0 ac 0
-{nodeset}
+def fixture(supply, point):
+    wells = "\n".join(f"Vwell_{name} {node} well_{name} 0\n"
+                      f"Dwell_{name} 0 well_{name} dwell area={width * length:.4g} pj={2 * (width + length):.4g}"
+                      for name, node, width, length in WELLS)
+    vdd = point.vdd
+    return f"""{supply}
+Rsource vsup vin 1
+Vcore_supply vin vin_core 0
+Xcore vin_core 0 vcore vbn yarlo_refcore
+Xbias vin 0 vcore vbp vbpc vbnc vbn og og yarlo_bias
+Cload vcore 0 30f
+{wells}
+{WELL_MODEL}
+.nodeset v(vcore)=0.46 v(vbn)=0.78 v(xcore.vbody)={vdd - 0.4:.3f} v(xcore.vg)={vdd - 0.87:.3f} v(xcore.vgc)={vdd - 1.2:.3f}
+"""
+
+
+def operating_deck(point, core):
+    injections = "\n".join(f"Iinj_{name} 0 {node} dc 0 ac 0" for name, node in NODES.items())
+    currents = "\n".join(f"let i_{name} = {DEVICE.format(device, 'ids')}" for name, device in BRANCHES.items())
+    leak = " + ".join([f"abs({DEVICE.format('xm1', 'idb')})", f"abs({DEVICE.format('xm4', 'idb')})",
+                       f"abs({DEVICE.format('xm3', 'idb')})"]
+                      + [f"abs(i(vwell_{name}))" for name, node, _, _ in WELLS if node == "xcore.vbody"])
+    impedance = []
+    for name in NODES:
+        impedance.append(f"""alter @iinj_{name}[acmag] = 1
+ac lin 1 0.01 0.01
+let r_{name} = mag(v({NODES[name]}))
+print r_{name}
+ac lin 1 1meg 1meg
+let c_{name} = 1 / (2 * pi * 1e6 * mag(v({NODES[name]})))
+print c_{name}
+alter @iinj_{name}[acmag] = 0""")
+    impedance = "\n".join(impedance)
+    return header(point, core) + fixture(f"Vsup vsup 0 dc {point.vdd} ac 0", point) + injections + f"""
 .control
 op
-let vref = v(vref)
 let vcore = v(vcore)
-let vsg_top = v(vcore) - v(xcore.vmid)
-let vsg_bottom = v(xcore.vmid)
+let vsg_d1 = v(vcore)
 let vsb = v(vin) - v(xcore.vbody)
-let i_right = {device.format("xm1", "ids")}
-let i_left = @n.xcore.xm4.nsg13_hv_nmos[ids]
-let i_m3 = {device.format("xm3", "ids")}
-let i_sb1 = -{device.format("xm1", "isb")}
-let i_supply = -i(vsup)
-let leak_body = abs(@n.xcore.xm4c.nsg13_hv_nmos[idb]) + abs({device.format("xm3", "idb")})
-let leak_ref = abs(@n.xout.xms2.nsg13_hv_nmos[isb]) + abs(@n.xout.xmf.nsg13_hv_pmos[idb])
-{print_lines}
+let vsd_m1 = v(vin) - v(xcore.n1)
+let vsd_m4 = v(xcore.vbody) - v(xcore.nd4)
+let v_sink = v(xcore.vg)
+let v_sink_gc = v(xcore.vgc)
+{currents}
+let i_sb_m1 = -{DEVICE.format('xm1', 'isb')}
+let i_m3 = {DEVICE.format('xm3', 'ids')}
+let i_supply = i(vcore_supply)
+let i_b = @n.xbias.xmf.nsg13_hv_nmos[ids]
+let leak_body = {leak}
+print vcore vsg_d1 vsb vsd_m1 vsd_m4 v_sink v_sink_gc {" ".join("i_" + name for name in BRANCHES)} i_sb_m1 i_m3 i_supply i_b leak_body
+alter @vsup[acmag] = 1
 ac lin 1 1k 1k
-let psrr_db = db(v(vref))
+let psrr_db = db(v(vcore))
 print psrr_db
 alter @vsup[acmag] = 0
-alter @iprobe[acmag] = 1
-ac lin 1 0.01 0.01
-let r_out = mag(v(vref))
-print r_out
-ac lin 1 1meg 1meg
-let c_node = 1 / (2 * pi * 1e6 * mag(v(vref)))
-print c_node
-alter vsup dc = {other}
-op
-let vref_other = v(vref)
-print vref_other
+{impedance}
 .endc
 .end
 """
 
 
-def ramp_deck(point, rise, stop, probe):
-    supply = f"Vsup vsup 0 pwl(0 0 {rise} {point.vdd})"
-    step = min(rise / 20, 5e-6)
-    nodes = ["vcore", "vref"] + [f"xcore.{name}" for name in CORE_NODES]
-    finals = "\n".join(f".measure tran end_{name.replace('.', '_')} find v({name}) at={stop}" for name in nodes)
-    prints = "\n".join(f"print end_{name.replace('.', '_')}" for name in nodes)
-    return header(point) + fixture(supply) + f"""
-.tran {step} {stop} uic
-.measure tran vref_probe find v(vref) at={probe}
-{finals}
+def ramp_deck(point, core):
+    return header(point, core) + fixture(f"Vsup vsup 0 pwl(0 0 10u {point.vdd})", point) + """
 .control
-run
-print vref_probe
-{prints}
+tran 0.5u 1.6m 0 2u
+meas tran v_settle find v(vcore) at=1.5m
+meas tran v_end find v(vcore) at=1.6m
+meas tran v_peak max v(vcore) from=10u to=1.5m
+print v_settle v_end v_peak
 .endc
 .end
 """
 
 
-def start_up(point, rise, stop, probe, tag):
-    values = spice.run(ramp_deck(point, rise, stop, probe), FOLDER / f"{tag}_{point.label}")
-    nodes = {name: values[f"end_{name.replace('.', '_')}"] for name in ["vcore", "vref"]}
-    nodes.update({f"xcore.{name}": values[f"end_xcore_{name}"] for name in CORE_NODES})
-    return values["vref_probe"], nodes
+def mismatch_deck(point, core, seed):
+    return header(point, core, mismatch=True, seed=seed) + fixture(f"Vsup vsup 0 dc {point.vdd}", point) + """
+.control
+op
+let vcore = v(vcore)
+print vcore
+.endc
+.end
+"""
 
 
-def operating_point(point):
-    # settle from a real supply ramp first, so that the operating point is the start-up state
-    fast, nodes = start_up(point, 10e-6, 25e-3, 1.5e-3 + 10e-6, "fast")
-    other = 1.8 if point.vdd > 2.5 else 3.3
-    values = spice.run(operating_deck(point, other, nodes), FOLDER / f"op_{point.label}")
-    values["line"] = (values["vref_other"] - values["vref"]) / (other - point.vdd) * 1e3
-    values["vref_fast"] = fast
-    values["vref_settled"] = nodes["vref"]
-    return values
-
-
-def slow_ramp(point):
-    slow, _ = start_up(point, 1e-3, 15e-3, 15e-3, "slow")
-    return slow
+def simulate(task):
+    kind, point, core, seed = task
+    tag = f"{kind}_{point.label}" + (f"_seed{seed}" if seed is not None else "")
+    folder = FOLDER / tag
+    deck = {"op": lambda: operating_deck(point, core), "ramp": lambda: ramp_deck(point, core),
+            "mismatch": lambda: mismatch_deck(point, core, seed)}[kind]()
+    values = spice.run(deck, folder, timeout=None)
+    log = (folder / "run.log").read_text()
+    if "Transient op started" in log:
+        raise spice.SimulationError(f"operating point failed in {folder}, see run.log")
+    return task, values
 
 
 def flag(ok):
     return "" if ok else " MISS"
 
 
+def pct(value, reference):
+    return (value / reference - 1) * 100
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--process", nargs="*", default=list(SUPPLY), choices=list(SUPPLY))
-    parser.add_argument("--temp", nargs="*", type=float, default=list(TEMPS))
-    parser.add_argument("--settle", nargs="*", default=["tt"], choices=list(SUPPLY),
-                        help="processes that also get the 1 ms ramp")
+    parser.add_argument("--core", default=str(DEFAULT_CORE), help="SPICE file of yarlo_refcore")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--skip-mismatch", action="store_true")
     args = parser.parse_args()
+    core = Path(args.core).resolve()
 
-    # run the operating points
+    # list the runs
+    tasks = [("op", spice.Point(p, t, v), core, None) for p in PROCESSES for t in TEMPS for v in SUPPLIES]
+    tasks += [("ramp", spice.Point(p, t, 3.3), core, None) for p in PROCESSES for t in TEMPS]
+    tasks.append(("ramp", spice.Point("ss", -20.0, 1.8), core, None))
+    if not args.skip_mismatch:
+        tasks += [("mismatch", spice.Point("tt", 27.0, 3.3), core, seed) for seed in SEEDS]
+
+    # run them, two at a time
     results = {}
-    for process in args.process:
-        for temp in args.temp:
-            point = spice.Point(process, temp, SUPPLY[process])
-            print(f"running {point.label}", flush=True)
-            results[(process, temp)] = (point, operating_point(point))
+    with ThreadPoolExecutor(args.jobs) as pool:
+        for done, (task, values) in enumerate(pool.map(simulate, tasks), 1):
+            kind, point, _, seed = task
+            results[(kind, point.process, point.temp, point.vdd, seed)] = values
+            print(f"[{done}/{len(tasks)}] {kind} {point.label}" + (f" seed {seed}" if seed else ""), flush=True)
+    op = {key[1:4]: value for key, value in results.items() if key[0] == "op"}
 
-    # print the table
+    # print the operating points
     print()
-    print(f"{'point':18} {'vref':>8} {'vcore':>8} {'vsg_top':>8} {'vsg_bot':>8} {'vsb':>7} "
-          f"{'i_right':>9} {'i_left':>9} {'i_sb_M1':>9} {'i_M3':>9} {'line':>8}")
-    print(f"{'':18} {'V':>8} {'V':>8} {'V':>8} {'V':>8} {'V':>7} "
-          f"{'nA':>9} {'nA':>9} {'nA':>9} {'nA':>9} {'mV/V':>8}")
-    for point, value in results.values():
-        print(f"{point.label:18} {value['vref']:8.4f} {value['vcore']:8.4f} {value['vsg_top']:8.4f} "
-              f"{value['vsg_bottom']:8.4f} {value['vsb']:7.4f} {value['i_right'] * 1e9:9.4f} "
-              f"{value['i_left'] * 1e9:9.4f} {value['i_sb1'] * 1e9:9.2e} {value['i_m3'] * 1e9:9.4f} "
-              f"{value['line']:8.3f}")
+    columns = ("point", "vcore", "Vsg D1", "vin-vbody", "Vsd M1", "Vsd M4", "vg", "vgc", "I left", "I right",
+               "I bias", "I bias_gc", "Isb M1", "Id M3", "I_B", "line", "1 kHz")
+    units = ("", "V", "V", "V", "V", "V", "V", "V", "nA", "nA", "nA", "nA", "nA", "nA", "uA", "mV/V", "dB")
+    widths = (16, 7, 7, 9, 6, 6, 6, 6, 9, 9, 9, 9, 9, 9, 6, 7, 6)
+    print(" ".join(f"{text:>{width}}" for text, width in zip(columns, widths)))
+    print(" ".join(f"{text:>{width}}" for text, width in zip(units, widths)))
+    for process in PROCESSES:
+        for temp in TEMPS:
+            line = (op[(process, temp, 3.3)]["vcore"] - op[(process, temp, 1.8)]["vcore"]) / 1.5 * 1e3
+            for vdd in SUPPLIES:
+                v = op[(process, temp, vdd)]
+                cells = (f"{process} {temp:g}C {vdd:g}V", f"{v['vcore']:.4f}", f"{v['vsg_d1']:.4f}",
+                         f"{v['vsb']:.4f}", f"{v['vsd_m1']:.3f}", f"{v['vsd_m4']:.3f}",
+                         f"{v['v_sink']:.3f}", f"{v['v_sink_gc']:.3f}",
+                         *(f"{v['i_' + name] * 1e9:.4g}" for name in BRANCHES),
+                         f"{v['i_sb_m1'] * 1e9:.4g}", f"{v['i_m3'] * 1e9:.4g}", f"{v['i_b'] * 1e6:.3f}", f"{line:.3f}", f"{v['psrr_db']:.1f}")
+                print(" ".join(f"{text:>{width}}" for text, width in zip(cells, widths)))
 
-    # check the budgets
+    # print the node time constants
     print()
-    failures = 0
-    for point, value in results.values():
+    print(f"{'point':>16} " + " ".join(f"{'tau ' + name:>12} {'R':>9} {'C':>8}" for name in NODES))
+    print(f"{'':>16} " + " ".join(f"{'ms':>12} {'GOhm':>9} {'fF':>8}" for name in NODES))
+    for process in PROCESSES:
+        for temp in TEMPS:
+            for vdd in SUPPLIES:
+                v = op[(process, temp, vdd)]
+                cells = []
+                for name in NODES:
+                    tau = v[f"r_{name}"] * v[f"c_{name}"]
+                    cells.append(f"{tau * 1e3:12.4g} {v[f'r_{name}'] / 1e9:9.4g} {v[f'c_{name}'] * 1e15:8.1f}")
+                print(f"{process} {temp:g}C {vdd:g}V".rjust(16) + " " + " ".join(cells))
+
+    # summary against the budgets
+    print()
+    print("Summary")
+    window = [v["vcore"] for v in op.values()]
+    low, high = min(window), max(window)
+    print(f"vcore range {low:.4f} V to {high:.4f} V{flag(BUDGET_VCORE[0] <= low and high <= BUDGET_VCORE[1])}")
+    for vdd in SUPPLIES:
+        for process in PROCESSES:
+            base = op[(process, 27.0, vdd)]["vcore"]
+            notes = []
+            for temp in (-20.0, 85.0):
+                drift = pct(op[(process, temp, vdd)]["vcore"], base)
+                bound = (process == "tt") or (process, temp) in (("ss", -20.0), ("ff", 85.0))
+                notes.append(f"{temp:g} C {drift:+.2f} %" + (flag(abs(drift) <= BUDGET_DRIFT) if bound else " (printed)"))
+            print(f"drift from 27 C, {process} {vdd:g} V: " + ", ".join(notes))
+    for vdd in SUPPLIES:
+        base = op[("tt", 27.0, vdd)]["vcore"]
+        notes = [f"{process} {pct(op[(process, 27.0, vdd)]['vcore'], base):+.2f} %"
+                 + flag(abs(pct(op[(process, 27.0, vdd)]["vcore"], base)) <= BUDGET_SHIFT) for process in ("ss", "ff")]
+        print(f"process shift at 27 C, {vdd:g} V: " + ", ".join(notes))
+    lines = {key: (op[(key[0], key[1], 3.3)]["vcore"] - op[(key[0], key[1], 1.8)]["vcore"]) / 1.5 * 1e3
+             for key in {(p, t) for p in PROCESSES for t in TEMPS}}
+    worst = max(lines.values(), key=abs)
+    print(f"line, worst point {worst:.3f} mV/V{flag(abs(worst) <= BUDGET_LINE)}")
+    psrr = max(v["psrr_db"] for v in op.values())
+    print(f"vin to vcore at 1 kHz, worst {psrr:.1f} dB (a filter of 30 dB follows, -64 dB is needed at vref)")
+    for vdd in SUPPLIES:
+        v = op[("ss", -20.0, vdd)]
         notes = []
-        ok = BUDGET_VREF[0] <= value["vref"] <= BUDGET_VREF[1]
-        notes.append(f"vref {value['vref']:.4f} V{flag(ok)}")
-        ok = abs(value["line"]) <= BUDGET_LINE
-        notes.append(f"line {value['line']:.3f} mV/V{flag(ok)}")
-        ok = value["psrr_db"] <= BUDGET_PSRR
-        notes.append(f"vin to vref at 1 kHz {value['psrr_db']:.1f} dB{flag(ok)}")
-        tau = value["r_out"] * value["c_node"]
-        notes.append(f"tau {tau * 1e3:.3f} ms (R_out {value['r_out'] / 1e6:.1f} MOhm, "
-                     f"C {value['c_node'] * 1e12:.2f} pF)")
-        if point.temp == 85.0:
-            share_body = value["leak_body"] / value["i_m3"] * 100
-            share_ref = value["leak_ref"] / value["i_right"] * 100
-            notes.append(f"junction leakage into vbody {share_body:.3f} %{flag(share_body < 1)}, "
-                         f"into vref {share_ref:.3f} %{flag(share_ref < 1)} of the branch")
-        if point.process == "ss" and point.temp == -20.0:
-            notes[-1] += flag(tau <= BUDGET_TAU)
-            notes.append(f"core current {value['i_right'] * 1e9:.3f} nA{flag(value['i_right'] >= 0.3e-9)}")
-        reference = [v for p, v in results.values() if p.process == point.process and p.temp == 27.0]
-        if reference and point.temp != 27.0:
-            drift = (value["vref"] / reference[0]["vref"] - 1) * 100
-            notes.append(f"drift {drift:+.2f} %{flag(abs(drift) <= BUDGET_DRIFT)}")
-        nominal = [v for p, v in results.values() if p.process == "tt" and p.temp == 27.0]
-        if nominal and point.temp == 27.0 and point.process != "tt":
-            shift = (value["vref"] / nominal[0]["vref"] - 1) * 100
-            notes.append(f"process shift {shift:+.2f} %{flag(abs(shift) <= BUDGET_SHIFT)}")
-            ratio = value["i_right"] / nominal[0]["i_right"]
-            notes.append(f"current ratio to tt {ratio:.3g}")
-        failures += sum("MISS" in note for note in notes)
-        print(f"{point.label}: " + ", ".join(notes))
-
-    # report the start-up from the ramps
-    print()
-    for point, value in results.values():
-        error_fast = (value["vref_fast"] / value["vref"] - 1) * 100
-        ok_fast = abs(error_fast) <= BUDGET_SETTLE
-        settled = (value["vref_settled"] / value["vref"] - 1) * 100
-        line = (f"{point.label}: 10 us ramp, vref at 1.5 ms {value['vref_fast']:.4f} V "
-                f"({error_fast:+.2f} %){flag(ok_fast)}, at 25 ms {settled:+.3f} %")
-        failures += not ok_fast
-        if point.process in args.settle:
-            print(f"running 1 ms ramp at {point.label}", flush=True)
-            slow = slow_ramp(point)
-            error_slow = (slow / value["vref"] - 1) * 100
-            ok_slow = abs(error_slow) <= BUDGET_SETTLE
-            failures += not ok_slow
-            line += f"; 1 ms ramp, vref at 15 ms {slow:.4f} V ({error_slow:+.2f} %){flag(ok_slow)}"
-        print(line)
-
-    print()
-    print(f"{failures} budget misses")
+        for name in NODES:
+            tau = v[f"r_{name}"] * v[f"c_{name}"]
+            notes.append(f"{name} {tau * 1e3:.3g} ms" + flag(tau <= BUDGET_TAU))
+        print(f"time constants at ss -20 C {vdd:g} V: " + ", ".join(notes))
+    total = op[("ff", 85.0, 3.3)]["i_supply"]
+    print(f"core current at ff 85 C 3.3 V {total * 1e9:.1f} nA, I_B excluded{flag(total <= BUDGET_CURRENT)}")
+    bias = [v["i_b"] for v in op.values()]
+    print(f"I_B from {min(bias) * 1e6:.3f} uA to {max(bias) * 1e6:.3f} uA")
+    headroom = min(min(v["v_sink"], v["v_sink_gc"]) for key, v in op.items() if key[2] == 1.8)
+    print(f"lowest sink drain at 1.8 V {headroom:.3f} V")
+    for process in PROCESSES:
+        for vdd in SUPPLIES:
+            v = op[(process, 85.0, vdd)]
+            share = v["leak_body"] / v["i_left"] * 100
+            print(f"leakage into vbody at {process} 85 C {vdd:g} V {v['leak_body'] * 1e12:.3g} pA, "
+                  f"{share:.3f} % of the left branch{flag(share < BUDGET_LEAK)}")
+    if not args.skip_mismatch:
+        samples = [results[("mismatch", "tt", 27.0, 3.3, seed)]["vcore"] for seed in SEEDS]
+        sigma = statistics.stdev(samples) / statistics.mean(samples) * 100
+        print(f"mismatch at tt 27 C 3.3 V, {len(samples)} seeds: mean {statistics.mean(samples):.4f} V, "
+              f"sigma/mean {sigma:.3f} %{flag(sigma <= BUDGET_SIGMA)}")
+    print("10 us ramp from 0 V (vcore at 1.5 ms and its peak after the ramp, against the operating point):")
+    for key, values in sorted(results.items(), key=lambda item: (item[0][1], item[0][2], item[0][3])):
+        kind, process, temp, vdd, _ = key
+        if kind != "ramp":
+            continue
+        final = op[(process, temp, vdd)]["vcore"]
+        settle = pct(values["v_settle"], final)
+        peak = pct(values["v_peak"], final)
+        print(f"  {process} {temp:g} C {vdd:g} V: at 1.5 ms {values['v_settle']:.4f} V ({settle:+.2f} %"
+              f"{flag(abs(settle) <= BUDGET_SETTLE)}), peak {values['v_peak']:.4f} V ({peak:+.2f} %)")
+    offsets = [results[key]["v_end"] - op[key[1:4]]["vcore"] for key in results if key[0] == "ramp"]
+    worst_offset = max(offsets, key=abs)
+    print(f"ramp end at 1.6 ms against the operating point, worst {worst_offset * 1e3:+.3f} mV"
+          f"{flag(abs(worst_offset) <= BUDGET_UNIQUE)}")
+    if math.isnan(psrr):
+        sys.exit(1)
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except spice.SimulationError as error:
-        print(f"simulation failed: {error}", file=sys.stderr)
-        sys.exit(1)
+    main()

@@ -6,8 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from yarlo import trim  # noqa: E402
-from yarlo.bench import Macro, show  # noqa: E402
-from yarlo.spice import SimulationError  # noqa: E402
+from bench import Macro, show  # noqa: E402
+from spice import SimulationError  # noqa: E402
 
 READING_TEMP_C = 27.0
 TESTER_SUPPLY_V = 2.5

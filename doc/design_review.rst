@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the regulator was read before any circuit was drawn, by readers who had only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and the published reference paper, and reported only faults that they could show with a failing case. A second reading of the plan, also by hand, added case S1. No circuit was simulated in either reading. The table keeps each case, its severity (blocker, major or minor), the fix in the plan or the reason for none, and the bench or run that covers it. A run named here as not yet run has no result behind it.
+The plan of the regulator was read before any circuit was drawn, by readers who had only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and the published reference paper, and reported only faults that they could show with a failing case. A second reading of the plan, also by hand, added case S1. No circuit was simulated in either reading. Cases R17 to R30 came from a review of the first cut's circuits, which did simulate them, and of the plan revised after it. The table keeps each case, its severity (blocker, major or minor), the fix in the plan or the reason for none, and the bench or run that covers it. A run named here as not yet run has no result behind it.
 
 .. list-table::
    :header-rows: 1
@@ -97,3 +97,73 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
      - major
      - The final value of both start-up benches is the regulated operating point at the same corner, supply and load, and no figure is printed unless that point lies within 6 % of 1.20 V (the regulation row). The quiescent bench prints no figure unless the output regulates at the end of its transient. A missing figure fails its row.
      - startup, startup_slow and iq benches (``benches/macro.py``). In the first whole sign-off run the fast_hot operating point sat 7.06 % off 1.20 V, and both start-up benches printed no figure there, so the rows stay open instead of passing on a wrong final value.
+   * - R17
+     - Zero-Vsg hv PMOS pass 0.08 fA per square at ss, -20 C, so a cascoded zero-Vsg core carries femtoamperes, its vbody settles in seconds, and vref crawled to 0.20 V in 20 ms of a 10 us ramp.
+     - blocker
+     - Every current-setting device runs at a lowered threshold. M1's bulk sits on vbody, and M4 has a gate drive from a bias chain (MB1, MB2) sunk by hv NMOS on vbn. Still open: the left branch carries 7 pA at ss, -20 C, vbody's time constant is 2.4 ms against 0.3 ms, and vcore is 65 % to 69 % low 1.5 ms after a 10 us ramp.
+     - ``make refcore-sweep`` (time constants and ramps); startup row at slow_cold, listed in ``signoff/pending``.
+   * - R18
+     - With M4's drain on vss and M1's on the stack, leakage and barrier lowering at 3 V of Vsd set the left branch, a -15 % and +10 % process shift.
+     - blocker
+     - PMOS cascodes MC1 and M4C on M1 and M4. Process shift at 27 C is +1.57 % (ss) and -0.76 % (ff).
+     - ``make refcore-sweep``, process column.
+   * - R19
+     - The voltage per diode is close to PTAT, and the ratio W1L2/W2L1 alone does not compensate it.
+     - blocker
+     - Three CTAT candidates were tried side by side (``doc/failures.md``). The kept core makes M1's forward source-bulk current most of the left branch and uses one stack diode. Drift is -0.87 % and -0.83 % at tt, -0.31 % at ss and -20 C, +0.36 % at ff and 85 C.
+     - ``make refcore-sweep``, drift column; trimmed_accuracy at slow_cold and fast_hot.
+   * - R20
+     - The first cut's NMOS mirror loop gave ±12 % process shift, a bistable cold state and several DC solutions, so every bench needed a power-up transient.
+     - blocker
+     - The NMOS mirror loop is gone. The kept core still forms a weak loop through the bias generator's vbn, because a loop-free PMOS-only core moved vcore by 63 mV/V to 89 mV/V (``doc/failures.md``). The benches still power the macro up, since plain decks did not converge at slow_cold. Both stay open and listed.
+     - regulation at every corner; ``signoff/pending`` rows refcore_pmos_only and plain_decks.
+   * - R21
+     - Mf with its gate on vss spans 0.22 MOhm to 1 GOhm, so the filter pole lies at 100 Hz to 480 kHz and PSRR was 32.1 dB at tt.
+     - blocker
+     - Mf's gate is held one Vgs above the buffer output by an NMOS replica at I_B/500, and Cf is 3 pF. Mf conducts 6.8e-11 S to 1.13e-10 S, a pole of 3 Hz to 5 Hz, at the five points where the filter's own fixture converged (``doc/failures.md``).
+     - psrr row (51.5 dB at tt); noise row.
+   * - R22
+     - The one-way kick drove vref to 0.71 V and vout to 2.05 V, and the start-up bench sampled only the last point.
+     - blocker
+     - The kick is replaced by a unity-gain buffer and a two-way bypass held by a power-on delay, and a PMOS clamp holds the pass gate at vin until the bias starts. Both start-up benches print the peak, held by the project rows startup_overshoot and startup_slow_overshoot at 1.32 V. Still open: vref follows vcore's own overshoot, and the peak is 1.29 V to 1.90 V at tt in the 10 us ramp.
+     - startup and startup_slow benches at every corner.
+   * - R23
+     - The load sense path formed an inner positive loop, the loop gain changed sign between 10 uA and 1 mA, and the bench wrapped the phase modulo 360 degrees.
+     - major
+     - The sense path is removed from yarlo_ea and yarlo_pass. The loop bench sweeps from 1 Hz, prints the DC sign, wraps the margin to ±180 degrees, and prints no margin for a negative DC gain or more than one crossing. A project bench load_steps times the settling after a load step at 10 uA, 1 mA and 10 mA.
+     - loop and load_steps benches at every corner.
+   * - R24
+     - Only the start-up and iq benches checked that vout regulates, so a macro stuck low could show a good PSRR.
+     - major
+     - Every macro bench prints its figures only when its operating point lies within 6 % of 1.20 V.
+     - ``benches/macro.py``, every bench.
+   * - R25
+     - The trim bench reached its corner points by continuation from 27 C and could report a state that the macro never reaches.
+     - minor
+     - Unchanged: the trim bench refuses a point that leaves the powered-up state, and the start-up rows at the same corner show the regulated state.
+     - trim bench; startup rows.
+   * - R26
+     - A pole at 30 Hz lets Mf conduct 2.8e-10 S at most, so any leakage into vref of a few fA, or ngspice's gmin of 1e-12 S, sets vref instead of the core.
+     - blocker
+     - Mf's conductance is bounded (above). The speed-up's charge-injecting device is not built, the bypass switch is an NMOS with its gate at vss when open, the bias OTA reads the buffer output instead of vref, and the configuration sets gmin to 1e-15 S. vref sits within 65 uV of vbuf at those five points.
+     - filter sweep recorded in ``doc/failures.md``; regulation at every corner.
+   * - R27
+     - A one-way speed-up locks in vcore's power-up overshoot.
+     - blocker
+     - Two-way bypass from the buffer, opened by the delay 1.2 ms to 1.9 ms after power-up with a 0.1 mV to 0.2 mV handover error. Open where the core has not settled at handover (slow_cold).
+     - startup and startup_slow benches.
+   * - R28
+     - A flat 10 pA floor breaks the 0.3 ms rule at ss, -20 C.
+     - blocker
+     - Not met: 7 pA in the left branch at ss, -20 C, vbody at 2.4 ms. Listed.
+     - ``make refcore-sweep``; ``signoff/pending``.
+   * - R29
+     - Sharing the sense current between the folding nodes leaves a random-sign inner loop gain of about 20 at 10 mA.
+     - major
+     - The sense path is removed. The 30-sample mismatch run of the loop bench at 1 mA and 10 mA was not run.
+     - loop bench at every corner; the mismatch run is listed in ``signoff/pending``.
+   * - R30
+     - With Mf's time constant near a second, a reading taken 1 % short of settled trims the part 0.9 % high.
+     - major
+     - Mf's time constant is about 40 ms and the bypass hands over within 0.2 mV. The transient trim run at tt and the stated wait were not run and are listed.
+     - ``signoff/pending`` row trim_wait.

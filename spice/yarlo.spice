@@ -1,12 +1,12 @@
 * Yarlo regulator macro
 
 * Macro with both feedback loops broken out, for loop-gain benches
-.subckt yarlo_open vin vss vout trim0 trim1 trim2 trim3 trim4 fb_divider fb_amplifier rb rb_sense
-xrefcore vin vss vcore yarlo_refcore
-xrefout vin vss vcore vref yarlo_refout
-xbias vin vss vref vbp vbpc vbnc vbn rb rb_sense yarlo_bias
-xea vin vss fb_amplifier vref gate isense vbp vbpc vbnc vbn yarlo_ea
-xpass vin gate vout isense yarlo_pass
+.subckt yarlo_open vin vss vout trim0 trim1 trim2 trim3 trim4 fb_divider fb_amplifier og og_sense
+xrefcore vin vss vcore vbn yarlo_refcore
+xrefout vin vss vcore vref vbuf vbp vbn ready yarlo_refout
+xbias vin vss vbuf vbp vbpc vbnc vbn og og_sense yarlo_bias
+xea vin vss fb_amplifier vref gate vbp vbpc vbnc vbn yarlo_ea
+xpass vin gate vout ready yarlo_pass
 xdivider vin vss vout trim0 trim1 trim2 trim3 trim4 fb_divider yarlo_divider
 
 * Output capacitor, 100 pF at 1.5 fF/um2
@@ -15,18 +15,18 @@ xcout vout vss cap_cmim w=258.2u l=258.2u
 * Estimated wire loads, from the floorplan distances between the leaves
 cwire_vcore vcore vss 10f
 cwire_vref vref vss 30f
+cwire_vbuf vbuf vss 20f
 cwire_fb_divider fb_divider vss 15f
 cwire_fb_amplifier fb_amplifier vss 15f
 cwire_gate gate vss 60f
-cwire_isense isense vss 20f
 cwire_vbp vbp vss 20f
 cwire_vbpc vbpc vss 20f
 cwire_vbnc vbnc vss 20f
 cwire_vbn vbn vss 20f
-cwire_rb rb vss 10f
+cwire_og og vss 10f
 .ends yarlo_open
 
 * Macro
 .subckt yarlo vin vss vout trim0 trim1 trim2 trim3 trim4
-xmacro vin vss vout trim0 trim1 trim2 trim3 trim4 fb fb rb rb yarlo_open
+xmacro vin vss vout trim0 trim1 trim2 trim3 trim4 fb fb og og yarlo_open
 .ends yarlo

@@ -82,7 +82,7 @@ def draw(divider):
                f"code-16 ratio near 0.04 %.\nEvery element is m= units of this one in parallel, so the tap "
                f"ratios hold over process and temperature.\nA window step is {model.STEP_PARALLEL} units "
                f"in parallel, 1/{divider.total_steps} of the {divider.resistance_total() / 1e3:.1f} kOhm "
-               f"string.\nvref {divider.vref:.3f} V: {divider.mid_steps} steps below the code-16 tap.",
+               f"string.\nvref {divider.vref:.4f} V: {divider.mid_steps} steps below the code-16 tap.",
                -1000, -1000)
     nets = string_nets(divider)
     column_height = 24

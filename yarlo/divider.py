@@ -147,7 +147,7 @@ def table(divider):
 
 
 def command_line(vref):
-    return f"python3 -m yarlo.divider --vref {vref:.3f} --write"
+    return f"python3 -m yarlo.divider --vref {vref:.4f} --write"
 
 
 def write_table(divider, path=STEP_TABLE):
@@ -186,7 +186,7 @@ def main(argv=None):
     # Write the table, then the schematic from the same design
     write_table(divider)
     print(f"wrote {STEP_TABLE.relative_to(ROOT)}")
-    subprocess.run([sys.executable, str(SCHEMATIC_SCRIPT), "--vref", f"{divider.vref:.3f}"], check=True)
+    subprocess.run([sys.executable, str(SCHEMATIC_SCRIPT), "--vref", f"{divider.vref:.4f}"], check=True)
     return 0
 
 

@@ -5,7 +5,7 @@ import ctypes.util
 import os
 from pathlib import Path
 
-from yarlo.spice import SimulationError, write_spiceinit
+from spice import SimulationError, write_spiceinit
 
 LIBRARY_NAMES = ["libngspice.so.0", "libngspice.so"]
 

@@ -67,3 +67,38 @@ Each entry is a failure met while the first cut of the regulator was designed on
 **A PWL supply with a DC value did not start from zero.** ngspice takes a source's DC value for the initial operating point of a transient, so a supply written as `dc 3.3 pwl(0 0 10u 3.3)` began the start-up transient at 3.3 V. The start-up benches now load the circuit with a DC value of 0 for the transient, and take the final value from a separate operating point.
 
 **An ideal current load defeated the operating point** whenever the loop was not yet regulating, since it drives vout negative. Every DC bench loads vout with a resistor of 1.2 V divided by the load current.
+
+## Reference, second cut
+
+The first cut's loop through hv NMOS mirrors was replaced. Three candidates for a PMOS core with cascodes on M1 and M4 were designed side by side, each on its own copy of the reference block bench (nine process and temperature points at 1.8 V and 3.3 V, 30 fixed-seed mismatch samples, 10 us ramps). Only the kept candidate's bench is committed, as `benches/refcore_sweep.py`. The figures below are from those runs on schematics. The long-against-short channel candidate returned no table in the time given to it.
+
+| Candidate | vcore, all points (V) | Worst budgeted drift | Process shift at 27 C | Mismatch sigma/mean | Line (mV/V) | vcore 1.5 ms after a 10 us ramp at ss, -20 C |
+|---|---|---|---|---|---|---|
+| First cut, NMOS mirror loop (`make refcore-sweep` on the first cut) | 0.440 to 0.563 | -5.3 % | -12.3 %, +12.2 % | not run | -0.13 to -78.7 | no start |
+| M1's junction dominant, PMOS sinks with gates on vss | 0.412 to 0.550 | -1.30 % | +1.50 %, -1.41 % | 0.31 % | 73 to 78 | -91 % |
+| p+ to n-well junction beside M3, PMOS sinks | 0.393 to 0.533 | -6.10 % | -1.24 %, +0.81 % | 0.72 % | 63 to 89 | -66 % (1.8 V) |
+| M1's junction dominant, hv NMOS sinks on vbn (kept) | 0.448 to 0.467 | -0.87 % | +1.57 %, -0.76 % | 0.45 % | 0.13 to 0.18 | -69 % (1.8 V), -65 % (3.3 V) |
+
+**A loop-free PMOS-only core cannot hold its left branch against the supply.** M4 drains vbody, so any gate or bulk node that strengthens it must sit below vbody and follow vin, and that node needs a sink of its own with the same property. The chain ends either in a zero-Vsg device, which carries femtoamperes at ss and -20 C, or in a device driven from vss, whose current changes 2.5 to 17 times between 1.8 V and 3.3 V. Both PMOS-only candidates therefore moved vcore by 63 mV/V to 89 mV/V. The kept core sinks its bias chain with hv NMOS devices on vbn from the bias generator, which carries vref/R_B and does not follow the supply. The core is still PMOS above vss, but it is no longer loop-free: vcore sets I_B and I_B sets the core's sinks. That loop is weak, because vcore moves only logarithmically with the sink current.
+
+**Widening the bias diode traded cold start-up for drift.** With MB1 in strong inversion, the 34 % rise of I_B from -20 C to 85 C (rhigh) added about 90 mV of drive to M4 when hot, and the drift was -3.4 % and +2.0 % at tt. MB1 of 8 um by 32.5 um works in weak inversion and meets the drift, but the left branch then carries only 7 pA at ss and -20 C. vbody's time constant there is 2.4 ms against 0.3 ms, and vcore is 65 % to 69 % low 1.5 ms after a 10 us ramp. It reaches its operating point after about 20 ms. This stays open.
+
+**The core's loop through the bias generator fooled the bias loop bench.** Opened at the OTA's feedback input, the bias loop gain was -15.6 at DC, because the loop og, MF, vbn, core, buffer and MA stayed closed and is positive. The bias loop is now opened between the OTA output og and the follower gate, which every loop of the bias passes through. There the DC gain is +29 dB, but the phase leads to +54 degrees at the 4.3 MHz crossing, and the margin wrapped to ±180 degrees reads -126 degrees. This stays open.
+
+## Filter and start-up
+
+**Mf with its gate on vss spanned four decades.** The second cut holds Mf's gate one Vgs above the buffer output with an NMOS replica carrying I_B/500. With Mf at 1 um by 200 um and the replica current from a 1 um by 250 um PMOS on vbp, its conductance is 6.8e-11 S to 1.13e-10 S, and vref sits within 65 uV of vbuf, at the five of nine points where the filter's own fixture (the filter and the bias generator with an ideal 0.46 V vcore) converged (tt at 85 C, ss at -20 C and 85 C, ff at 27 C and 85 C). At the other four its operating point ended in a failed transient operating point. With Cf of 3 pF the pole lies at 3 Hz to 5 Hz. A first version with a chain of 20 PMOS units for Mf and 10 PMOS for the replica current had no headroom (vgf at 0.04 V above ground) and made the operating point end in NaN.
+
+**The bias OTA coupled vin into vref through its bulk.** With MA's well on vin, vin reached vref at -57 dB at 1 kHz through about 5 fF. MA and MFB now sit in their own well on their common source, and the coupling is -116 dB with an ideal core.
+
+**The operating point failed whenever the bias read vref.** With vref, a 1e-10 S node, driving the bias OTA, whose current sets the replica and so Mf itself, Newton iteration ended in NaN at most corners. The bias now reads vbuf, the buffer's low-impedance copy of vcore, and the macro's operating point converged at tt and fast_hot from five nodesets.
+
+**A charge-injecting speed-up branch stopped the operating point converging.** A capacitor from vin into a node reset by a weak NMOS with its gate on vin left that node undetermined at DC. With a stronger reset it injected nothing in a 10 us ramp. The buffer and the bypass now do the speed-up, and the charge-injecting branch is not built.
+
+**The bypass left vref 5 mV low when it opened at 1.8 V.** The delay inverter's pull-up was weak, so the switch opened over 0.5 ms while the core still moved. The inverter now has its gates on the delay node, draws no current once the delay has run out, and the handover error is 0.1 mV to 0.2 mV. A pull-up with its gate on vss had drawn 23 uA.
+
+**The output rose with vin in a fast ramp.** The pass gate starts at vss, and vout reached 1.86 V at 13 us. A PMOS clamp holds the gate at vin until the bias has started. The peak is still 1.29 V to 1.90 V at tt, because vref follows vcore's own overshoot through the buffer and the bypass, and a slower buffer (10 nA) left 16 mV of offset from the replica current it must sink. This stays open.
+
+## Benches
+
+**Plain decks could not find the macro's operating point at every corner.** A deck with nodesets on vcore, vref, vbp, gate and vout converged at tt and fast_hot, but at slow_cold the amplifier and pass device alone, with an ideal reference and an ideal divider, failed in Newton, gmin and source stepping from exact nodesets, and fell back to a transient operating point. Options (gmin, gminfactor, reltol, abstol, itl1, KLU, rshunt) did not change it. The macro benches stay command benches that power the macro up, and the plain decks are not built.
