@@ -16,6 +16,8 @@ POWER_UP_ATTEMPTS = [
     (100e-6, SUPPLY, 0.5e-6, "gear", 3e-3),
     (100e-6, SUPPLY, 0.5e-6, "trap", 3e-3),
     (10e-6, SUPPLY, 0.5e-6, "trap", 3e-3),
+    (1e-3, SUPPLY, 0.5e-6, "gear", 4e-3),
+    (30e-6, SUPPLY, 0.1e-6, "trap", 3e-3),
     (100e-6, SUPPLY, 0.5e-6, "trap", 12e-3),
     (100e-6, SUPPLY, 0.5e-6, "gear", 25e-3),
 ]

@@ -128,16 +128,18 @@ def noise():
 def settle(macro, ramp, stop_s, step_s):
     """Start the macro from zero with a supply ramp and return vout at the end and its peak."""
     stops = []
-    # Try the other integration method when the first one stops on a too small timestep
-    for method in dict.fromkeys((macro.method, "trap", "gear")):
+    # Try the other integration method, then a shorter step, when a run stops on a too small timestep
+    attempts = [(macro.method, step_s), ("trap" if macro.method == "gear" else "gear", step_s),
+                ("trap", step_s / 5), ("gear", step_s / 5)]
+    for method, step in attempts:
         macro.method = method
         macro.start_from_zero(ramp)
-        macro.command_checked(f"tran {step_s / 5:g} {stop_s:g} 0 {step_s:g}")
+        macro.command_checked(f"tran {step / 5:g} {stop_s:g} 0 {step:g}")
         time = macro.array("time")
         if time[-1] >= 0.999 * stop_s:
             vout = macro.array("vout")
             return vout[-1], max(vout)
-        stops.append(f"{method} stopped at {time[-1] * 1e3:.3f} ms")
+        stops.append(f"{method} with {step * 1e6:g} us steps stopped at {time[-1] * 1e3:.3f} ms")
     raise SimulationError("the start-up transient did not finish: " + "; ".join(stops))
 
 
