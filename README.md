@@ -32,34 +32,34 @@ The pass stage inverts, so fb drives the amplifier's non-inverting input and vre
 
 ## Results
 
-Figures are from the schematics (xschem netlists with the kit's default junction areas, explicit ones for the core's M1, and estimated wire loads in `spice/yarlo.spice`). They come from one whole `signoff run signoff/yarlo.toml` on these circuits (779 s on 8 cores), before the last two changes to the benches' power-up retries, which touch only runs that stopped on a too small timestep. The typical column is tt, 27 C, and the last column gives the other locked corners, slow_cold (ss, 1.8 V, -20 C) and fast_hot (ff, 3.3 V, 85 C). Nothing is extracted from a layout yet. A figure over several samples or conditions is the worst of them.
+Figures are from the schematics (xschem netlists with the kit's default junction areas, explicit ones for the core's M1, and estimated wire loads in `spice/yarlo.spice`). They come from one whole `signoff run signoff/yarlo.toml` on these circuits and benches (1360 s on 8 cores, verdict SIGNOFF OPEN). The typical column is tt, 27 C, and the last column gives the other locked corners, slow_cold (ss, 1.8 V, -20 C) and fast_hot (ff, 3.3 V, 85 C). Nothing is extracted from a layout yet. A figure over several samples or conditions is the worst of them.
 
 | Row | Limit | Typical (tt) | Other corners |
 |---|---|---|---|
 | regulation_tt, untrimmed error at code 16, tt | 2.5 % | 0.050 % (met) | (tt only) |
-| regulation, untrimmed error at code 16 | 6 % | 0.050 % | fast_hot 0.41 %, slow_cold 1.19 % on 3 of 4 conditions; at 0 mA and 3.3 V the power-up stopped on a too small timestep |
-| untrimmed_spread, sigma/mean over 30 samples | 1.5 % | 0.669 % over 29 samples; sample 13 stopped on a too small timestep in its power-up | (tt only) |
-| trimmed_accuracy, error after trim, 30 samples | 2.5 % | 0.22 % | fast_hot 0.67 %; slow_cold 0.56 % on 25 samples, 5 stopped on a too small timestep in their power-up |
-| dropout_accuracy, 1.8 V and 10 mA against the trimmed value | 1 % | 0.029 % (met) | fast_hot 0.036 %, slow_cold 0.026 % |
-| phase_margin, 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 70.2 deg | fast_hot 62.8 deg; slow_cold 91.9 deg at 100 uA to 10 mA, no margin at 10 uA (negative DC loop gain) |
+| regulation, untrimmed error at code 16 | 6 % | 0.050 % (met) | fast_hot 0.41 %, slow_cold 1.20 % |
+| untrimmed_spread, sigma/mean over 30 samples | 1.5 % | 0.666 % (met) | (tt only) |
+| trimmed_accuracy, error after trim, 30 samples | 2.5 % | 0.22 % (met) | fast_hot 0.67 %, slow_cold 0.57 % |
+| dropout_accuracy, 1.8 V and 10 mA against the trimmed value | 1 % | 0.023 % (met) | fast_hot 0.033 %, slow_cold 0.024 % |
+| phase_margin, 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 70.2 deg | fast_hot 62.8 deg; slow_cold 91.9 deg from 100 uA to 10 mA, no margin at 10 uA (negative DC loop gain) |
 | bias_loop_pm | 45 deg | -126.4 deg | fast_hot -123.7 deg, slow_cold -127.1 deg (the loop gain leads by about 54 degrees at its crossing) |
 | psrr_1k, 10 mA, 1.8 V and 3.3 V | 45 dB | 51.5 dB (met) | fast_hot 53.2 dB, slow_cold 46.4 dB |
-| startup, 2 ms after a 10 us ramp to 3.3 V | 2 % | 0.058 % | fast_hot 0.039 %; slow_cold no figure (the transient stopped on a too small timestep) |
+| startup, 2 ms after a 10 us ramp to 3.3 V | 2 % | 0.058 % | fast_hot 0.039 %, slow_cold 12.6 % |
 | startup_slow_ramp, 20 ms after a 1 ms ramp | 2 % | 0.039 % | fast_hot 0.018 %, slow_cold 5.53 % |
 | quiescent, zero load, 3.3 V | 70 uA | 36.4 uA (met) | (tt only) |
 | model_agreement | 0.5 % | not built | not built |
-| noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | 300 uVrms | 101.9 uVrms | fast_hot 98.3, slow_cold 93.3 uVrms |
+| noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | 300 uVrms | 101.9 uVrms | fast_hot 98.3 uVrms, slow_cold 93.3 uVrms |
 | load_step_undershoot, 0.1 to 5 mA in 1 us (stretch) | 300 mV | 241.7 mV | fast_hot 257.9 mV, slow_cold 236.4 mV |
 
 The project adds three rows of its own in `signoff/yarlo.toml`:
 
 | Row | Limit | Typical (tt) | Other corners |
 |---|---|---|---|
-| startup_overshoot, peak output in the 10 us start-up | 1.32 V | 1.898 V at no load, 1.294 V at 120 Ohm | fast_hot 1.196 V; slow_cold no figure |
+| startup_overshoot, peak output in the 10 us start-up | 1.32 V | 1.898 V at no load, 1.294 V at 120 Ohm | fast_hot 1.721 V, slow_cold 1.903 V |
 | startup_slow_overshoot, peak output in the 1 ms start-up | 1.32 V | 1.202 V | fast_hot 1.213 V, slow_cold 1.407 V |
-| load_step_settle, settling into 1 mV after a load step at 10 uA, 1 mA and 10 mA | 100 us | 2.4 us | fast_hot 2.1 us, slow_cold 2.7 us |
+| load_step_settle, settling into 1 mV after a load step at 10 uA, 1 mA and 10 mA | 100 us | 2.4 us (met) | fast_hot 2.1 us, slow_cold 2.7 us |
 
-The verdict of that run was SIGNOFF FAIL only because `signoff/pending` had not yet been brought up to date. The error model, the layouts of yarlo_refcore and yarlo_ea, the planted faults, the corner crossings and the datasheet are not built yet.
+The error model, the layouts of yarlo_refcore and yarlo_ea, the planted faults, the corner crossings and the datasheet are not built yet.
 
 ## Pins
 
@@ -81,7 +81,7 @@ make          # netlists the leaves and prints the typical results, bench by ben
 make check    # what CI runs: the Python tests, then signoff run on every configuration in signoff/
 ```
 
-A whole `signoff run` took 13 minutes on 8 cores. The block benches run outside CI:
+A whole `signoff run` took 23 minutes on 8 cores. The block benches run outside CI:
 
 | Target | Bench | What it prints |
 |---|---|---|
@@ -95,7 +95,7 @@ The production reading is taken at code 16, 27 C, 2.5 V input and 5 mA load. `py
 
 ## How the benches reach an operating point
 
-Every macro bench is a command bench in `benches/macro.py` (the trim bench in `benches/trim.py`) that drives one ngspice session through `benches/bench.py`. It ramps the supply, lets the macro settle, keeps every node voltage as a nodeset, and runs its operating point from there. The first attempts settle for 3 ms. When the output still moves at the end, later attempts settle for 12 ms and 25 ms, and when ngspice stops on a too small timestep, they change the integration method. At slow_cold the cold reference still creeps through Mf after 25 ms, so that state is kept as the nodesets and the operating point must then lie within 6 % of 1.20 V. A result whose operating point falls back to a transient one is refused.
+Every macro bench is a command bench in `benches/macro.py` (the trim bench in `benches/trim.py`) that drives one ngspice session through `benches/bench.py`. It ramps the supply, lets the macro settle, keeps every node voltage as a nodeset, and runs its operating point from there. The first attempts settle for 3 ms. When ngspice stops on a too small timestep in the first microseconds of the ramp, later attempts change the integration method, the ramp (10 us, 100 us or 1 ms) or the largest step, and when the output still moves at the end, the last attempts settle for 12 ms and 25 ms. The start-up benches likewise retry their transient from zero with the other method and a shorter step. At slow_cold the cold reference still creeps through Mf after 25 ms, so that state is kept as the nodesets and the operating point must then lie within 6 % of 1.20 V. A result whose operating point falls back to a transient one is refused.
 
 Plain ngspice decks that find their operating point from a few nodesets were tried and are not built: at slow_cold the amplifier and pass device alone failed Newton, gmin and source stepping from exact nodesets (`doc/failures.md`).
 

@@ -70,16 +70,19 @@ Each entry is a failure met while the first cut of the regulator was designed on
 
 ## Reference, second cut
 
-The first cut's loop through hv NMOS mirrors was replaced. Three candidates for a PMOS core with cascodes on M1 and M4 were designed side by side, each on its own copy of the reference block bench (nine process and temperature points at 1.8 V and 3.3 V, 30 fixed-seed mismatch samples, 10 us ramps). Only the kept candidate's bench is committed, as `benches/refcore_sweep.py`. The figures below are from those runs on schematics. The long-against-short channel candidate returned no table in the time given to it.
+The first cut's loop through hv NMOS mirrors was replaced. Three candidates for a PMOS core with cascodes on M1 and M4 were designed side by side, each on its own copy of the reference block bench (nine process and temperature points at 1.8 V and 3.3 V, 30 fixed-seed mismatch samples, 10 us ramps). Only the kept candidate's bench is committed, as `benches/refcore_sweep.py`. The figures below are from those runs on schematics.
 
 | Candidate | vcore, all points (V) | Worst budgeted drift | Process shift at 27 C | Mismatch sigma/mean | Line (mV/V) | vcore 1.5 ms after a 10 us ramp at ss, -20 C |
 |---|---|---|---|---|---|---|
 | First cut, NMOS mirror loop (`make refcore-sweep` on the first cut) | 0.440 to 0.563 | -5.3 % | -12.3 %, +12.2 % | not run | -0.13 to -78.7 | no start |
 | M1's junction dominant, PMOS sinks with gates on vss | 0.412 to 0.550 | -1.30 % | +1.50 %, -1.41 % | 0.31 % | 73 to 78 | -91 % |
 | p+ to n-well junction beside M3, PMOS sinks | 0.393 to 0.533 | -6.10 % | -1.24 %, +0.81 % | 0.72 % | 63 to 89 | -66 % (1.8 V) |
+| Narrow against wide threshold (the long against short difference spread ±27 %), PMOS-only | about 0.36 at tt | +11.7 % | -4.56 %, +4.25 % | 1.22 % | 4 to 107 | no operating point |
 | M1's junction dominant, hv NMOS sinks on vbn (kept) | 0.448 to 0.467 | -0.87 % | +1.57 %, -0.76 % | 0.45 % | 0.13 to 0.18 | -69 % (1.8 V), -65 % (3.3 V) |
 
-**A loop-free PMOS-only core cannot hold its left branch against the supply.** M4 drains vbody, so any gate or bulk node that strengthens it must sit below vbody and follow vin, and that node needs a sink of its own with the same property. The chain ends either in a zero-Vsg device, which carries femtoamperes at ss and -20 C, or in a device driven from vss, whose current changes 2.5 to 17 times between 1.8 V and 3.3 V. Both PMOS-only candidates therefore moved vcore by 63 mV/V to 89 mV/V. The kept core sinks its bias chain with hv NMOS devices on vbn from the bias generator, which carries vref/R_B and does not follow the supply. The core is still PMOS above vss, but it is no longer loop-free: vcore sets I_B and I_B sets the core's sinks. That loop is weak, because vcore moves only logarithmically with the sink current.
+**A loop-free PMOS-only core cannot hold its left branch against the supply.** M4 drains vbody, so any gate or bulk node that strengthens it must sit below vbody and follow vin, and that node needs a sink of its own with the same property. The chain ends either in a zero-Vsg device, which carries femtoamperes at ss and -20 C, or in a device driven from vss, whose current changes 2.5 to 17 times between 1.8 V and 3.3 V. The junction candidates with PMOS sinks therefore moved vcore by 63 mV/V to 89 mV/V, and the channel candidate, with its sinks cascoded, by 4 mV/V to 107 mV/V.
+
+**The long against short channel threshold difference moves with process.** Between diodes of 10 um and 0.5 um length it is 34.9 mV (ss), 47.4 mV (tt) and 60.4 mV (ff) at 27 C, a spread of ±27 %, so cancelling a PTAT slope with it costs about ±13 % of process shift (measured +10 % to +17 %). A narrow against wide difference at 5 um length moves far less over the kit's corners (36.4 mV to 37.0 mV), but narrow fingers raised the mismatch to 1.22 %. The kept core sinks its bias chain with hv NMOS devices on vbn from the bias generator, which carries vref/R_B and does not follow the supply. The core is still PMOS above vss, but it is no longer loop-free: vcore sets I_B and I_B sets the core's sinks. That loop is weak, because vcore moves only logarithmically with the sink current.
 
 **Widening the bias diode traded cold start-up for drift.** With MB1 in strong inversion, the 34 % rise of I_B from -20 C to 85 C (rhigh) added about 90 mV of drive to M4 when hot, and the drift was -3.4 % and +2.0 % at tt. MB1 of 8 um by 32.5 um works in weak inversion and meets the drift, but the left branch then carries only 7 pA at ss and -20 C. vbody's time constant there is 2.4 ms against 0.3 ms, and vcore is 65 % to 69 % low 1.5 ms after a 10 us ramp. It reaches its operating point after about 20 ms. This stays open.
 
@@ -102,3 +105,7 @@ The first cut's loop through hv NMOS mirrors was replaced. Three candidates for 
 ## Benches
 
 **Plain decks could not find the macro's operating point at every corner.** A deck with nodesets on vcore, vref, vbp, gate and vout converged at tt and fast_hot, but at slow_cold the amplifier and pass device alone, with an ideal reference and an ideal divider, failed in Newton, gmin and source stepping from exact nodesets, and fell back to a transient operating point. Options (gmin, gminfactor, reltol, abstol, itl1, KLU, rshunt) did not change it. The macro benches stay command benches that power the macro up, and the plain decks are not built.
+
+**Power-ups stalled in their first microseconds at slow_cold.** In the first whole run, 9 of about 190 runs stopped on a too small timestep between 2 us and 50 us into the supply ramp, in every attempt of the power-up (100 us and 10 us ramps, gear and trap, 0.5 us steps). A 1 ms ramp and a 0.1 us step were added as further attempts, and the start-up benches retry with the other method and a fifth of the step. The regulation and startup benches at slow_cold then gave every figure.
+
+**The cold reference was still creeping after 25 ms.** At slow_cold the core settles in about 20 ms, after the bypass has opened, and vref then follows through Mf with its time constant of about 40 ms. No power-up settled to 0.5 mV. The last attempt's state is kept as the nodesets, and its operating point must then lie within 6 % of 1.20 V instead of within 2 mV of that state.
