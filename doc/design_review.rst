@@ -100,7 +100,7 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R17
      - Zero-Vsg hv PMOS pass 0.08 fA per square at ss, -20 C, so a cascoded zero-Vsg core carries femtoamperes, its vbody settles in seconds, and vref crawled to 0.20 V in 20 ms of a 10 us ramp.
      - blocker
-     - Every current-setting device runs at a lowered threshold. M1's bulk sits on vbody, and M4 has a gate drive from a bias chain (MB1, MB2) sunk by hv NMOS on vbn. Still open: the left branch carries 7 pA at ss, -20 C, vbody's time constant is 2.4 ms against 0.3 ms, and vcore is 65 % to 69 % low 1.5 ms after a 10 us ramp.
+     - Every current-setting device runs at a lowered threshold. M1's bulk sits on vbody, and M4 has a gate drive from a bias chain (MB1, MB2) sunk by hv NMOS on vbn. Still open: the left branch carries 7 pA at ss, -20 C, vbody's time constant is 2.4 ms against 0.3 ms, and vcore is 60 % to 69 % low 1.5 ms after a 10 us ramp (38 % at tt and -20 C).
      - ``make refcore-sweep`` (time constants and ramps); startup row at slow_cold, listed in ``signoff/pending``.
    * - R18
      - With M4's drain on vss and M1's on the stack, leakage and barrier lowering at 3 V of Vsd set the left branch, a -15 % and +10 % process shift.

@@ -134,3 +134,6 @@ N 1160 100 1140 100 {}
 N 1140 100 1140 240 {}
 T {single diode, its length sets
 the PTAT share} 1290 80 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 -130 0 1 {name=l90 lab=n1}
+C {lab_pin.sym} 800 70 0 1 {name=l91 lab=nd4}
+C {lab_pin.sym} 0 -30 0 1 {name=l92 lab=nsk}

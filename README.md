@@ -107,26 +107,26 @@ The reference core was run with the bias generator that sinks its bias chain (th
 
 | Point | vcore | vin - vbody | Left branch | Right branch | M1 source-bulk | M3 | I_B (uA) | Line (mV/V) | vin to vcore at 1 kHz (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -20 C, 1.8 V | 0.4556 | 0.4408 | 0.01 | 0.02063 | 0.009193 | 0.0008105 | 0.817 | 0.135 | -25.1 |
-| tt, -20 C, 3.3 V | 0.4558 | 0.4411 | 0.01011 | 0.02076 | 0.009301 | 0.000817 | 0.817 | 0.135 | -26.6 |
-| tt, 27 C, 1.8 V | 0.4595 | 0.3956 | 0.282 | 0.3298 | 0.2784 | 0.003605 | 0.916 | 0.152 | -31.1 |
-| tt, 27 C, 3.3 V | 0.4598 | 0.3959 | 0.2852 | 0.3316 | 0.2816 | 0.003632 | 0.917 | 0.152 | -32.8 |
-| tt, 85 C, 1.8 V | 0.4558 | 0.3268 | 5.738 | 3.539 | 5.748 | 0.01256 | 1.039 | 0.170 | -53.6 |
-| tt, 85 C, 3.3 V | 0.4560 | 0.3271 | 5.797 | 3.557 | 5.806 | 0.01264 | 1.040 | 0.170 | -55.3 |
-| ss, -20 C, 1.8 V | 0.4654 | 0.4348 | 0.007227 | 0.006488 | 0.007064 | 0.000166 | 0.668 | 0.131 | -34.0 |
-| ss, -20 C, 3.3 V | 0.4656 | 0.4351 | 0.007302 | 0.006525 | 0.007141 | 0.0001672 | 0.668 | 0.131 | -35.7 |
-| ss, 27 C, 1.8 V | 0.4668 | 0.3872 | 0.2029 | 0.1183 | 0.2019 | 0.000928 | 0.745 | 0.147 | -28.7 |
-| ss, 27 C, 3.3 V | 0.4670 | 0.3874 | 0.205 | 0.119 | 0.2041 | 0.0009343 | 0.745 | 0.147 | -30.4 |
-| ss, 85 C, 1.8 V | 0.4594 | 0.3168 | 4.151 | 1.45 | 4.169 | 0.004095 | 0.838 | 0.165 | -50.7 |
-| ss, 85 C, 3.3 V | 0.4597 | 0.3171 | 4.191 | 1.457 | 4.209 | 0.00412 | 0.839 | 0.165 | -52.5 |
-| ff, -20 C, 1.8 V | 0.4476 | 0.4493 | 0.01769 | 0.07099 | 0.01333 | 0.004356 | 1.070 | 0.147 | -23.9 |
-| ff, -20 C, 3.3 V | 0.4478 | 0.4496 | 0.0179 | 0.07147 | 0.01351 | 0.004396 | 1.070 | 0.147 | -25.4 |
-| ff, 27 C, 1.8 V | 0.4561 | 0.4089 | 0.4796 | 1.026 | 0.4635 | 0.01613 | 1.212 | 0.163 | -35.3 |
-| ff, 27 C, 3.3 V | 0.4563 | 0.4093 | 0.4856 | 1.032 | 0.4693 | 0.01627 | 1.213 | 0.163 | -37.1 |
-| ff, 85 C, 1.8 V | 0.4577 | 0.3420 | 9.386 | 9.498 | 9.364 | 0.04336 | 1.390 | 0.181 | -57.2 |
-| ff, 85 C, 3.3 V | 0.4579 | 0.3423 | 9.485 | 9.547 | 9.464 | 0.04366 | 1.392 | 0.181 | -58.9 |
+| tt, -20 C, 1.8 V | 0.4556 | 0.4408 | 0.01 | 0.02063 | 0.009193 | 0.0008105 | 0.817 | 0.133 | -21.8 |
+| tt, -20 C, 3.3 V | 0.4558 | 0.4411 | 0.01011 | 0.02076 | 0.009301 | 0.000817 | 0.817 | 0.133 | -23.4 |
+| tt, 27 C, 1.8 V | 0.4595 | 0.3956 | 0.282 | 0.3298 | 0.2784 | 0.003605 | 0.916 | 0.152 | -32.8 |
+| tt, 27 C, 3.3 V | 0.4598 | 0.3959 | 0.2852 | 0.3316 | 0.2816 | 0.003632 | 0.917 | 0.152 | -34.6 |
+| tt, 85 C, 1.8 V | 0.4557 | 0.3268 | 5.738 | 3.539 | 5.747 | 0.01256 | 1.039 | 0.170 | -56.9 |
+| tt, 85 C, 3.3 V | 0.4560 | 0.3271 | 5.796 | 3.557 | 5.806 | 0.01264 | 1.040 | 0.170 | -58.6 |
+| ss, -20 C, 1.8 V | 0.4654 | 0.4348 | 0.007227 | 0.006488 | 0.007064 | 0.000166 | 0.668 | 0.125 | -20.6 |
+| ss, -20 C, 3.3 V | 0.4655 | 0.4351 | 0.007301 | 0.006525 | 0.00714 | 0.0001672 | 0.668 | 0.125 | -22.1 |
+| ss, 27 C, 1.8 V | 0.4668 | 0.3872 | 0.2029 | 0.1183 | 0.2019 | 0.000928 | 0.745 | 0.146 | -32.0 |
+| ss, 27 C, 3.3 V | 0.4670 | 0.3874 | 0.205 | 0.119 | 0.2041 | 0.0009343 | 0.745 | 0.146 | -33.7 |
+| ss, 85 C, 1.8 V | 0.4594 | 0.3168 | 4.15 | 1.45 | 4.168 | 0.004095 | 0.838 | 0.165 | -57.6 |
+| ss, 85 C, 3.3 V | 0.4597 | 0.3171 | 4.191 | 1.457 | 4.209 | 0.00412 | 0.839 | 0.165 | -59.3 |
+| ff, -20 C, 1.8 V | 0.4476 | 0.4493 | 0.01769 | 0.07099 | 0.01333 | 0.004356 | 1.070 | 0.146 | -23.9 |
+| ff, -20 C, 3.3 V | 0.4478 | 0.4496 | 0.0179 | 0.07147 | 0.01351 | 0.004396 | 1.070 | 0.146 | -25.5 |
+| ff, 27 C, 1.8 V | 0.4561 | 0.4089 | 0.4796 | 1.026 | 0.4635 | 0.01613 | 1.212 | 0.163 | -36.2 |
+| ff, 27 C, 3.3 V | 0.4563 | 0.4093 | 0.4856 | 1.032 | 0.4693 | 0.01627 | 1.213 | 0.163 | -38.0 |
+| ff, 85 C, 1.8 V | 0.4577 | 0.3420 | 9.385 | 9.498 | 9.364 | 0.04336 | 1.390 | 0.181 | -59.0 |
+| ff, 85 C, 3.3 V | 0.4579 | 0.3423 | 9.485 | 9.547 | 9.464 | 0.04366 | 1.392 | 0.181 | -60.6 |
 
-Three candidates for the core were designed side by side, and their summary is in `doc/failures.md`. The kept core meets the drift budget at every budgeted point (-0.87 % and -0.83 % at tt, -0.30 % at ss and -20 C, +0.36 % at ff and 85 C), the process shift (+1.57 % at ss, -0.76 % at ff), the mismatch (sigma/mean 0.50 % over 30 samples at tt, 27 C, with the bias generator's own mismatch), the line figure (0.18 mV/V at worst), the current at ff and 85 C (358 nA without I_B) and the leakage into vbody (0.53 % at worst). It misses the vcore floor at ff and -20 C (0.4476 V against 0.45 V), the 0.3 ms time constant of vbody at ss and -20 C (2.4 ms, since the left branch carries 7 pA there), and the settling after a 10 us ramp at ss and -20 C (-34 % at 1.8 V and -21 % at 3.3 V at 1.5 ms). After the 10 us ramp vcore overshoots by up to 9.3 % (tt, 85 C). The rejection from vin to vcore at 1 kHz is -24 dB to -59 dB, before the filter. The core's sinks take their current from the bias generator, and the bias generator takes its reference from the core, so the core is not loop-free.
+Three candidates for the core were designed side by side, and their summary is in `doc/failures.md`. The kept core meets the drift budget at every budgeted point (-0.87 % and -0.83 % at tt, -0.30 % at ss and -20 C, +0.36 % at ff and 85 C), the process shift (+1.57 % at ss, -0.76 % at ff), the mismatch (sigma/mean 0.50 % over 30 samples at tt, 27 C, with the bias generator's own mismatch), the line figure (0.18 mV/V at worst), the current at ff and 85 C (358 nA without I_B) and the leakage into vbody (0.53 % at worst). It misses the vcore floor at ff and -20 C (0.4476 V against 0.45 V), the 0.3 ms time constant of vbody at ss and -20 C (2.4 ms, since the left branch carries 7 pA there), and the settling 1.5 ms after a 10 us ramp at ss and -20 C (-69 % at 1.8 V, -60 % at 3.3 V) and at tt and -20 C (-38 %). After the 10 us ramp vcore overshoots by up to 7.5 % (ff, 85 C). The rejection from vin to vcore at 1 kHz is -21 dB to -61 dB, before the filter. The core's sinks take their current from the bias generator, and the bias generator takes its reference from the core, so the core is not loop-free.
 
 The core's schematic:
 

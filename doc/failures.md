@@ -78,13 +78,13 @@ The first cut's loop through hv NMOS mirrors was replaced. Three candidates for 
 | M1's junction dominant, PMOS sinks with gates on vss | 0.412 to 0.550 | -1.30 % | +1.50 %, -1.41 % | 0.31 % | 73 to 78 | -91 % |
 | p+ to n-well junction beside M3, PMOS sinks | 0.393 to 0.533 | -6.10 % | -1.24 %, +0.81 % | 0.72 % | 63 to 89 | -66 % (1.8 V) |
 | Narrow against wide threshold (the long against short difference spread ±27 %), PMOS-only | about 0.36 at tt | +11.7 % | -4.56 %, +4.25 % | 1.22 % | 4 to 107 | no operating point |
-| M1's junction dominant, hv NMOS sinks on vbn (kept) | 0.448 to 0.467 | -0.87 % | +1.57 %, -0.76 % | 0.45 % | 0.13 to 0.18 | -69 % (1.8 V), -65 % (3.3 V) |
+| M1's junction dominant, hv NMOS sinks on vbn (kept, `make refcore-sweep` on the committed schematics) | 0.448 to 0.467 | -0.87 % | +1.57 %, -0.76 % | 0.50 % | 0.13 to 0.18 | -69 % (1.8 V), -60 % (3.3 V) |
 
 **A loop-free PMOS-only core cannot hold its left branch against the supply.** M4 drains vbody, so any gate or bulk node that strengthens it must sit below vbody and follow vin, and that node needs a sink of its own with the same property. The chain ends either in a zero-Vsg device, which carries femtoamperes at ss and -20 C, or in a device driven from vss, whose current changes 2.5 to 17 times between 1.8 V and 3.3 V. The junction candidates with PMOS sinks therefore moved vcore by 63 mV/V to 89 mV/V, and the channel candidate, with its sinks cascoded, by 4 mV/V to 107 mV/V.
 
 **The long against short channel threshold difference moves with process.** Between diodes of 10 um and 0.5 um length it is 34.9 mV (ss), 47.4 mV (tt) and 60.4 mV (ff) at 27 C, a spread of ±27 %, so cancelling a PTAT slope with it costs about ±13 % of process shift (measured +10 % to +17 %). A narrow against wide difference at 5 um length moves far less over the kit's corners (36.4 mV to 37.0 mV), but narrow fingers raised the mismatch to 1.22 %. The kept core sinks its bias chain with hv NMOS devices on vbn from the bias generator, which carries vref/R_B and does not follow the supply. The core is still PMOS above vss, but it is no longer loop-free: vcore sets I_B and I_B sets the core's sinks. That loop is weak, because vcore moves only logarithmically with the sink current.
 
-**Widening the bias diode traded cold start-up for drift.** With MB1 in strong inversion, the 34 % rise of I_B from -20 C to 85 C (rhigh) added about 90 mV of drive to M4 when hot, and the drift was -3.4 % and +2.0 % at tt. MB1 of 8 um by 32.5 um works in weak inversion and meets the drift, but the left branch then carries only 7 pA at ss and -20 C. vbody's time constant there is 2.4 ms against 0.3 ms, and vcore is 65 % to 69 % low 1.5 ms after a 10 us ramp. It reaches its operating point after about 20 ms. This stays open.
+**Widening the bias diode traded cold start-up for drift.** With MB1 in strong inversion, the 34 % rise of I_B from -20 C to 85 C (rhigh) added about 90 mV of drive to M4 when hot, and the drift was -3.4 % and +2.0 % at tt. MB1 of 8 um by 32.5 um works in weak inversion and meets the drift, but the left branch then carries only 7 pA at ss and -20 C. vbody's time constant there is 2.4 ms against 0.3 ms, and vcore is 60 % to 69 % low 1.5 ms after a 10 us ramp (38 % at tt and -20 C). It reaches its operating point after about 20 ms. This stays open.
 
 **The core's loop through the bias generator fooled the bias loop bench.** Opened at the OTA's feedback input, the bias loop gain was -15.6 at DC, because the loop og, MF, vbn, core, buffer and MA stayed closed and is positive. The bias loop is now opened between the OTA output og and the follower gate, which every loop of the bias passes through. There the DC gain is +29 dB, but the phase leads to +54 degrees at the 4.3 MHz crossing, and the margin wrapped to ±180 degrees reads -126 degrees. This stays open.
 
