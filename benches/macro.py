@@ -11,6 +11,8 @@ from spice import SimulationError  # noqa: E402
 
 TARGET_V = 1.2
 REGULATION_LIMIT_PCT = 6.0
+DC_HZ = 1e-6
+DC_PHASE_DEG = 10.0
 
 # Pins at code 16 and a resistive load, since an ideal current sink defeats the operating point
 CODE16 = "xdut vin 0 vout 0 0 0 0 vin yarlo\n"
@@ -51,24 +53,39 @@ def psrr():
     return macro
 
 
-def loop_gain(macro, forward, returned, source):
-    """Combine voltage and current injection into the loop gain, positive for negative feedback."""
+def combined_loop(macro, forward, returned, source, analysis):
+    """Run an AC analysis with each injection and leave their combined loop gain in 'loop'."""
     run = macro.session.command
     macro.change(inject_v=1, inject_i=0)
-    macro.command_checked("ac dec 40 1 100meg")
+    macro.command_checked(analysis)
     run("set voltage_run = $curplot")
     run(f"let ratio_v = -v({returned}) / v({forward})")
     macro.change(inject_v=0, inject_i=1)
-    macro.command_checked("ac dec 40 1 100meg")
+    macro.command_checked(analysis)
     run(f"let into_forward = -i({source})")
     run("let ratio_i = -(1 - into_forward) / into_forward")
     run("let loop = ({$voltage_run}.ratio_v * ratio_i - 1) / ({$voltage_run}.ratio_v + ratio_i + 2)")
-    gain = [abs(value) for value in macro.complex_array("loop")]
+    return macro.complex_array("loop")
+
+
+def loop_gain(macro, forward, returned, source):
+    """Combine voltage and current injection into the loop gain, positive for negative feedback."""
+    # Take the DC sign at 1 uHz, since the dominant pole can lie below 1 Hz and turn the phase there
+    dc_loop = combined_loop(macro, forward, returned, source, f"ac lin 1 {DC_HZ:g} {DC_HZ:g}")[0]
+    dc_phase = math.degrees(math.atan2(dc_loop.imag, dc_loop.real))
+    show("dc_gain_db", 20 * math.log10(abs(dc_loop)))
+    show("dc_phase_deg", dc_phase)
+    if min(abs(dc_phase), 180 - abs(dc_phase)) > DC_PHASE_DEG:
+        print(f"# the loop gain at {DC_HZ:g} Hz is not real, so its sign and the margin are undecided",
+              flush=True)
+        return
+    dc_sign = 1.0 if dc_loop.real > 0 else -1.0
+    show("dc_sign", dc_sign)
+
+    loop = combined_loop(macro, forward, returned, source, "ac dec 40 1 100meg")
+    gain = [abs(value) for value in loop]
     phase = macro.array_of("180 / pi * cph(loop)")
     frequency = macro.array_of("real(frequency)")
-    dc_sign = 1.0 if macro.complex_array("loop")[0].real > 0 else -1.0
-    show("dc_sign", dc_sign)
-    show("dc_gain_db", 20 * math.log10(gain[0]))
 
     # Find every crossing of 0 dB
     crossings = [index for index in range(1, len(gain)) if (gain[index - 1] - 1) * (gain[index] - 1) <= 0]

@@ -1,5 +1,6 @@
 """Yarlo trim bench: one reading, the procedure's code, then the trimmed output."""
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -14,6 +15,11 @@ TESTER_SUPPLY_V = 2.5
 TESTER_LOAD_A = 5e-3
 SUPPLIES_V = (1.8, 3.3)
 LOADS_A = (0.0, 10e-3)
+
+# Tester power-up: a 100 us ramp, and the transient runs on past the wait to show the trend
+TESTER_RAMP_S = 100e-6
+TESTER_STEP_S = 0.5e-6
+WAIT_STOP_SHARE = 1.5
 
 # Trim pins driven from the supply, and a resistive load, since an ideal current sink defeats
 # the operating point
@@ -42,7 +48,26 @@ def output(macro, temp, supply, load, code):
         return macro.operating_point(near=macro.powered_vout)["v(vout)"]
 
 
+def tester_wait(macro, settled, wait_s):
+    """Power up from zero as the tester does and compare the reading after the wait with the settled output."""
+    macro.start_from_zero(f"pwl(0 0 {TESTER_RAMP_S:g} {TESTER_SUPPLY_V:g})")
+    stop_s = WAIT_STOP_SHARE * wait_s
+    macro.command_checked(f"tran {TESTER_STEP_S / 5:g} {stop_s:g} 0 {TESTER_STEP_S:g}")
+    time = macro.array("time")
+    if time[-1] < 0.999 * stop_s:
+        raise SimulationError(f"the tester transient stopped at {time[-1] * 1e3:.3f} ms")
+    vout = macro.array("vout")
+    index = next(index for index, moment in enumerate(time) if moment >= wait_s)
+    show("wait_ms", wait_s * 1e3)
+    show("tester_reading_v", vout[index])
+    show("wait_error_pct", abs(vout[index] - settled) / settled * 100)
+    show("end_error_pct", abs(vout[-1] - settled) / settled * 100)
+
+
 def main():
+    parser = argparse.ArgumentParser(description="Trim one part, or time the tester's wait with --wait-ms")
+    parser.add_argument("--wait-ms", type=float, help="power up from zero and read the output after this wait")
+    arguments = parser.parse_args()
     corner_temp = float(Macro.corner_temp())
     macro = Macro(BODY, {"supply_v": TESTER_SUPPLY_V, "supply_ac": 0, "load_a": TESTER_LOAD_A,
                          **bits(trim.MID_CODE)})
@@ -53,6 +78,10 @@ def main():
     reading = macro.operating_point(near=macro.powered_vout)["v(vout)"]
     show("reading_temp_c", READING_TEMP_C)
     show("reading_v", reading)
+    if arguments.wait_ms is not None:
+        tester_wait(macro, reading, arguments.wait_ms * 1e-3)
+        macro.finish()
+        return
 
     # Pick the code
     code = trim.pick_code(f"{reading:.4f}")

@@ -11,7 +11,6 @@ C {ipin.sym} -200 -180 0 0 {name=p3 lab=vcore}
 C {opin.sym} 1550 140 0 0 {name=p4 lab=vref}
 C {opin.sym} 480 40 0 0 {name=p5 lab=vbuf}
 C {ipin.sym} -200 -340 0 0 {name=p6 lab=vbp}
-C {ipin.sym} -200 -290 0 0 {name=p7 lab=vbn}
 C {opin.sym} 2750 -200 0 0 {name=p8 lab=ready}
 N -400 -440 120 -440 {}
 N 120 -440 700 -440 {}
@@ -164,20 +163,18 @@ C {lab_pin.sym} 2290 -200 0 1 {name=l9 lab=n1}
 T {delay inverter, trips when vdel
 passes its threshold} 2290 -130 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -300 0 0 {name=RP w=8u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -300 0 0 {name=RP w=1u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2560 -300 0 0 {name=l10 lab=vbp}
 N 2600 -440 2600 -330 {}
 N 2600 -330 2600 -300 {}
 N 2600 -270 2600 -200 {}
 N 2600 -200 2600 -130 {}
 N 2600 -200 2750 -200 {}
-T {ready pull-up, 1 I_B once
-the bias has started} 2700 -330 0 0 0.2 0.2 {}
+T {ready pull-up, about I_B/40 once the
+bias has started, long for a slow edge} 2700 -330 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 2580 -100 0 0 {name=RN w=4u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 2560 -100 0 0 {name=l11 lab=vbn}
-N 2600 -100 2600 -70 {}
+C {sg13g2_pr/cap_cmim.sym} 2600 -100 0 0 {name=CR w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
 N 2600 -70 2600 300 {}
-T {ready pull-down, 0.5 I_B. ready starts at
-vss with the clamp on, and rises once the
-bias runs} 2700 -130 0 0 0.2 0.2 {}
+T {CR, 1 pF, holds ready and so the pass clamp
+low through a 10 us supply ramp. The clamp
+lets go about 0.1 ms after the bias starts} 2700 -130 0 0 0.2 0.2 {}
