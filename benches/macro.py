@@ -62,8 +62,9 @@ def combined_loop(macro, forward, returned, source, analysis):
     run(f"let ratio_v = -v({returned}) / v({forward})")
     macro.change(inject_v=0, inject_i=1)
     macro.command_checked(analysis)
+    # Count both currents into their sides, away from the injection point, as the combination needs
     run(f"let into_forward = -i({source})")
-    run("let ratio_i = -(1 - into_forward) / into_forward")
+    run("let ratio_i = (1 - into_forward) / into_forward")
     run("let loop = ({$voltage_run}.ratio_v * ratio_i - 1) / ({$voltage_run}.ratio_v + ratio_i + 2)")
     return macro.complex_array("loop")
 

@@ -86,7 +86,7 @@ The first cut's loop through hv NMOS mirrors was replaced. Three candidates for 
 
 **Widening the bias diode traded cold start-up for drift.** With MB1 in strong inversion, the 34 % rise of I_B from -20 C to 85 C (rhigh) added about 90 mV of drive to M4 when hot, and the drift was -3.4 % and +2.0 % at tt. MB1 of 8 um by 32.5 um works in weak inversion and meets the drift, but the left branch then carries only 7 pA at ss and -20 C. vbody's time constant there is 2.4 ms against 0.3 ms, and vcore is 60 % to 69 % low 1.5 ms after a 10 us ramp (38 % at tt and -20 C). It reaches its operating point after about 20 ms. This stays open.
 
-**The core's loop through the bias generator fooled the bias loop bench.** Opened at the OTA's feedback input, the bias loop gain was -15.6 at DC, because the loop og, MF, vbn, core, buffer and MA stayed closed and is positive. The bias loop is now opened between the OTA output og and the follower gate, which every loop of the bias passes through. There the DC gain is +29 dB, but the phase leads to +54 degrees at the 4.3 MHz crossing, and the margin wrapped to ±180 degrees reads -126 degrees. This stays open.
+**The core's loop through the bias generator fooled the bias loop bench.** Opened at the OTA's feedback input, the bias loop gain was -15.6 at DC, because the loop og, MF, vbn, core, buffer and MA stayed closed and is positive. The bias loop is now opened between the OTA output og and the follower gate, which every loop of the bias passes through. There the DC gain is +29 dB. The phase then seemed to lead to +54 degrees at the 4.3 MHz crossing, which was the bench's own error (see Benches).
 
 ## Filter and start-up
 
@@ -100,9 +100,15 @@ The first cut's loop through hv NMOS mirrors was replaced. Three candidates for 
 
 **The bypass left vref 5 mV low when it opened at 1.8 V.** The delay inverter's pull-up was weak, so the switch opened over 0.5 ms while the core still moved. The inverter now has its gates on the delay node, draws no current once the delay has run out, and the handover error is 0.1 mV to 0.2 mV. A pull-up with its gate on vss had drawn 23 uA.
 
-**The output rose with vin in a fast ramp.** The pass gate starts at vss, and vout reached 1.86 V at 13 us. A PMOS clamp holds the gate at vin until the bias has started. The peak is still 1.29 V to 1.90 V at tt, because vref follows vcore's own overshoot through the buffer and the bypass, and a slower buffer (10 nA) left 16 mV of offset from the replica current it must sink. This stays open.
+**The output rose with vin in a fast ramp.** The pass gate starts at vss, and vout reached 1.86 V at 13 us. A PMOS clamp was added to hold the gate at vin until the bias had started, but the peak stayed at 1.29 V to 1.90 V, and it was first read as vref following vcore's own overshoot.
+
+**The pass clamp never closed.** The clamp's control node, ready, had only the clamp's small gate to vss and the 8 um wide drain of its pull-up to vin, so the junction coupled it up with the supply, to about two thirds of vin within the first microsecond, and the clamp stayed off. The 1.90 V peak came at 7 us, while vref was still 0.03 V: the amplifier cannot slew the pass gate and its Miller capacitor with a 0.33 V/us supply ramp, so the gate lagged vin and the pass device charged the output. The pull-up is now 1 um by 20 um (about I_B/40), the pull-down is removed, and a 1 pF capacitor holds ready low. The clamp lets go about 0.13 ms after the bias starts, once the ramp is over. In `signoff sim signoff/yarlo.toml startup` (schematics) the peak is 1.237 V at no load and 1.250 V at 120 Ohm at tt, and 1.202 V and 1.224 V at fast_hot.
 
 ## Benches
+
+**The loop benches had the current-injection ratio's sign reversed.** The voltage and current injections are combined as T = (Tv·Ti - 1)/(Tv + Ti + 2), which needs Ti as the current into the return side over the current into the forward side. The bench took its negative. At the amplifier input, whose forward side draws almost no current, Ti is so large that its sign hardly matters, but at the bias loop's break, where the follower's gate is about four times the capacitance of the OTA output, the wrong sign made the loop gain lead and gave -126 degrees. A one-pole test circuit with a known loop gain showed the error, and with the sign mended the bias loop's margin is 68 to 70 degrees at the three corners (helper's scratch copy of the bench, same operating points). Holding the OTA's input or its tail on an ideal source had not changed the figure, and no circuit was changed for it.
+
+**The loop bench read a healthy loop's DC sign as negative.** It took the sign from the real part of the loop gain at 1 Hz. At slow_cold and 10 uA the DC loop gain is 143 dB with its dominant pole near 0.01 Hz, so at 1 Hz the phase is already -90.3 degrees and the real part is slightly negative. The sign is now taken from a single point at 1 uHz, where the phase is -0.002 degrees, and the bench gives no sign and no margin when the phase there is more than 10 degrees from 0 or 180. That point now gives 76.7 degrees at 1.8 V.
 
 **Plain decks could not find the macro's operating point at every corner.** A deck with nodesets on vcore, vref, vbp, gate and vout converged at tt and fast_hot, but at slow_cold the amplifier and pass device alone, with an ideal reference and an ideal divider, failed in Newton, gmin and source stepping from exact nodesets, and fell back to a transient operating point. Options (gmin, gminfactor, reltol, abstol, itl1, KLU, rshunt) did not change it. The macro benches stay command benches that power the macro up, and the plain decks are not built.
 
