@@ -7,7 +7,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists typical check test signoff refcore-sweep loop-block divider-block clean
+.PHONY: all netlists typical check test signoff refcore-sweep loop-block divider-block loop-mismatch trim-wait startup-cold clean
 
 all: netlists typical
 
@@ -51,6 +51,18 @@ loop-block: build/netlists/yarlo_bias.spice build/netlists/yarlo_ea.spice build/
 
 divider-block: build/netlists/yarlo_divider.spice
 	$(PYTHON) benches/divider_block.py
+
+# Macro runs outside CI, through signoff sim
+JOBS ?= 4
+
+loop-mismatch: netlists
+	signoff sim benches/loop_mismatch.toml loop --corner tt -j $(JOBS)
+
+trim-wait: netlists
+	signoff sim benches/trim_wait.toml trim_wait --corner tt -j $(JOBS)
+
+startup-cold: netlists
+	signoff sim signoff/yarlo.toml startup --corner tt --at temp=-20 -j $(JOBS)
 
 clean:
 	rm -rf build
