@@ -7,7 +7,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
 
-.PHONY: all netlists typical check test signoff refcore-sweep loop-block divider-block loop-mismatch trim-wait startup-cold clean
+.PHONY: all netlists typical check test signoff refcore-sweep loop-block divider-block loop-mismatch trim-wait startup-cold crossings clean
 
 all: netlists typical
 
@@ -63,6 +63,10 @@ trim-wait: netlists
 
 startup-cold: netlists
 	signoff sim signoff/yarlo.toml startup --corner tt --at temp=-20 -j $(JOBS)
+
+# Block and macro benches between the locked corners
+crossings: netlists
+	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
 clean:
 	rm -rf build

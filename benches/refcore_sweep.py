@@ -44,14 +44,23 @@ BRANCHES = {"left": "xm4", "right": "xm1", "bias": "xmb1", "bias_gc": "xmb2"}
 # terms stop the ramp with a timestep too small.
 WELL_MODEL = (".model dwell d tnom=27 level=1 tlev=2 is=4.052e-18 jsw=17.26e-18 n=1.01 xti=2.112 "
               "cj=70.13e-18 mj=0.3874 vj=0.3357 cjsw=471.3e-18 mjsw=0.3 php=0.51")
-WELLS = [("vbody_m1", "xcore.vbody", 47.1, 21.5),
-         ("vbody_m4", "xcore.vbody", 6.0, 22.1),
-         ("vcore", "vcore", 5, 7.7),
-         ("n1", "xcore.n1", 5.0, 4.2),
+# MC1 sits in the vin well, so n1 has no well of its own.
+WELLS = [("vbody_m1", "xcore.vbody", 13.5, 10.14),
+         ("vbody_m4", "xcore.vbody", 6.0, 5.2),
+         ("vcore", "vcore", 5.8, 7.7),
          ("nd4", "xcore.nd4", 5.0, 4.2),
          ("vg", "xcore.vg", 23.0, 6.0)]
 
 OPTIONS = ".options gmin=1e-15 method=gear reltol=1e-4"
+
+# Guesses of vin - vbody at 27 C and their slope per kelvin, tried in turn for the operating point
+BODY_GUESSES = ((0.40, 0.0), (0.45, 0.0011), (0.42, 0.0011), (0.48, 0.0011), (0.50, 0.0))
+
+SLOW_RAMP = 1e-3
+SLOW_SETTLE = 15e-3
+SLOW_POINT = ("ss", -20.0, 1.8)
+SLOW_FROM = 1.3
+BUDGET_SLOW_PEAK = 5.0
 
 
 def header(point, core, mismatch=False, seed=None):
@@ -65,7 +74,7 @@ def header(point, core, mismatch=False, seed=None):
 """
 
 
-def fixture(supply, point):
+def fixture(supply, point, guess=BODY_GUESSES[0]):
     wells = "\n".join(f"Vwell_{name} {node} well_{name} 0\n"
                       f"Dwell_{name} 0 well_{name} dwell area={width * length:.4g} pj={2 * (width + length):.4g}"
                       for name, node, width, length in WELLS)
@@ -78,11 +87,11 @@ Xbias vin 0 vcore vbp vbpc vbnc vbn og og yarlo_bias
 Cload vcore 0 30f
 {wells}
 {WELL_MODEL}
-.nodeset v(vcore)=0.46 v(vbn)=0.78 v(xcore.vbody)={vdd - 0.4:.3f} v(xcore.vg)={vdd - 0.87:.3f} v(xcore.vgc)={vdd - 1.2:.3f}
+.nodeset v(vcore)=0.46 v(vbn)=0.78 v(xcore.vbody)={vdd - guess[0] + guess[1] * (point.temp - 27):.3f} v(xcore.vg)={vdd - 0.87:.3f} v(xcore.vgc)={vdd - 1.2:.3f}
 """
 
 
-def operating_deck(point, core):
+def operating_deck(point, core, guess=BODY_GUESSES[0]):
     injections = "\n".join(f"Iinj_{name} 0 {node} dc 0 ac 0" for name, node in NODES.items())
     currents = "\n".join(f"let i_{name} = {DEVICE.format(device, 'ids')}" for name, device in BRANCHES.items())
     leak = " + ".join([f"abs({DEVICE.format('xm1', 'idb')})", f"abs({DEVICE.format('xm4', 'idb')})",
@@ -99,7 +108,7 @@ let c_{name} = 1 / (2 * pi * 1e6 * mag(v({NODES[name]})))
 print c_{name}
 alter @iinj_{name}[acmag] = 0""")
     impedance = "\n".join(impedance)
-    return header(point, core) + fixture(f"Vsup vsup 0 dc {point.vdd} ac 0", point) + injections + f"""
+    return header(point, core) + fixture(f"Vsup vsup 0 dc {point.vdd} ac 0", point, guess) + injections + f"""
 .control
 op
 let vcore = v(vcore)
@@ -140,6 +149,20 @@ print v_settle v_end v_peak
 """
 
 
+def slow_ramp_deck(point, core):
+    start = SLOW_FROM / point.vdd * SLOW_RAMP
+    return header(point, core) + fixture(f"Vsup vsup 0 pwl(0 0 {SLOW_RAMP:g} {point.vdd})", point) + f"""
+.control
+tran 1u {SLOW_SETTLE + 0.1e-3:g} 0 2u
+meas tran v_settle find v(vcore) at={SLOW_SETTLE:g}
+meas tran v_end find v(vcore) at={SLOW_SETTLE + 0.1e-3:g}
+meas tran v_peak max v(vcore) from={start:g} to={SLOW_SETTLE:g}
+print v_settle v_end v_peak
+.endc
+.end
+"""
+
+
 def mismatch_deck(point, core, seed):
     return header(point, core, mismatch=True, seed=seed) + fixture(f"Vsup vsup 0 dc {point.vdd}", point) + """
 .control
@@ -155,13 +178,22 @@ def simulate(task):
     kind, point, core, seed = task
     tag = f"{kind}_{point.label}" + (f"_seed{seed}" if seed is not None else "")
     folder = FOLDER / tag
-    deck = {"op": lambda: operating_deck(point, core), "ramp": lambda: ramp_deck(point, core),
-            "mismatch": lambda: mismatch_deck(point, core, seed)}[kind]()
-    values = spice.run(deck, folder, timeout=None)
-    log = (folder / "run.log").read_text()
-    if "Transient op started" in log:
-        raise spice.SimulationError(f"operating point failed in {folder}, see run.log")
-    return task, values
+    guesses = BODY_GUESSES if kind == "op" else BODY_GUESSES[:1]
+    for number, guess in enumerate(guesses, 1):
+        deck = {"op": lambda: operating_deck(point, core, guess), "ramp": lambda: ramp_deck(point, core),
+                "slow": lambda: slow_ramp_deck(point, core),
+                "mismatch": lambda: mismatch_deck(point, core, seed)}[kind]()
+        try:
+            values = spice.run(deck, folder, timeout=None)
+        except spice.SimulationError:
+            values = None
+        if values is not None and "Transient op started" not in (folder / "run.log").read_text():
+            return task, values
+
+        # try the next guess of vbody
+        if number < len(guesses):
+            print(f"  {tag}: operating point failed, retrying from vin - vbody = {guesses[number][0]:g} V", flush=True)
+    raise spice.SimulationError(f"operating point failed in {folder}, see run.log")
 
 
 def flag(ok):
@@ -184,6 +216,7 @@ def main():
     tasks = [("op", spice.Point(p, t, v), core, None) for p in PROCESSES for t in TEMPS for v in SUPPLIES]
     tasks += [("ramp", spice.Point(p, t, 3.3), core, None) for p in PROCESSES for t in TEMPS]
     tasks.append(("ramp", spice.Point("ss", -20.0, 1.8), core, None))
+    tasks.append(("slow", spice.Point(*SLOW_POINT), core, None))
     if not args.skip_mismatch:
         tasks += [("mismatch", spice.Point("tt", 27.0, 3.3), core, seed) for seed in SEEDS]
 
@@ -290,7 +323,14 @@ def main():
         peak = pct(values["v_peak"], final)
         print(f"  {process} {temp:g} C {vdd:g} V: at 1.5 ms {values['v_settle']:.4f} V ({settle:+.2f} %"
               f"{flag(abs(settle) <= BUDGET_SETTLE)}), peak {values['v_peak']:.4f} V ({peak:+.2f} %)")
-    offsets = [results[key]["v_end"] - op[key[1:4]]["vcore"] for key in results if key[0] == "ramp"]
+    values = results[("slow", *SLOW_POINT, None)]
+    final = op[SLOW_POINT]["vcore"]
+    settle = pct(values["v_settle"], final)
+    peak = pct(values["v_peak"], final)
+    print(f"{SLOW_RAMP * 1e3:g} ms ramp at {SLOW_POINT[0]} {SLOW_POINT[1]:g} C {SLOW_POINT[2]:g} V: "
+          f"at {SLOW_SETTLE * 1e3:g} ms {values['v_settle']:.4f} V ({settle:+.2f} %{flag(abs(settle) <= BUDGET_SETTLE)}), "
+          f"peak after vin passes {SLOW_FROM:g} V {values['v_peak']:.4f} V ({peak:+.2f} %{flag(peak <= BUDGET_SLOW_PEAK)})")
+    offsets = [results[key]["v_end"] - op[key[1:4]]["vcore"] for key in results if key[0] in ("ramp", "slow")]
     worst_offset = max(offsets, key=abs)
     print(f"ramp end at 1.6 ms against the operating point, worst {worst_offset * 1e3:+.3f} mV"
           f"{flag(abs(worst_offset) <= BUDGET_UNIQUE)}")

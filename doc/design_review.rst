@@ -130,7 +130,7 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R23
      - The load sense path formed an inner positive loop, the loop gain changed sign between 10 uA and 1 mA, and the bench wrapped the phase modulo 360 degrees.
      - major
-     - The sense path is removed from yarlo_ea and yarlo_pass. The loop bench sweeps from 1 Hz, prints the DC sign, wraps the margin to ±180 degrees, and prints no margin for a negative DC gain or more than one crossing. A project bench load_steps times the settling after a load step at 10 uA, 1 mA and 10 mA.
+     - The sense path is removed from yarlo_ea and yarlo_pass. The loop bench sweeps from 1 Hz, takes the DC sign from a point at 1 uHz (below the dominant pole, which lies near 0.01 Hz at 10 uA), wraps the margin to ±180 degrees, and prints no margin for a negative or undecided DC gain or more than one crossing. A project bench load_steps times the settling after a load step at 10 uA, 1 mA and 10 mA.
      - loop and load_steps benches at every corner.
    * - R24
      - Only the start-up and iq benches checked that vout regulates, so a macro stuck low could show a good PSRR.
@@ -160,10 +160,10 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R29
      - Sharing the sense current between the folding nodes leaves a random-sign inner loop gain of about 20 at 10 mA.
      - major
-     - The sense path is removed. The 30-sample mismatch run of the loop bench at 1 mA and 10 mA was not run.
-     - loop bench at every corner; the mismatch run is listed in ``signoff/pending``.
+     - The sense path is removed. Over 30 mismatch samples at tt and 3.3 V the DC loop gain is positive on every sample at 1 mA and at 10 mA, with 92.1 to 92.6 degrees of margin (``make loop-mismatch`` on the schematics).
+     - loop bench at every corner; ``make loop-mismatch`` outside CI.
    * - R30
      - With Mf's time constant near a second, a reading taken 1 % short of settled trims the part 0.9 % high.
      - major
-     - Mf's time constant is about 40 ms and the bypass hands over within 0.2 mV. The transient trim run at tt and the stated wait were not run and are listed.
-     - ``signoff/pending`` row trim_wait.
+     - Mf's time constant is about 40 ms and the bypass hands over within 0.2 mV. The tester waits 10 ms after power-up. At tt the output is then 0.053 % from its settled value (``make trim-wait`` on the schematics, a transient from zero at 2.5 V and 5 mA).
+     - ``make trim-wait`` outside CI.

@@ -3,7 +3,7 @@
 * Macro with both feedback loops broken out, for loop-gain benches
 .subckt yarlo_open vin vss vout trim0 trim1 trim2 trim3 trim4 fb_divider fb_amplifier og og_sense
 xrefcore vin vss vcore vbn yarlo_refcore
-xrefout vin vss vcore vref vbuf vbp ready yarlo_refout
+xrefout vin vss vcore vref vbuf vbp vbn ready yarlo_refout
 xbias vin vss vbuf vbp vbpc vbnc vbn og og_sense yarlo_bias
 xea vin vss fb_amplifier vref gate vbp vbpc vbnc vbn yarlo_ea
 xpass vin gate vout ready yarlo_pass

@@ -93,11 +93,11 @@ N 800 -240 800 -200 {}
 N 800 -200 800 -130 {}
 C {lab_wire.sym} 960 -200 0 0 {name=l4 lab=vbody}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -100 0 0 {name=M4 w=2.98u l=18.42u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -100 0 0 {name=M4 w=2.98u l=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 800 -130 800 -100 {}
 N 800 -70 800 70 {}
 T {sink, Vsg(MB1) less vin - vbody,
-long for a flat current} 900 -130 0 0 0.2 0.2 {}
+short so that vbody carries 15 pA at ss -20 C} 900 -130 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 780 100 0 0 {name=M4C w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 800 70 800 100 {}
@@ -105,7 +105,7 @@ N 800 130 800 240 {}
 T {cascode, holds M4 saturated
 while vin moves} 900 80 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -300 0 1 {name=M1 w=44.08u l=1.09u ng=1 m=1 as=750p ad=14.99p ps=300u pd=88.84u model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -300 0 1 {name=M1 w=10.5u l=1.09u ng=1 m=1 as=60p ad=3.57p ps=32.43u pd=21.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 1200 -420 1200 -330 {}
 N 1240 -300 1260 -300 {}
@@ -114,25 +114,26 @@ N 1200 -300 1110 -300 {}
 N 1110 -300 1110 -200 {}
 N 1110 -200 800 -200 {}
 N 1200 -270 1200 -130 {}
-T {bulk on vbody, a source junction of
-750 um2 and 300 um edge (as, ps), whose
-forward current is the CTAT term} 1290 -330 0 0 0.2 0.2 {}
+T {bulk on vbody, source drawn 10.5 um by
+5.71 um (as, ps), small so that its forward
+current density is high and vbody fast} 1290 -330 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 -100 0 0 {name=MC1 w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1160 -100 0 0 {name=l5 lab=vg}
-N 1200 -130 1200 -100 {}
 N 1200 -70 1200 0 {}
+N 1200 -100 1260 -100 {}
+N 1260 -100 1260 -300 {}
 N 1200 0 1200 70 {}
 N 1200 0 1500 0 {}
-T {cascode, keeps the M1 drain
-junction reverse biased} 1290 -130 0 0 0.2 0.2 {}
+T {cascode, bulk on vin so that
+n1 follows vin in a ramp} 1290 -130 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 100 0 0 {name=D1 w=2u l=3.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 100 0 0 {name=D1 w=2.8u l=3.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1200 70 1200 100 {}
 N 1200 130 1200 240 {}
 N 1160 100 1140 100 {}
 N 1140 100 1140 240 {}
-T {single diode, its length sets
+T {single diode, its width sets
 the PTAT share} 1290 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -130 0 1 {name=l90 lab=n1}
 C {lab_pin.sym} 800 70 0 1 {name=l91 lab=nd4}

@@ -11,6 +11,7 @@ C {ipin.sym} -200 -180 0 0 {name=p3 lab=vcore}
 C {opin.sym} 1550 140 0 0 {name=p4 lab=vref}
 C {opin.sym} 480 40 0 0 {name=p5 lab=vbuf}
 C {ipin.sym} -200 -340 0 0 {name=p6 lab=vbp}
+C {ipin.sym} -200 -290 0 0 {name=p7 lab=vbn}
 C {opin.sym} 2750 -200 0 0 {name=p8 lab=ready}
 N -400 -440 120 -440 {}
 N 120 -440 700 -440 {}
@@ -36,15 +37,16 @@ N 0 -240 120 -240 {}
 N 120 -240 240 -240 {}
 N 0 -240 0 -210 {}
 N 240 -240 240 -210 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} -20 -180 0 0 {name=BA w=20u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 -180 0 0 {name=BA w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 0 -210 0 -180 {}
 N -200 -180 -40 -180 {}
 N 0 -150 0 40 {}
 N 0 40 0 70 {}
-T {input on vcore, own n-well,
-160 um2 each for offset} -260 -150 0 0 0.2 0.2 {}
+T {input on vcore, own n-well, 16 um2.
+A larger gate coupled the tail's
+start into vcore} -260 -150 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 260 -180 0 1 {name=BB w=20u l=4u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 260 -180 0 1 {name=BB w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 240 -210 240 -180 {}
 N 280 -180 300 -180 {}
 N 300 -180 300 -120 {}
@@ -178,3 +180,64 @@ N 2600 -70 2600 300 {}
 T {CR, 1 pF, holds ready and so the pass clamp
 low through a 10 us supply ramp. The clamp
 lets go about 0.1 ms after the bias starts} 2700 -130 0 0 0.2 0.2 {}
+
+N 2600 -440 3300 -440 {}
+N 3300 -440 3600 -440 {}
+N 2600 300 3300 300 {}
+N 3300 300 3600 300 {}
+N 3600 300 3900 300 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3280 -300 0 0 {name=UP w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 3300 -440 3300 -330 {}
+N 3300 -330 3300 -300 {}
+N 3300 -270 3300 -240 {}
+N 3260 -300 3240 -300 {}
+N 3240 -300 3240 -240 {}
+N 3240 -240 3300 -240 {}
+N 3300 -240 3300 -180 {}
+N 3300 -180 3300 -130 {}
+C {lab_wire.sym} 3360 -180 0 0 {name=l13 lab=uw}
+T {supply detector diode, uw sits
+one Vsg below vin} 3390 -350 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3280 -100 0 0 {name=US w=1u l=16u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3260 -100 0 0 {name=l14 lab=vbn}
+N 3300 -100 3300 -70 {}
+N 3300 -70 3300 300 {}
+T {sink, about I_B/8, holds uw
+at vss while vin is low} 3340 -60 0 0 0.2 0.2 {}
+
+N 3300 -180 3500 -180 {}
+N 3500 -180 3500 -100 {}
+N 3500 -100 3560 -100 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 3580 -300 0 0 {name=UL w=1u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3560 -300 0 0 {name=l15 lab=vbp}
+N 3600 -440 3600 -330 {}
+N 3600 -330 3600 -300 {}
+N 3600 -270 3600 -200 {}
+N 3600 -200 3600 -130 {}
+T {pull-up, about I_B/40} 3690 -330 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3580 -100 0 0 {name=UN w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3600 -100 3600 -70 {}
+N 3600 -70 3600 300 {}
+T {trips once vin passes Vsg + Vt,
+1.5 V at ss and -20 C, 1.1 V at
+ff and 85 C} 3640 -60 0 0 0.2 0.2 {}
+
+N 3600 -200 3800 -200 {}
+N 3800 -200 3800 -100 {}
+N 3800 -100 3860 -100 {}
+C {lab_wire.sym} 3700 -200 0 0 {name=l16 lab=uu}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 3880 -100 0 0 {name=RU w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 3900 -130 3900 -200 {}
+C {lab_pin.sym} 3900 -200 0 1 {name=l17 lab=ready}
+N 3900 -100 3900 -70 {}
+N 3900 -70 3900 300 {}
+T {holds ready, and so the pass
+clamp, low while vin is under
+the threshold, so that the output
+never follows a high vref in a
+slow ramp} 3940 -60 0 0 0.2 0.2 {}
