@@ -23,11 +23,6 @@ POWER_UP_ATTEMPTS = [
 ]
 SETTLE_WINDOW = 0.8
 SETTLED_V = 0.5e-3
-# The cold reference can still creep through Mf after the longest power-up, by tens of
-# millivolts at the output. Its state is then kept as the nodesets, and the operating point
-# must lie within the regulation window (6 % of 1.20 V) instead of near that state.
-REGULATED_V = 1.2
-CREEPING_V = 72e-3
 NODESETS_PER_LINE = 8
 
 
@@ -66,7 +61,6 @@ class Macro:
         self.session = Session(self.folder)
         self.nodesets = ""
         self.method = POWER_UP_ATTEMPTS[0][3]
-        self.creeping = None
         self.tolerance_v = 2e-3
 
     @staticmethod
@@ -121,15 +115,6 @@ class Macro:
             self.session.load(self.deck("vsupply supply 0 dc {supply_v} ac {supply_ac}\nrsupply supply vin 1"))
             self.session.command(f"option temp={self.temp:g}")
             return final
-        if self.creeping is not None:
-            print("# the longest power-up had not settled, so its state is kept, and its operating point"
-                  f" must lie within {CREEPING_V * 1e3:g} mV of {REGULATED_V:g} V", flush=True)
-            self.nodesets = self.creeping[0]
-            self.powered_vout = REGULATED_V
-            self.tolerance_v = CREEPING_V
-            self.session.load(self.deck("vsupply supply 0 dc {supply_v} ac {supply_ac}\nrsupply supply vin 1"))
-            self.session.command(f"option temp={self.temp:g}")
-            return None
         self.session.write_log()
         raise SimulationError("no power-up settled: " + "; ".join(failures))
 
@@ -148,7 +133,6 @@ class Macro:
         earlier = next(index for index, value in enumerate(time) if value >= SETTLE_WINDOW * settle_s)
         drift = abs(vout[-1] - vout[earlier])
         if drift > SETTLED_V:
-            self.creeping = (self._nodesets(), vout[-1])
             raise SimulationError(f"vout still moves by {drift * 1e3:.2f} mV at the end")
 
         self.nodesets = self._nodesets()

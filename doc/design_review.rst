@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the regulator was read before any circuit was drawn, by readers who had only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and the published reference paper, and reported only faults that they could show with a failing case. A second reading of the plan, also by hand, added case S1. No circuit was simulated in either reading. Cases R17 to R30 came from a review of the first cut's circuits, which did simulate them, and of the plan revised after it. The table keeps each case, its severity (blocker, major or minor), the fix in the plan or the reason for none, and the bench or run that covers it. A run named here as not yet run has no result behind it.
+The plan of the regulator was read before any circuit was drawn, by readers who had only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and the published reference paper, and reported only faults that they could show with a failing case. A second reading of the plan, also by hand, added case S1. No circuit was simulated in either reading. Cases R17 to R30 came from a review of the first cut's circuits, which did simulate them, and of the plan revised after it. Cases R31 to R33 were met while closing the rows on the second and third cuts. The table keeps each case, its severity (blocker, major or minor), the fix in the plan or the reason for none, and the bench or run that covers it. A run named here as not yet run has no result behind it.
 
 .. list-table::
    :header-rows: 1
@@ -100,8 +100,8 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R17
      - Zero-Vsg hv PMOS pass 0.08 fA per square at ss, -20 C, so a cascoded zero-Vsg core carries femtoamperes, its vbody settles in seconds, and vref crawled to 0.20 V in 20 ms of a 10 us ramp.
      - blocker
-     - Every current-setting device runs at a lowered threshold. M1's bulk sits on vbody, and M4 has a gate drive from a bias chain (MB1, MB2) sunk by hv NMOS on vbn. Still open: the left branch carries 7 pA at ss, -20 C, vbody's time constant is 2.4 ms against 0.3 ms, and vcore is 60 % to 69 % low 1.5 ms after a 10 us ramp (38 % at tt and -20 C).
-     - ``make refcore-sweep`` (time constants and ramps); startup row at slow_cold, listed in ``signoff/pending``.
+     - Every current-setting device runs at a lowered threshold. M1's bulk sits on vbody, and M4 has a gate drive from a bias chain (MB1, MB2) sunk by hv NMOS on vbn. The third cut scales the core down (M1's source 60 um², M4 2.98 um by 1.5 um), so the left branch carries 15 pA at ss, -20 C and vbody's time constant is 0.15 ms. The macro's start-up rows are met at every corner. On the block bench alone vcore is still 51 % and 18 % low 1.5 ms after a 10 us ramp at ss, -20 C, which stays listed.
+     - ``make refcore-sweep`` (time constants and ramps); startup and startup_slow rows at every corner.
    * - R18
      - With M4's drain on vss and M1's on the stack, leakage and barrier lowering at 3 V of Vsd set the left branch, a -15 % and +10 % process shift.
      - blocker
@@ -115,17 +115,17 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R20
      - The first cut's NMOS mirror loop gave ±12 % process shift, a bistable cold state and several DC solutions, so every bench needed a power-up transient.
      - blocker
-     - The NMOS mirror loop is gone. The kept core still forms a weak loop through the bias generator's vbn, because a loop-free PMOS-only core moved vcore by 63 mV/V to 89 mV/V (``doc/failures.md``). The benches still power the macro up, since plain decks did not converge at slow_cold. Both stay open and listed.
+     - The NMOS mirror loop is gone. The kept core still forms a weak loop through the bias generator's vbn, because a loop-free PMOS-only core moved vcore by 63 mV/V to 89 mV/V (``doc/failures.md``). The benches still power the macro up: a second try at plain decks converged only with nodesets on 48 nodes, and at slow_cold only through dynamic gmin stepping. Both stay open and listed.
      - regulation at every corner; ``signoff/pending`` rows refcore_pmos_only and plain_decks.
    * - R21
      - Mf with its gate on vss spans 0.22 MOhm to 1 GOhm, so the filter pole lies at 100 Hz to 480 kHz and PSRR was 32.1 dB at tt.
      - blocker
      - Mf's gate is held one Vgs above the buffer output by an NMOS replica at I_B/500, and Cf is 3 pF. Mf conducts 6.8e-11 S to 1.13e-10 S, a pole of 3 Hz to 5 Hz, at the five points where the filter's own fixture converged (``doc/failures.md``).
-     - psrr row (51.5 dB at tt); noise row.
+     - psrr row (51.3 dB at tt, 47.0 dB at slow_cold); noise row.
    * - R22
      - The one-way kick drove vref to 0.71 V and vout to 2.05 V, and the start-up bench sampled only the last point.
      - blocker
-     - The kick is replaced by a unity-gain buffer and a two-way bypass held by a power-on delay, and a PMOS clamp holds the pass gate at vin until the bias starts. Both start-up benches print the peak, held by the project rows startup_overshoot and startup_slow_overshoot at 1.32 V. Still open: vref follows vcore's own overshoot, and the peak is 1.29 V to 1.90 V at tt in the 10 us ramp.
+     - The kick is replaced by a unity-gain buffer and a two-way bypass held by a power-on delay. A PMOS clamp holds the pass gate at vin until about 0.1 ms after the bias starts and while vin is below about 1.5 V (ss, -20 C), through a capacitor on its control node. Both start-up benches print the peak, held by the project rows startup_overshoot and startup_slow_overshoot at 1.32 V, which are met at every corner.
      - startup and startup_slow benches at every corner.
    * - R23
      - The load sense path formed an inner positive loop, the loop gain changed sign between 10 uA and 1 mA, and the bench wrapped the phase modulo 360 degrees.
@@ -150,13 +150,13 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R27
      - A one-way speed-up locks in vcore's power-up overshoot.
      - blocker
-     - Two-way bypass from the buffer, opened by the delay 1.2 ms to 1.9 ms after power-up with a 0.1 mV to 0.2 mV handover error. Open where the core has not settled at handover (slow_cold).
+     - Two-way bypass from the buffer, opened by the delay 1.2 ms to 1.9 ms after power-up with a 0.1 mV to 0.2 mV handover error. With the third cut's core the core has settled at handover at every corner.
      - startup and startup_slow benches.
    * - R28
      - A flat 10 pA floor breaks the 0.3 ms rule at ss, -20 C.
      - blocker
-     - Not met: 7 pA in the left branch at ss, -20 C, vbody at 2.4 ms. Listed.
-     - ``make refcore-sweep``; ``signoff/pending``.
+     - Met for vbody (15 pA, 0.15 ms) and vcore (0.24 ms) at ss, -20 C on the block bench, whose vcore load is 30 fF.
+     - ``make refcore-sweep``.
    * - R29
      - Sharing the sense current between the folding nodes leaves a random-sign inner loop gain of about 20 at 10 mA.
      - major
@@ -167,3 +167,19 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
      - major
      - Mf's time constant is about 40 ms and the bypass hands over within 0.2 mV. The tester waits 10 ms after power-up. At tt the output is then 0.053 % from its settled value (``make trim-wait`` on the schematics, a transient from zero at 2.5 V and 5 mA).
      - ``make trim-wait`` outside CI.
+   * - R31
+     - The loop benches combined voltage and current injection with the current ratio's sign reversed, so the bias loop seemed to lead by 54 degrees and read -126 degrees of margin.
+     - major
+     - The current into the return side is counted with its own sign. A one-pole test circuit with a known loop gain gave the same answer as the exact one with the mended sign. The bias loop's margin is 68.1 to 69.9 degrees.
+     - loop and bias_loop benches at every corner.
+   * - R32
+     - The pass clamp's control node was coupled up with the supply through its pull-up's drain, so the clamp never held the gate, and the output reached 1.90 V in the 10 us ramp at tt.
+     - blocker
+     - A 1 pF capacitor holds the node low, the pull-up is a 1 um by 20 um device on vbp, and a supply detector keeps the clamp on below about 1.5 V of vin. The peak is 1.27 V at tt and 1.31 V at worst (slow_cold, 1 ms ramp).
+     - startup and startup_slow benches, rows startup_overshoot and startup_slow_overshoot.
+   * - R33
+     - With the resistors at the opposite corner to the transistors, the untrimmed output lands 7.14 % high (ss, bcs) and 6.96 % low (ff, wcs), outside the 6 % trim window, because the core's sinks follow I_B = vbuf/R_B.
+     - blocker
+     - Not mended: the core's sink current must stop following rhigh. Listed as crossing_passives.
+     - ``make crossings``.
+

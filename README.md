@@ -2,7 +2,7 @@
 
 Yarlo is a trimmed 1.20 V, 10 mA low-dropout regulator hard macro for IHP SG13G2. It runs from a raw input of 1.8 V to 3.3 V, needs no external capacitor (100 pF of cap_cmim sits on the output), and is built only from sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors. Its reference is a nanoampere core in which the forward-biased bulk of the current-setting transistor M1 lowers its threshold. A 5-bit tap on the feedback divider is set once in production from a single reading of the output.
 
-This is the second cut at transistor level, on schematics. Its reference is a PMOS body-effect core whose bias chain is sunk by hv NMOS devices from the bias generator, a buffered Mf-Cf filter whose pseudo-resistor is held by a replica, a bypass that a power-on delay opens, and an amplifier and pass device without a load sense path. What is still open is listed in `signoff/pending` and in the tables below.
+This is the third cut at transistor level, on schematics. Its reference is a PMOS body-effect core whose bias chain is sunk by hv NMOS devices from the bias generator, a buffered Mf-Cf filter whose pseudo-resistor is held by a replica, a bypass that a power-on delay opens, a pass-gate clamp held by a supply detector and a short delay, and an amplifier and pass device without a load sense path. Every locked row built so far is met at tt, slow_cold and fast_hot. What is still open is listed in `signoff/pending` and below.
 
 ## Block diagram
 
@@ -32,34 +32,50 @@ The pass stage inverts, so fb drives the amplifier's non-inverting input and vre
 
 ## Results
 
-Figures are from the schematics (xschem netlists with the kit's default junction areas, explicit ones for the core's M1, and estimated wire loads in `spice/yarlo.spice`). They come from one whole `signoff run signoff/yarlo.toml` on these circuits and benches (1360 s on 8 cores, verdict SIGNOFF OPEN). The typical column is tt, 27 C, and the last column gives the other locked corners, slow_cold (ss, 1.8 V, -20 C) and fast_hot (ff, 3.3 V, 85 C). Nothing is extracted from a layout yet. A figure over several samples or conditions is the worst of them.
+Figures are from the schematics (xschem netlists with the kit's default junction areas, explicit ones for the core's M1, and estimated wire loads in `spice/yarlo.spice`). They come from one whole `signoff run signoff/yarlo.toml` on these circuits and benches (768 s on 8 cores, verdict SIGNOFF OPEN, 14 of 15 items of the specification passed, the planted fault caught). The typical column is tt, 27 C, and the last column gives the other locked corners, slow_cold (ss, 1.8 V, -20 C) and fast_hot (ff, 3.3 V, 85 C). Nothing is extracted from a layout yet. A figure over several samples or conditions is the worst of them.
 
 | Row | Limit | Typical (tt) | Other corners |
 |---|---|---|---|
-| regulation_tt, untrimmed error at code 16, tt | 2.5 % | 0.050 % (met) | (tt only) |
-| regulation, untrimmed error at code 16 | 6 % | 0.050 % (met) | fast_hot 0.41 %, slow_cold 1.20 % |
-| untrimmed_spread, sigma/mean over 30 samples | 1.5 % | 0.666 % (met) | (tt only) |
-| trimmed_accuracy, error after trim, 30 samples | 2.5 % | 0.22 % (met) | fast_hot 0.67 %, slow_cold 0.57 % |
-| dropout_accuracy, 1.8 V and 10 mA against the trimmed value | 1 % | 0.023 % (met) | fast_hot 0.033 %, slow_cold 0.024 % |
-| phase_margin, 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 70.2 deg | fast_hot 62.8 deg; slow_cold 91.9 deg from 100 uA to 10 mA, no margin at 10 uA (negative DC loop gain) |
-| bias_loop_pm | 45 deg | -126.4 deg | fast_hot -123.7 deg, slow_cold -127.1 deg (the loop gain leads by about 54 degrees at its crossing) |
-| psrr_1k, 10 mA, 1.8 V and 3.3 V | 45 dB | 51.5 dB (met) | fast_hot 53.2 dB, slow_cold 46.4 dB |
-| startup, 2 ms after a 10 us ramp to 3.3 V | 2 % | 0.058 % | fast_hot 0.039 %, slow_cold 12.6 % |
-| startup_slow_ramp, 20 ms after a 1 ms ramp | 2 % | 0.039 % | fast_hot 0.018 %, slow_cold 5.53 % |
-| quiescent, zero load, 3.3 V | 70 uA | 36.4 uA (met) | (tt only) |
+| regulation_tt, untrimmed error at code 16, tt | 2.5 % | 0.104 % (met) | (tt only) |
+| regulation, untrimmed error at code 16 | 6 % | 0.104 % (met) | fast_hot 0.27 %, slow_cold 2.02 % |
+| untrimmed_spread, sigma/mean over 30 samples | 1.5 % | 0.833 % (met) | (tt only) |
+| trimmed_accuracy, error after trim, 30 samples | 2.5 % | 0.21 % (met) | fast_hot 1.06 %, slow_cold 0.32 % |
+| dropout_accuracy, 1.8 V and 10 mA against the trimmed value | 1 % | 0.028 % (met) | fast_hot 0.042 %, slow_cold 0.020 % |
+| phase_margin, 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 66.8 deg (met) | fast_hot 58.7 deg, slow_cold 73.1 deg |
+| bias_loop_pm | 45 deg | 68.5 deg (met) | fast_hot 69.9 deg, slow_cold 68.1 deg |
+| psrr_1k, 10 mA, 1.8 V and 3.3 V | 45 dB | 51.3 dB (met) | fast_hot 53.0 dB, slow_cold 47.0 dB |
+| startup, 2 ms after a 10 us ramp to 3.3 V | 2 % | 0.048 % (met) | fast_hot 0.049 %, slow_cold 0.0017 % |
+| startup_slow_ramp, 20 ms after a 1 ms ramp | 2 % | 0.032 % (met) | fast_hot 0.024 %, slow_cold 0.029 % |
+| quiescent, zero load, 3.3 V | 70 uA | 35.9 uA (met) | (tt only) |
 | model_agreement | 0.5 % | not built | not built |
-| noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | 300 uVrms | 101.9 uVrms | fast_hot 98.3 uVrms, slow_cold 93.3 uVrms |
-| load_step_undershoot, 0.1 to 5 mA in 1 us (stretch) | 300 mV | 241.7 mV | fast_hot 257.9 mV, slow_cold 236.4 mV |
+| noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | 300 uVrms | 92.7 uVrms | fast_hot 99.8 uVrms, slow_cold 84.9 uVrms |
+| load_step_undershoot, 0.1 to 5 mA in 1 us (stretch) | 300 mV | 242.2 mV | fast_hot 258.5 mV, slow_cold 236.4 mV |
 
 The project adds three rows of its own in `signoff/yarlo.toml`:
 
 | Row | Limit | Typical (tt) | Other corners |
 |---|---|---|---|
-| startup_overshoot, peak output in the 10 us start-up | 1.32 V | 1.898 V at no load, 1.294 V at 120 Ohm | fast_hot 1.721 V, slow_cold 1.903 V |
-| startup_slow_overshoot, peak output in the 1 ms start-up | 1.32 V | 1.202 V | fast_hot 1.213 V, slow_cold 1.407 V |
+| startup_overshoot, peak output in the 10 us start-up, no load and 120 Ohm | 1.32 V | 1.271 V (met) | fast_hot 1.237 V, slow_cold 1.284 V |
+| startup_slow_overshoot, peak output in the 1 ms start-up | 1.32 V | 1.234 V (met) | fast_hot 1.212 V, slow_cold 1.308 V |
 | load_step_settle, settling into 1 mV after a load step at 10 uA, 1 mA and 10 mA | 100 us | 2.4 us (met) | fast_hot 2.1 us, slow_cold 2.7 us |
 
-The error model, the layouts of yarlo_refcore and yarlo_ea, the planted faults, the corner crossings and the datasheet are not built yet.
+The configuration also plants one circuit fault, `tests/faults/filter_cap_on_vin.patch`, which returns Cf to vin instead of vss. The sign-off applies it to a copy and checks that psrr_1k then fails (at tt it reads -8.2 dB).
+
+The error model, the layouts of yarlo_refcore and yarlo_ea, the second circuit fault, the layout fault and the datasheet are not built yet.
+
+## Crossings
+
+`make crossings` runs each block's shortest bench once at five combinations between the locked corners, outside CI: the reference core's fixture, the divider block bench, and the macro benches for regulation, loop, psrr, bias loop and the 10 us start-up at no load. The table below is from one run on these schematics (50 runs in 223 s on 6 cores). The start-up bench ramps to 3.3 V in every case.
+
+| Case | vcore (V) | vcore from 27 C | Left branch (nA) | vin - vbody (V) | Divider bench | Regulation, 0 mA | Regulation, 10 mA | Phase margin, 10 uA | Phase margin, 10 mA | PSRR, 1 kHz, 10 mA | Bias loop | Start-up settling | Start-up peak |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_hot_low (ss, wcs, 85 C, 1.8 V) | 0.4553 | -1.73 % | 8.851 | 0.4178 | PASS, -0.00030 step, open code 16 | 0.25 % (met) | 0.24 % (met) | 67.9 deg (met) | 91.2 deg (met) | 48.6 dB (met) | 71.7 deg (met) | 0.014 % (met) | 1.213 V (met) |
+| ff_cold_high (ff, bcs, -20 C, 3.3 V) | 0.4378 | -2.68 % | 0.04822 | 0.5130 | PASS, -0.00030 step, open code 16 | 3.70 % (met) | 3.70 % (met) | 64.7 deg (met) | 91.0 deg (met) | 53.7 dB (met) | 67.0 deg (met) | 0.067 % (met) | 1.179 V (met) |
+| ff_hot_low (ff, bcs, 85 C, 1.8 V) | 0.4528 | +0.72 % | 22.16 | 0.4459 | PASS, -0.00030 step, open code 16 | 0.25 % (met) | 0.27 % (met) | 58.7 deg (met) | 88.2 deg (met) | 53.0 dB (met) | 70.9 deg (met) | 0.049 % (met) | 1.212 V (met) |
+| ss_bcs (ss, bcs, -20 C, 1.8 V) | 0.4871 | -0.74 % | 0.05416 | 0.5357 | PASS, -0.00030 step, open code 16 | 7.14 % (missed) | 7.14 % (missed) | 64.1 deg (met) | 89.4 deg (met) | 49.8 dB (met) | 68.2 deg (met) | no figure (final value 1.2863 V is off regulation, start-up not judged) | no figure (final value 1.2863 V is off regulation, start-up not judged) |
+| ff_wcs (ff, wcs, 85 C, 3.3 V) | 0.4226 | -0.69 % | 6.916 | 0.4094 | PASS, -0.00030 step, open code 16 | 6.96 % (missed) | 6.96 % (missed) | 68.0 deg (met) | 92.3 deg (met) | 49.2 dB (met) | 70.1 deg (met) | no figure (final value 1.1165 V is off regulation, start-up not judged) | no figure (final value 1.1165 V is off regulation, start-up not judged) |
+
+The macro misses the regulation window where the passives sit at the opposite corner to the transistors: 7.14 % high at ss with bcs resistors and 6.96 % low at ff with wcs. The core's sinks carry I_B = vbuf/R_B, so the rhigh corner moves M4's drive, and vcore moves by +5.0 % (ss, 0.4871 V against 0.4639 V with wcs) and -6.8 % (ff, 0.4226 V against 0.4532 V with bcs) when the resistors swap corners. The start-up figures there are not judged, because the final value is off regulation. Both cases are listed in `signoff/pending` (crossing_passives).
 
 ## Pins
 
@@ -81,23 +97,29 @@ make          # netlists the leaves and prints the typical results, bench by ben
 make check    # what CI runs: the Python tests, then signoff run on every configuration in signoff/
 ```
 
-A whole `signoff run` took 23 minutes on 8 cores. The block benches run outside CI:
+A whole `signoff run` took 13 minutes on 8 cores. These runs are outside CI:
 
 | Target | Bench | What it prints |
 |---|---|---|
 | `make refcore-sweep` | `benches/refcore_sweep.py` | the reference at tt, ss and ff, each at -20 C, 27 C and 85 C |
-| `make loop-block` | `benches/loop_block.py` | bias, amplifier and pass device with an ideal reference (not run on the second cut) |
+| `make loop-block` | `benches/loop_block.py` | bias, amplifier and pass device with an ideal reference (not run since the second cut) |
 | `make divider-block` | `benches/divider_block.py` | all 32 codes against the step table, pin pulls and leakage |
+| `make crossings` | `benches/crossings.py` | the shortest benches at five corner crossings (table above) |
+| `make loop-mismatch` | `benches/loop_mismatch.toml` | the loop's DC sign and margin over 30 mismatch samples at 1 mA and 10 mA, tt, 3.3 V |
+| `make trim-wait` | `benches/trim_wait.toml` | the tester's reading 10 ms after power-up against the settled output, tt |
+| `make startup-cold` | `signoff/yarlo.toml` | the 10 us start-up at tt and -20 C |
 
 ## Trim
 
-The production reading is taken at code 16, 27 C, 2.5 V input and 5 mA load. `python3 -m yarlo.trim READING` prints the code whose predicted output lies nearest 1.20 V, from the step table `yarlo/steps.csv`. A missing, garbled or out-of-window reading (outside 1.130 V to 1.274 V, judged to 1 mV) is refused with a non-zero exit and no code. The step table is generated from the divider model by `python3 -m yarlo.divider --vref 0.4617 --write`, which also types out `xschem/yarlo_divider.sch`. The value 0.4617 V is vref at tt, derived from the output of the regulation bench at code 16 at tt, so the untrimmed output sits near 1.20 V at tt.
+The production reading is taken at code 16, 27 C, 2.5 V input and 5 mA load. `python3 -m yarlo.trim READING` prints the code whose predicted output lies nearest 1.20 V, from the step table `yarlo/steps.csv`. A missing, garbled or out-of-window reading (outside 1.130 V to 1.274 V, judged to 1 mV) is refused with a non-zero exit and no code. The step table is generated from the divider model by `python3 -m yarlo.divider --vref 0.4569 --write`, which also types out `xschem/yarlo_divider.sch`. The value 0.4569 V is vref at tt, derived from the output of the regulation bench at code 16 at tt, so the untrimmed output sits near 1.20 V at tt.
+
+The tester waits 10 ms after power-up before the reading. In `make trim-wait` (a transient from zero at tt, 2.5 V and 5 mA, schematics) the output is then 0.053 % from its settled value, against the 0.1 % that the trim allows.
 
 ## How the benches reach an operating point
 
-Every macro bench is a command bench in `benches/macro.py` (the trim bench in `benches/trim.py`) that drives one ngspice session through `benches/bench.py`. It ramps the supply, lets the macro settle, keeps every node voltage as a nodeset, and runs its operating point from there. The first attempts settle for 3 ms. When ngspice stops on a too small timestep in the first microseconds of the ramp, later attempts change the integration method, the ramp (10 us, 100 us or 1 ms) or the largest step, and when the output still moves at the end, the last attempts settle for 12 ms and 25 ms. The start-up benches likewise retry their transient from zero with the other method and a shorter step. At slow_cold the cold reference still creeps through Mf after 25 ms, so that state is kept as the nodesets and the operating point must then lie within 6 % of 1.20 V. A result whose operating point falls back to a transient one is refused.
+Every macro bench is a command bench in `benches/macro.py` (the trim bench in `benches/trim.py`) that drives one ngspice session through `benches/bench.py`. It ramps the supply, lets the macro settle, keeps every node voltage as a nodeset, and runs its operating point from there. The first attempts settle for 3 ms. When ngspice stops on a too small timestep in the first microseconds of the ramp, later attempts change the integration method, the ramp (10 us, 100 us or 1 ms) or the largest step, and when the output still moves at the end, the last attempts settle for 12 ms and 25 ms. The start-up benches likewise retry their transient from zero with the other method and a shorter step. A power-up whose output still moves after the longest attempt is a failure, and the bench gives no figure. A result whose operating point falls back to a transient one is refused.
 
-Plain ngspice decks that find their operating point from a few nodesets were tried and are not built: at slow_cold the amplifier and pass device alone failed Newton, gmin and source stepping from exact nodesets (`doc/failures.md`).
+Plain ngspice decks were tried twice and are not built. The second attempt found the regulation and psrr operating points at all three corners, but only with nodesets on 48 nodes, and at slow_cold only through dynamic gmin stepping (`doc/failures.md`).
 
 Every macro bench prints its figures only when its operating point lies within 6 % of 1.20 V. The start-up benches compare the output 2 ms (or 20 ms) after a ramp from zero with the regulated operating point, and also print the peak output. DC loads are resistors of 1.2 V divided by the load current, because an ideal current sink drives vout negative while the loop is not regulating. The configuration sets gmin to 1e-15 S, under the filter's conductance of about 1e-10 S.
 
@@ -107,26 +129,36 @@ The reference core was run with the bias generator that sinks its bias chain (th
 
 | Point | vcore | vin - vbody | Left branch | Right branch | M1 source-bulk | M3 | I_B (uA) | Line (mV/V) | vin to vcore at 1 kHz (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -20 C, 1.8 V | 0.4556 | 0.4408 | 0.01 | 0.02063 | 0.009193 | 0.0008105 | 0.817 | 0.133 | -21.8 |
-| tt, -20 C, 3.3 V | 0.4558 | 0.4411 | 0.01011 | 0.02076 | 0.009301 | 0.000817 | 0.817 | 0.133 | -23.4 |
-| tt, 27 C, 1.8 V | 0.4595 | 0.3956 | 0.282 | 0.3298 | 0.2784 | 0.003605 | 0.916 | 0.152 | -32.8 |
-| tt, 27 C, 3.3 V | 0.4598 | 0.3959 | 0.2852 | 0.3316 | 0.2816 | 0.003632 | 0.917 | 0.152 | -34.6 |
-| tt, 85 C, 1.8 V | 0.4557 | 0.3268 | 5.738 | 3.539 | 5.747 | 0.01256 | 1.039 | 0.170 | -56.9 |
-| tt, 85 C, 3.3 V | 0.4560 | 0.3271 | 5.796 | 3.557 | 5.806 | 0.01264 | 1.040 | 0.170 | -58.6 |
-| ss, -20 C, 1.8 V | 0.4654 | 0.4348 | 0.007227 | 0.006488 | 0.007064 | 0.000166 | 0.668 | 0.125 | -20.6 |
-| ss, -20 C, 3.3 V | 0.4655 | 0.4351 | 0.007301 | 0.006525 | 0.00714 | 0.0001672 | 0.668 | 0.125 | -22.1 |
-| ss, 27 C, 1.8 V | 0.4668 | 0.3872 | 0.2029 | 0.1183 | 0.2019 | 0.000928 | 0.745 | 0.146 | -32.0 |
-| ss, 27 C, 3.3 V | 0.4670 | 0.3874 | 0.205 | 0.119 | 0.2041 | 0.0009343 | 0.745 | 0.146 | -33.7 |
-| ss, 85 C, 1.8 V | 0.4594 | 0.3168 | 4.15 | 1.45 | 4.168 | 0.004095 | 0.838 | 0.165 | -57.6 |
-| ss, 85 C, 3.3 V | 0.4597 | 0.3171 | 4.191 | 1.457 | 4.209 | 0.00412 | 0.839 | 0.165 | -59.3 |
-| ff, -20 C, 1.8 V | 0.4476 | 0.4493 | 0.01769 | 0.07099 | 0.01333 | 0.004356 | 1.070 | 0.146 | -23.9 |
-| ff, -20 C, 3.3 V | 0.4478 | 0.4496 | 0.0179 | 0.07147 | 0.01351 | 0.004396 | 1.070 | 0.146 | -25.5 |
-| ff, 27 C, 1.8 V | 0.4561 | 0.4089 | 0.4796 | 1.026 | 0.4635 | 0.01613 | 1.212 | 0.163 | -36.2 |
-| ff, 27 C, 3.3 V | 0.4563 | 0.4093 | 0.4856 | 1.032 | 0.4693 | 0.01627 | 1.213 | 0.163 | -38.0 |
-| ff, 85 C, 1.8 V | 0.4577 | 0.3420 | 9.385 | 9.498 | 9.364 | 0.04336 | 1.390 | 0.181 | -59.0 |
-| ff, 85 C, 3.3 V | 0.4579 | 0.3423 | 9.485 | 9.547 | 9.464 | 0.04366 | 1.392 | 0.181 | -60.6 |
+| tt, -20 C, 1.8 V | 0.4512 | 0.5106 | 0.02282 | 0.02438 | 0.01629 | 0.006537 | 0.809 | 0.144 | -22.7 |
+| tt, -20 C, 3.3 V | 0.4514 | 0.5108 | 0.02307 | 0.02453 | 0.01649 | 0.006591 | 0.810 | 0.144 | -24.2 |
+| tt, 27 C, 1.8 V | 0.4547 | 0.4791 | 0.5775 | 0.3992 | 0.549 | 0.02859 | 0.906 | 0.164 | -45.9 |
+| tt, 27 C, 3.3 V | 0.4550 | 0.4794 | 0.5842 | 0.4016 | 0.5554 | 0.02881 | 0.908 | 0.164 | -47.5 |
+| tt, 85 C, 1.8 V | 0.4509 | 0.4287 | 12.65 | 4.432 | 12.55 | 0.0981 | 1.028 | 0.207 | -65.8 |
+| tt, 85 C, 3.3 V | 0.4512 | 0.4291 | 12.79 | 4.459 | 12.7 | 0.09881 | 1.029 | 0.207 | -66.3 |
+| ss, -20 C, 1.8 V | 0.4639 | 0.5070 | 0.01526 | 0.008394 | 0.01387 | 0.001393 | 0.666 | 0.134 | -24.0 |
+| ss, -20 C, 3.3 V | 0.4641 | 0.5073 | 0.01542 | 0.008444 | 0.01402 | 0.001403 | 0.666 | 0.134 | -25.4 |
+| ss, 27 C, 1.8 V | 0.4633 | 0.4709 | 0.4086 | 0.1484 | 0.4014 | 0.007187 | 0.739 | 0.156 | -41.8 |
+| ss, 27 C, 3.3 V | 0.4635 | 0.4712 | 0.4129 | 0.1493 | 0.4057 | 0.007236 | 0.740 | 0.156 | -43.4 |
+| ss, 85 C, 1.8 V | 0.4553 | 0.4178 | 8.851 | 1.843 | 8.825 | 0.0307 | 0.830 | 0.198 | -62.9 |
+| ss, 85 C, 3.3 V | 0.4556 | 0.4181 | 8.947 | 1.853 | 8.921 | 0.03091 | 0.832 | 0.198 | -64.0 |
+| ff, -20 C, 1.8 V | 0.4375 | 0.5127 | 0.04765 | 0.07043 | 0.01792 | 0.02973 | 1.046 | 0.187 | -26.9 |
+| ff, -20 C, 3.3 V | 0.4378 | 0.5130 | 0.04822 | 0.07096 | 0.01819 | 0.03003 | 1.047 | 0.187 | -28.6 |
+| ff, 27 C, 1.8 V | 0.4496 | 0.4915 | 1.013 | 1.189 | 0.8866 | 0.1263 | 1.195 | 0.184 | -51.1 |
+| ff, 27 C, 3.3 V | 0.4499 | 0.4919 | 1.026 | 1.197 | 0.8983 | 0.1274 | 1.196 | 0.184 | -52.8 |
+| ff, 85 C, 1.8 V | 0.4528 | 0.4459 | 22.16 | 11.95 | 21.82 | 0.3464 | 1.376 | 0.233 | -67.8 |
+| ff, 85 C, 3.3 V | 0.4532 | 0.4462 | 22.45 | 12.02 | 22.1 | 0.349 | 1.378 | 0.233 | -67.2 |
 
-Three candidates for the core were designed side by side, and their summary is in `doc/failures.md`. The kept core meets the drift budget at every budgeted point (-0.87 % and -0.83 % at tt, -0.30 % at ss and -20 C, +0.36 % at ff and 85 C), the process shift (+1.57 % at ss, -0.76 % at ff), the mismatch (sigma/mean 0.50 % over 30 samples at tt, 27 C, with the bias generator's own mismatch), the line figure (0.18 mV/V at worst), the current at ff and 85 C (358 nA without I_B) and the leakage into vbody (0.53 % at worst). It misses the vcore floor at ff and -20 C (0.4476 V against 0.45 V), the 0.3 ms time constant of vbody at ss and -20 C (2.4 ms, since the left branch carries 7 pA there), and the settling 1.5 ms after a 10 us ramp at ss and -20 C (-69 % at 1.8 V, -60 % at 3.3 V) and at tt and -20 C (-38 %). After the 10 us ramp vcore overshoots by up to 7.5 % (ff, 85 C). The rejection from vin to vcore at 1 kHz is -21 dB to -61 dB, before the filter. The core's sinks take their current from the bias generator, and the bias generator takes its reference from the core, so the core is not loop-free.
+The third cut scales the second cut's core down (M1's source area from 750 um² to 60 um², M4 from 18.42 um to 1.5 um long, D1 2.8 um wide, MC1's bulk on vin), so that vbody settles in 0.15 ms at ss and -20 C. It meets the drift budget at every budgeted point (-0.79 % and -0.85 % at tt, +0.13 % at ss and -20 C, +0.74 % at ff and 85 C), the process shift (+1.88 % at ss, -1.13 % at ff), the mismatch (sigma/mean 0.56 % over 30 samples at tt, 27 C, with the bias generator's own mismatch), the line figure (0.23 mV/V at worst), the current at ff and 85 C (370 nA without I_B), the leakage into vbody (0.06 % at worst) and the time constants at ss and -20 C (vcore 0.24 ms, vbody 0.15 ms). It misses the vcore floor at ff and -20 C (0.4375 V against 0.45 V), and on this bench alone, whose vcore load is 30 fF, vcore is still 51 % (1.8 V) and 18 % (3.3 V) low 1.5 ms after a 10 us ramp at ss and -20 C. In the macro the same ramp settles (startup row), because the bias start lifts vcore above its final value and D1 brings it down quickly. The 1 ms ramp at ss and -20 C settles and never overshoots once vin passes 1.3 V. The rejection from vin to vcore at 1 kHz is -23 dB to -68 dB, before the filter. The core's sinks take their current from the bias generator, and the bias generator takes its reference from the core, so the core is not loop-free.
+
+Four designs of the core were compared on copies of this bench (schematics, second cut). Their full tables and the failures behind them are in `doc/failures.md`:
+
+| Candidate | vcore, all points (V) | Worst budgeted drift | Process shift at 27 C | Mismatch | Line (mV/V) | 1.5 ms after a 10 us ramp at ss, -20 C |
+|---|---|---|---|---|---|---|
+| M1's junction dominant, PMOS sinks with gates on vss | 0.412 to 0.550 | -1.30 % | +1.50 %, -1.41 % | 0.31 % | 73 to 78 | -91 % |
+| p+ to n-well junction beside M3, PMOS sinks | 0.393 to 0.533 | -6.10 % | -1.24 %, +0.81 % | 0.72 % | 63 to 89 | -66 % (1.8 V) |
+| Narrow against wide threshold, PMOS-only | about 0.36 at tt | +11.7 % | -4.56 %, +4.25 % | 1.22 % | 4 to 107 | no operating point |
+| M1's junction dominant, hv NMOS sinks on vbn (second cut) | 0.448 to 0.467 | -0.87 % | +1.57 %, -0.76 % | 0.50 % | 0.13 to 0.18 | -69 % (1.8 V), -60 % (3.3 V) |
+| The same, scaled down (third cut, kept) | 0.4375 to 0.4641 | -0.85 % | +1.88 %, -1.13 % | 0.56 % | 0.13 to 0.23 | -51 % (1.8 V), -18 % (3.3 V) |
 
 The core's schematic:
 

@@ -88,6 +88,20 @@ The first cut's loop through hv NMOS mirrors was replaced. Three candidates for 
 
 **The core's loop through the bias generator fooled the bias loop bench.** Opened at the OTA's feedback input, the bias loop gain was -15.6 at DC, because the loop og, MF, vbn, core, buffer and MA stayed closed and is positive. The bias loop is now opened between the OTA output og and the follower gate, which every loop of the bias passes through. There the DC gain is +29 dB. The phase then seemed to lead to +54 degrees at the 4.3 MHz crossing, which was the bench's own error (see Benches).
 
+## Reference, third cut
+
+The second cut's core settled in about 20 ms at ss and -20 C. The third cut scales it down, as one design, on `make refcore-sweep` (schematics). M1's source area went from 750 um² to 60 um² and its width from 44.08 um to 10.5 um, M4 from 2.98 um by 18.42 um to 2.98 um by 1.5 um, D1 from 2 um to 2.8 um wide, and MC1's bulk moved from n1 to vin. vbody's time constant at ss and -20 C fell from 2.46 ms to 0.15 ms (left branch 15 pA), and the 10 us ramp at tt and -20 C now settles (-0.01 % at 1.5 ms, from -38 %). Drift stays within ±0.9 % at the budgeted points (-0.79 % and -0.85 % at tt, +0.13 % at ss and -20 C, +0.74 % at ff and 85 C), the process shift is +1.88 % and -1.13 %, mismatch 0.56 %, line 0.23 mV/V. The vcore floor at ff and -20 C fell to 0.4375 V, and on the block bench alone vcore is still 51 % (1.8 V) and 18 % (3.3 V) low 1.5 ms after a 10 us ramp at ss and -20 C.
+
+**Shrinking M1's source alone did not speed vbody up.** With less junction area, vin - vbody rose and M4's drive fell, so the left branch dropped to 2 pA to 5 pA and the time constant stayed at 1.5 ms to 2.0 ms, while drift at tt and -20 C went to -3.7 %. The junction's own time constant, C_j·n·VT/J, is about 2.3 ms at ss and -20 C for any area, and only a higher current density shortens it.
+
+**A stronger M4 alone made the core PTAT.** Shorter M4 (4.6 um to 1.15 um) with a small source raised the left branch to 23 pA, but vcore rose to 0.54 V with +3.8 % drift at tt and 85 C and +8 % at ff and 85 C. Scaling the source area, M4 and M1 together keeps vcore and its slope, because each ratio moves vcore by n·VT·ln(ratio) and they cancel to first order. A wider D1 removed the PTAT slope left over.
+
+**MC1 turned off in a fast ramp.** MC1's well sat on n1 and lagged vin, so n1 stayed below vg and MC1 passed 1e-19 A while vcore sat at 0.13 V. With its bulk on vin, n1 follows the supply.
+
+**Narrow variants lost their operating point.** Several variants, and tt at 85 C on some, ended in NaN from the first Newton step. The block bench now tries up to five guesses for vin - vbody and still refuses a transient operating point.
+
+**In the macro the core starts faster than on the block bench.** The buffer's input and the cascode's charge lift vcore above its final value when the bias starts, and D1 pulls it down quickly from there. In the macro the 10 us ramp at slow_cold settles to 0.0016 % at 2 ms.
+
 ## Filter and start-up
 
 **Mf with its gate on vss spanned four decades.** The second cut holds Mf's gate one Vgs above the buffer output with an NMOS replica carrying I_B/500. With Mf at 1 um by 200 um and the replica current from a 1 um by 250 um PMOS on vbp, its conductance is 6.8e-11 S to 1.13e-10 S, and vref sits within 65 uV of vbuf, at the five of nine points where the filter's own fixture (the filter and the bias generator with an ideal 0.46 V vcore) converged (tt at 85 C, ss at -20 C and 85 C, ff at 27 C and 85 C). At the other four its operating point ended in a failed transient operating point. With Cf of 3 pF the pole lies at 3 Hz to 5 Hz. A first version with a chain of 20 PMOS units for Mf and 10 PMOS for the replica current had no headroom (vgf at 0.04 V above ground) and made the operating point end in NaN.
@@ -104,14 +118,25 @@ The first cut's loop through hv NMOS mirrors was replaced. Three candidates for 
 
 **The pass clamp never closed.** The clamp's control node, ready, had only the clamp's small gate to vss and the 8 um wide drain of its pull-up to vin, so the junction coupled it up with the supply, to about two thirds of vin within the first microsecond, and the clamp stayed off. The 1.90 V peak came at 7 us, while vref was still 0.03 V: the amplifier cannot slew the pass gate and its Miller capacitor with a 0.33 V/us supply ramp, so the gate lagged vin and the pass device charged the output. The pull-up is now 1 um by 20 um (about I_B/40), the pull-down is removed, and a 1 pF capacitor holds ready low. The clamp lets go about 0.13 ms after the bias starts, once the ramp is over. In `signoff sim signoff/yarlo.toml startup` (schematics) the peak is 1.237 V at no load and 1.250 V at 120 Ohm at tt, and 1.202 V and 1.224 V at fast_hot.
 
+**The output followed a high vref in the slow ramp at slow_cold.** When the bias starts, at about 0.9 V of vin, the buffer's input gate and the cascode's charge lift vcore to 0.59 V to 0.65 V. It falls back over about 0.3 ms, and vref follows through the buffer and the bypass. The clamp had already let go, so vout tracked vin in dropout up to 1.39 V to 1.41 V. Two changes bring it to 1.308 V. The buffer's input pair is 4 um by 4 um instead of 20 um by 4 um, so it lifts vcore less. A supply detector (a PMOS diode over an NMOS sink on vbn, then an NMOS inverter) holds ready low while vin is below Vsg + Vt, about 1.5 V at ss and -20 C and 1.1 V at ff and 85 C, so the clamp lets go only once vcore has come back. The detector alone gave 1.339 V.
+
+## Crossings
+
+**The untrimmed output leaves the trim window when the resistors cross the transistors.** In `make crossings` the output at code 16 is 7.14 % high at ss with bcs passives (-20 C, 1.8 V) and 6.96 % low at ff with wcs passives (85 C, 3.3 V). The core's sinks carry I_B = vbuf/R_B, so R_B's corner moves M4's drive, and vcore moves by +5.0 % and -6.8 % against the same transistors with the locked passives. The third cut's shorter M4 made this larger (the second cut gave about 6.04 % and 5.98 %). It is not mended and is listed.
+
+**The cold crossings took minutes per run before the third cut.** With the second cut's core every macro run at ff with bcs at -20 C and at ss with bcs went through all seven power-up attempts (190 s to 390 s per run, 37.6 min for the table on two cores). With the third cut the table took 223 s on six cores.
+
 ## Benches
 
 **The loop benches had the current-injection ratio's sign reversed.** The voltage and current injections are combined as T = (Tv·Ti - 1)/(Tv + Ti + 2), which needs Ti as the current into the return side over the current into the forward side. The bench took its negative. At the amplifier input, whose forward side draws almost no current, Ti is so large that its sign hardly matters, but at the bias loop's break, where the follower's gate is about four times the capacitance of the OTA output, the wrong sign made the loop gain lead and gave -126 degrees. A one-pole test circuit with a known loop gain showed the error, and with the sign mended the bias loop's margin is 68 to 70 degrees at the three corners (helper's scratch copy of the bench, same operating points). Holding the OTA's input or its tail on an ideal source had not changed the figure, and no circuit was changed for it.
 
-**The loop bench read a healthy loop's DC sign as negative.** It took the sign from the real part of the loop gain at 1 Hz. At slow_cold and 10 uA the DC loop gain is 143 dB with its dominant pole near 0.01 Hz, so at 1 Hz the phase is already -90.3 degrees and the real part is slightly negative. The sign is now taken from a single point at 1 uHz, where the phase is -0.002 degrees, and the bench gives no sign and no margin when the phase there is more than 10 degrees from 0 or 180. That point now gives 76.7 degrees at 1.8 V.
+**The loop bench read a healthy loop's DC sign as negative.** It took the sign from the real part of the loop gain at 1 Hz. At slow_cold and 10 uA the DC loop gain is 143 dB with its dominant pole near 0.01 Hz, so at 1 Hz the phase is already -90.3 degrees and the real part is slightly negative. The sign is now taken from a single point at 1 uHz, where the phase is -0.002 degrees, and the bench gives no sign and no margin when the phase there is more than 10 degrees from 0 or 180. At slow_cold, 10 uA and 1.8 V the margin is now 76.7 degrees.
 
-**Plain decks could not find the macro's operating point at every corner.** A deck with nodesets on vcore, vref, vbp, gate and vout converged at tt and fast_hot, but at slow_cold the amplifier and pass device alone, with an ideal reference and an ideal divider, failed in Newton, gmin and source stepping from exact nodesets, and fell back to a transient operating point. Options (gmin, gminfactor, reltol, abstol, itl1, KLU, rshunt) did not change it. The macro benches stay command benches that power the macro up, and the plain decks are not built.
+**Plain decks needed a nodeset on nearly every node (second attempt).** A deck for the regulation row and one for psrr (helper's scratch configuration, schematics of the second cut) found the operating point at all 12 regulation points and all 6 psrr points with no transient operating point, within 0.012 percentage points of the command bench. They needed nodesets on 48 nodes outside the divider, as functions of the supply and the load. With nodesets on vcore, vref, vbuf, vbp, gate and vout only, Newton, gmin and source stepping failed at tt and 1.8 V. At tt and fast_hot Newton converged directly, and at slow_cold only dynamic gmin stepping found the state, which starts every node from zero. Options (gminsteps, noopiter, itl1 up to 10000, gminfactor, pivrel, pivtol) did not help with few nodesets, and about 1,430 of the 1,741 unknowns are internal nodes of the MOS models, which take no nodeset. The decks were not adopted, because the core and the filter changed after they were made, and 48 typed nodesets is not a few.
+
+**Plain decks could not find the macro's operating point at every corner (first attempt).** A deck with nodesets on vcore, vref, vbp, gate and vout converged at tt and fast_hot, but at slow_cold the amplifier and pass device alone, with an ideal reference and an ideal divider, failed in Newton, gmin and source stepping from exact nodesets, and fell back to a transient operating point. Options (gmin, gminfactor, reltol, abstol, itl1, KLU, rshunt) did not change it. The macro benches stay command benches that power the macro up, and the plain decks are not built.
 
 **Power-ups stalled in their first microseconds at slow_cold.** In the first whole run, 9 of about 190 runs stopped on a too small timestep between 2 us and 50 us into the supply ramp, in every attempt of the power-up (100 us and 10 us ramps, gear and trap, 0.5 us steps). A 1 ms ramp and a 0.1 us step were added as further attempts, and the start-up benches retry with the other method and a fifth of the step. The regulation and startup benches at slow_cold then gave every figure.
 
 **The cold reference was still creeping after 25 ms.** At slow_cold the core settles in about 20 ms, after the bypass has opened, and vref then follows through Mf with its time constant of about 40 ms. No power-up settled to 0.5 mV. The last attempt's state is kept as the nodesets, and its operating point must then lie within 6 % of 1.20 V instead of within 2 mV of that state.
+ With the third cut's core no power-up needed that fallback, in the whole run or in the crossings run, so it was removed again, and a power-up that still moves after 25 ms now gives no figure.
