@@ -160,12 +160,12 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R29
      - Sharing the sense current between the folding nodes leaves a random-sign inner loop gain of about 20 at 10 mA.
      - major
-     - The sense path is removed. Over 30 mismatch samples at tt and 3.3 V the DC loop gain is positive on every sample at 1 mA and at 10 mA, with 92.1 to 92.6 degrees of margin (``make loop-mismatch`` on the schematics).
+     - The sense path is removed. Over 30 mismatch samples at tt and 3.3 V the DC loop gain is positive on every sample at 1 mA and at 10 mA, with 91.8 to 92.5 degrees of margin (``make loop-mismatch`` on the schematics).
      - loop bench at every corner; ``make loop-mismatch`` outside CI.
    * - R30
      - With Mf's time constant near a second, a reading taken 1 % short of settled trims the part 0.9 % high.
      - major
-     - Mf's time constant is about 40 ms and the bypass hands over within 0.2 mV. The tester waits 10 ms after power-up. At tt the output is then 0.053 % from its settled value (``make trim-wait`` on the schematics, a transient from zero at 2.5 V and 5 mA).
+     - Mf's time constant is about 40 ms and the bypass hands over within 0.2 mV. The tester waits 10 ms after power-up. At tt the output is then 0.043 % from its settled value (``make trim-wait`` on the schematics, a transient from zero at 2.5 V and 5 mA).
      - ``make trim-wait`` outside CI.
    * - R31
      - The loop benches combined voltage and current injection with the current ratio's sign reversed, so the bias loop seemed to lead by 54 degrees and read -126 degrees of margin.

@@ -113,7 +113,7 @@ A whole `signoff run` took 13 minutes on 8 cores. These runs are outside CI:
 
 The production reading is taken at code 16, 27 C, 2.5 V input and 5 mA load. `python3 -m yarlo.trim READING` prints the code whose predicted output lies nearest 1.20 V, from the step table `yarlo/steps.csv`. A missing, garbled or out-of-window reading (outside 1.130 V to 1.274 V, judged to 1 mV) is refused with a non-zero exit and no code. The step table is generated from the divider model by `python3 -m yarlo.divider --vref 0.4569 --write`, which also types out `xschem/yarlo_divider.sch`. The value 0.4569 V is vref at tt, derived from the output of the regulation bench at code 16 at tt, so the untrimmed output sits near 1.20 V at tt.
 
-The tester waits 10 ms after power-up before the reading. In `make trim-wait` (a transient from zero at tt, 2.5 V and 5 mA, schematics) the output is then 0.053 % from its settled value, against the 0.1 % that the trim allows.
+The tester waits 10 ms after power-up before the reading. In `make trim-wait` (a transient from zero at tt, 2.5 V and 5 mA, schematics) the output is then 0.043 % from its settled value, against the 0.1 % that the trim allows.
 
 ## How the benches reach an operating point
 
