@@ -125,7 +125,7 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R22
      - The one-way kick drove vref to 0.71 V and vout to 2.05 V, and the start-up bench sampled only the last point.
      - blocker
-     - The kick is replaced by a unity-gain buffer and a two-way bypass held by a power-on delay. A PMOS clamp holds the pass gate at vin until about 0.1 ms after the bias starts and while vin is below about 1.5 V (ss, -20 C), through a capacitor on its control node. Both start-up benches print the peak, held by the project rows startup_overshoot and startup_slow_overshoot at 1.32 V, which are met at every corner.
+     - The kick is replaced by a unity-gain buffer and a two-way bypass held by a power-on delay. A PMOS clamp holds the pass gate at vin until about 0.1 ms after the bias starts and while vin is below 1.41 V (ss, -20 C), through a capacitor on its control node. Both start-up benches print the peak, held by the project rows startup_overshoot and startup_slow_overshoot at 1.32 V, which are met at every corner.
      - startup and startup_slow benches at every corner.
    * - R23
      - The load sense path formed an inner positive loop, the loop gain changed sign between 10 uA and 1 mA, and the bench wrapped the phase modulo 360 degrees.
@@ -175,7 +175,7 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R32
      - The pass clamp's control node was coupled up with the supply through its pull-up's drain, so the clamp never held the gate, and the output reached 1.90 V in the 10 us ramp at tt.
      - blocker
-     - A 1 pF capacitor holds the node low, the pull-up is a 1 um by 20 um device on vbp, and a supply detector keeps the clamp on below about 1.5 V of vin. The peak is 1.27 V at tt and 1.31 V at worst (slow_cold, 1 ms ramp).
+     - A 1 pF capacitor holds the node low, the pull-up is a 1 um by 20 um device on vbp, and a supply detector keeps the clamp on below 1.41 V of vin at ss, -20 C. The peak is 1.27 V at tt and 1.31 V at worst (slow_cold, 1 ms ramp).
      - startup and startup_slow benches, rows startup_overshoot and startup_slow_overshoot.
    * - R33
      - With the resistors at the opposite corner to the transistors, the untrimmed output lands 7.14 % high (ss, bcs) and 6.96 % low (ff, wcs), outside the 6 % trim window, because the core's sinks follow I_B = vbuf/R_B.

@@ -223,8 +223,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3580 -100 0 0 {name=UN w=2u l=1u ng=1 m=1 model=s
 N 3600 -100 3600 -70 {}
 N 3600 -70 3600 300 {}
 T {trips once vin passes Vsg + Vt,
-1.5 V at ss and -20 C, 1.1 V at
-ff and 85 C} 3640 -60 0 0 0.2 0.2 {}
+1.41 V at ss and -20 C, 1.23 V at
+tt, 1.0 V at ff and 85 C} 3640 -60 0 0 0.2 0.2 {}
 
 N 3600 -200 3800 -200 {}
 N 3800 -200 3800 -100 {}

@@ -86,7 +86,7 @@ The macro misses the regulation window where the passives sit at the opposite co
 | vout | output | 1.20 V, 0 to 10 mA | regulated output, 100 pF on chip |
 | trim0..trim4 | input | 0 or vin, static | divider tap code; open pins read as code 16 (10000b) once vout is up |
 
-A higher code gives a higher output. Each step is 0.37 % to 0.41 % of the output, and the window runs from -5.9 % (code 0) to +6.2 % (code 31) of the output at code 16.
+A higher code gives a higher output. In the step table made by the divider model (`yarlo/steps.csv`), each step is 0.37 % to 0.41 % of the output, and the window runs from -5.9 % (code 0) to +6.2 % (code 31) of the output at code 16.
 
 ## Using it
 

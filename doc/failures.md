@@ -118,7 +118,7 @@ The second cut's core settled in about 20 ms at ss and -20 C. The third cut scal
 
 **The pass clamp never closed.** The clamp's control node, ready, had only the clamp's small gate to vss and the 8 um wide drain of its pull-up to vin, so the junction coupled it up with the supply, to about two thirds of vin within the first microsecond, and the clamp stayed off. The 1.90 V peak came at 7 us, while vref was still 0.03 V: the amplifier cannot slew the pass gate and its Miller capacitor with a 0.33 V/us supply ramp, so the gate lagged vin and the pass device charged the output. The pull-up is now 1 um by 20 um (about I_B/40), the pull-down is removed, and a 1 pF capacitor holds ready low. The clamp lets go about 0.13 ms after the bias starts, once the ramp is over. In `signoff sim signoff/yarlo.toml startup` (schematics) the peak is 1.237 V at no load and 1.250 V at 120 Ohm at tt, and 1.202 V and 1.224 V at fast_hot.
 
-**The output followed a high vref in the slow ramp at slow_cold.** When the bias starts, at about 0.9 V of vin, the buffer's input gate and the cascode's charge lift vcore to 0.59 V to 0.65 V. It falls back over about 0.3 ms, and vref follows through the buffer and the bypass. The clamp had already let go, so vout tracked vin in dropout up to 1.39 V to 1.41 V. Two changes bring it to 1.308 V. The buffer's input pair is 4 um by 4 um instead of 20 um by 4 um, so it lifts vcore less. A supply detector (a PMOS diode over an NMOS sink on vbn, then an NMOS inverter) holds ready low while vin is below Vsg + Vt, about 1.5 V at ss and -20 C and 1.1 V at ff and 85 C, so the clamp lets go only once vcore has come back. The detector alone gave 1.339 V.
+**The output followed a high vref in the slow ramp at slow_cold.** When the bias starts, at about 0.9 V of vin, the buffer's input gate and the cascode's charge lift vcore to 0.59 V to 0.65 V. It falls back over about 0.3 ms, and vref follows through the buffer and the bypass. The clamp had already let go, so vout tracked vin in dropout up to 1.39 V to 1.41 V. Two changes bring it to 1.308 V. The buffer's input pair is 4 um by 4 um instead of 20 um by 4 um, so it lifts vcore less. A supply detector (a PMOS diode over an NMOS sink on vbn, then an NMOS inverter) holds ready low while vin is below Vsg + Vt, 1.41 V at ss and -20 C, 1.23 V at tt and 1.0 V at ff and 85 C in 1 ms ramps of the macro, so the clamp lets go only once vcore has come back. The detector alone gave 1.339 V.
 
 ## Crossings
 
