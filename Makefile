@@ -6,12 +6,16 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/netlists/%.spice)
+KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
+LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/yarlo_*.py))
 
-.PHONY: all netlists typical check test signoff refcore-sweep loop-block divider-block loop-mismatch trim-wait startup-cold crossings clean
+.PHONY: all netlists layouts typical check test signoff refcore-sweep loop-block divider-block loop-mismatch trim-wait startup-cold crossings clean
 
 all: netlists typical
 
 netlists: $(NETLISTS)
+
+layouts: $(LAYOUTS)
 
 # Netlist each leaf as a subcircuit
 build/netlists/%.spice: xschem/%.sch
@@ -20,8 +24,14 @@ build/netlists/%.spice: xschem/%.sch
 	  -o $(abspath $(dir $@)) -N $(notdir $@) $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
+# Draw each laid-out block from its script
+build/gds/%.gds: layout/%.py
+	@mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_TECH) klayout -zz -rd output=$@ -r $<
+	@test -s $@ || { echo "klayout wrote no layout for $<"; exit 1; }
+
 # Print the typical results, bench by bench
-typical: netlists
+typical: netlists layouts
 	@for bench in $(BENCHES); do \
 	  echo "== $$bench at tt"; \
 	  signoff sim signoff/yarlo.toml $$bench --corner tt > build/typical_$$bench.log 2>&1; \
@@ -34,7 +44,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # Run every configuration whole
-signoff: netlists
+signoff: netlists layouts
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  start=$$(date +%s); \
