@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/yarlo_*.py))
 
-.PHONY: all netlists layouts typical check test signoff refcore-sweep loop-block divider-block loop-mismatch trim-wait startup-cold crossings clean
+.PHONY: all netlists layouts rules typical check test signoff refcore-sweep loop-block divider-block loop-mismatch trim-wait startup-cold crossings datasheet-temps plots clean
 
 all: netlists typical
 
@@ -38,7 +38,11 @@ typical: netlists layouts
 	  tail -n +3 build/signoff/yarlo.sim.$$bench/spec/table.md 2>/dev/null || tail -n 5 build/typical_$$bench.log; \
 	done
 
-check: test signoff
+check: test rules signoff
+
+# Own layout rules on every drawn block: substrate tie distance and wide-metal spacing
+rules: layouts
+	$(PYTHON) layout/rules.py $(LAYOUTS)
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -77,6 +81,14 @@ startup-cold: netlists
 # Block and macro benches between the locked corners
 crossings: netlists
 	$(PYTHON) benches/crossings.py --jobs $(JOBS)
+
+# Datasheet curves: a temperature sweep, then plots from it and from the last whole signoff run
+datasheet-temps: netlists layouts
+	signoff sim signoff/yarlo.toml regulation --corner tt,slow_cold,fast_hot \
+	  --at temp=-20,0,27,55,85 --at vdd=2.5 --at iload=0.005 -j $(JOBS) --out build/datasheet/temps
+
+plots: layouts
+	$(PYTHON) doc/plots.py --run build/signoff/yarlo --temps build/datasheet/temps
 
 clean:
 	rm -rf build

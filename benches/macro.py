@@ -19,6 +19,14 @@ CODE16 = "xdut vin 0 vout 0 0 0 0 vin yarlo\n"
 LOAD = "rload vout 0 {1.2 / max(load_a, 1e-12)}\n"
 
 
+def keep_curve(macro, name, columns):
+    """Write a swept result into the run's folder, where the datasheet plots read it."""
+    names = list(columns)
+    lines = [",".join(names)]
+    lines += [",".join(f"{value:.6g}" for value in row) for row in zip(*columns.values())]
+    (macro.folder / f"{name}.csv").write_text("\n".join(lines) + "\n")
+
+
 def powered(body, parameters, **changes):
     """Power the macro up, apply the analysis settings, and show its operating point."""
     macro = Macro(body, parameters)
@@ -46,9 +54,11 @@ def untrimmed():
 def psrr():
     macro, _ = powered(CODE16 + LOAD, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": 10e-3},
                        supply_ac=1)
-    macro.command_checked("ac dec 20 100 10k")
+    macro.command_checked("ac dec 20 10 1meg")
     macro.session.command("let rejection = -db(v(vout) / v(vin))")
     macro.session.command("meas ac psrr_db find rejection at=1k")
+    keep_curve(macro, "psrr_curve", {"frequency_hz": macro.array_of("real(frequency)"),
+                                     "psrr_db": macro.array_of("rejection")})
     show("psrr_db", macro.session.value("psrr_db"))
     return macro
 
@@ -87,6 +97,9 @@ def loop_gain(macro, forward, returned, source):
     gain = [abs(value) for value in loop]
     phase = macro.array_of("180 / pi * cph(loop)")
     frequency = macro.array_of("real(frequency)")
+    keep_curve(macro, "loop_curve", {"frequency_hz": frequency,
+                                     "gain_db": [20 * math.log10(value) for value in gain],
+                                     "phase_deg": phase})
 
     # Find every crossing of 0 dB
     crossings = [index for index in range(1, len(gain)) if (gain[index - 1] - 1) * (gain[index] - 1) <= 0]
@@ -156,6 +169,8 @@ def settle(macro, ramp, stop_s, step_s):
         time = macro.array("time")
         if time[-1] >= 0.999 * stop_s:
             vout = macro.array("vout")
+            keep_curve(macro, "startup_curve", {"time_s": time, "vin_v": macro.array("vin"),
+                                                "vout_v": vout})
             return vout[-1], max(vout)
         stops.append(f"{method} with {step * 1e6:g} us steps stopped at {time[-1] * 1e3:.3f} ms")
     raise SimulationError("the start-up transient did not finish: " + "; ".join(stops))
