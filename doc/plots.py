@@ -18,6 +18,7 @@ LAYOUTS = ["yarlo_refcore", "yarlo_ea"]
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 SIZE = (5.0, 3.0)
 DPI = 110
+LAYOUT_WIDTH = 800
 
 
 class PlotError(Exception):
@@ -166,12 +167,17 @@ def layout_plot(cell, gds, out, kit):
     if not gds.is_file():
         raise PlotError(f"{gds}: missing, run make layouts")
     view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
     view.load_layout(str(gds), True)
     view.load_layer_props(str(kit / LAYER_PROPERTIES))
     view.max_hier()
     view.zoom_fit()
+
+    # Keep the picture's aspect ratio to the cell's
+    bounds = view.active_cellview().cell.bbox()
+    height = max(1, int(LAYOUT_WIDTH * bounds.height() / bounds.width()) + 40)
     path = out / f"{cell}_layout.png"
-    view.save_image(str(path), 700, 500)
+    view.save_image(str(path), LAYOUT_WIDTH, height)
     print(f"wrote {path}", flush=True)
 
 

@@ -12,17 +12,10 @@ xdivider vin vss vout trim0 trim1 trim2 trim3 trim4 fb_divider yarlo_divider
 * Output capacitor, 100 pF at 1.5 fF/um2
 xcout vout vss cap_cmim w=258.2u l=258.2u
 
-* Estimated wire loads, from the floorplan distances between the leaves
-cwire_vcore vcore vss 10f
-cwire_vref vref vss 30f
+* Estimated wire loads, from the floorplan distances between the leaves. Nets with a port on
+* yarlo_refcore or yarlo_ea carry those blocks' extracted capacitance instead.
 cwire_vbuf vbuf vss 20f
 cwire_fb_divider fb_divider vss 15f
-cwire_fb_amplifier fb_amplifier vss 15f
-cwire_gate gate vss 60f
-cwire_vbp vbp vss 20f
-cwire_vbpc vbpc vss 20f
-cwire_vbnc vbnc vss 20f
-cwire_vbn vbn vss 20f
 cwire_og og vss 10f
 .ends yarlo_open
 

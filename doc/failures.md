@@ -140,3 +140,6 @@ The second cut's core settled in about 20 ms at ss and -20 C. The third cut scal
 
 **The cold reference was still creeping after 25 ms.** At slow_cold the core settles in about 20 ms, after the bypass has opened, and vref then follows through Mf with its time constant of about 40 ms. No power-up settled to 0.5 mV. The last attempt's state is kept as the nodesets, and its operating point must then lie within 6 % of 1.20 V instead of within 2 mV of that state.
  With the third cut's core no power-up needed that fallback, in the whole run or in the crossings run, so it was removed again, and a power-up that still moves after 25 ms now gives no figure.
+## Layout rules script
+
+**The wide-metal check first found no violation at all.** KLayout's separation check between a metal layer and its own wide part shields each edge with the coincident edge of the wide part, so two 0.4 um lines 0.2 um apart passed. Shielding is now off in that check, and the generated cases in tests/cases/rules (a violation of each rule, a notch in one shape, runs exactly at the limit, both orders of two violations) hold it.
