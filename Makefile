@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/netlists/%.spice)
 KLAYOUT_TECH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech
 LAYOUTS := $(patsubst layout/%.py,build/gds/%.gds,$(wildcard layout/yarlo_*.py))
 
-.PHONY: all netlists layouts rules typical check test signoff refcore-sweep loop-block divider-block loop-mismatch trim-wait startup-cold crossings datasheet-temps plots clean
+.PHONY: all netlists layouts rules typical check test signoff refcore-sweep loop-block divider-block loop-mismatch trim-wait startup-cold crossings model-spread model-heldout datasheet-temps plots clean
 
 all: netlists typical
 
@@ -77,6 +77,14 @@ trim-wait: netlists
 
 startup-cold: netlists
 	signoff sim signoff/yarlo.toml startup --corner tt --at temp=-20 -j $(JOBS)
+
+# Error model over process, temperature and supply, and its error after trim
+model-spread: netlists layouts
+	$(PYTHON) benches/model_spread.py --jobs 2
+
+# Error model against the core at sizings it was not fitted on
+model-heldout: netlists layouts
+	$(PYTHON) benches/model_heldout.py
 
 # Block and macro benches between the locked corners
 crossings: netlists

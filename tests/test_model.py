@@ -1,0 +1,272 @@
+"""Error model tests"""
+
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from yarlo import model
+
+# Laws fitted at tt, 27 C, 3.3 V, rounded
+TYPICAL_LAWS = {
+    "mb1": model.MosLaw(7.954e-08, 0.6402, 1.558),
+    "mb2": model.MosLaw(6.475e-05, 0.8761, 1.512),
+    "m3": model.MosLaw(1.227e-07, 0.6516, 1.454),
+    "m4": model.MosLaw(1.639e-07, 0.6733, 1.512, 0.000362),
+    "m4c": model.MosLaw(1.376e-07, 0.6178, 1.493),
+    "m1": model.MosLaw(0.06254, 1.647, 2.073, 0.00118),
+    "mc1": model.MosLaw(6.504e-07, 0.6541, 1.432, -0.00727),
+    "d1": model.MosLaw(1.056e-07, 0.6607, 1.49),
+}
+
+
+def typical(**changes):
+    values = dict(vin=3.295, temp=27.0, laws=dict(TYPICAL_LAWS),
+                  junction=model.JunctionLaw(8.657e-08, 1.044e-14, 1.0059),
+                  bias_per_volt=1.9945e-06, sink_ratio=0.23593, sink2_ratio=0.0049689,
+                  buffer_offset=2.141e-3, amplifier_offset=-1.9e-7, gain=2.626459)
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def resized(p, name, **changes):
+    design = dict(p.design)
+    design[name] = replace(design[name], **changes)
+    return replace(p, design=design)
+
+
+def sweep_table(points=8):
+    vg = np.linspace(2.5, 2.8, points)
+    return {"group": [0] * points, "sweep": list(vg), "vg": list(vg), "vs": [3.3] * points,
+            "vd": list(vg), "vb": [3.3] * points, "id": list(1e-9 * np.exp((2.8 - vg) / 0.04)),
+            "ib": [0.0] * points}
+
+
+# Known answer, solved by hand in weak inversion
+def test_left_branch_by_hand():
+    print("left branch against the hand solution", flush=True)
+    thermal = model.thermal_voltage(27.0)
+    assert thermal == pytest.approx(0.0258649, abs=1e-7)
+
+    # One-square M4 in weak inversion and saturated, a 1e-17 A junction, no M3
+    square = model.Size("pmos", 1e-6, 1e-6)
+    design = dict(model.DESIGN, m3=square, m4=square, m4c=square,
+                  m1=model.Size("pmos", 1e-6, 1e-6, source_area=1e-12))
+    laws = dict(TYPICAL_LAWS, m3=model.MosLaw(1e-30, 0.7, 1.5), m4=model.MosLaw(1e-7, 1.3, 1.5),
+                m4c=model.MosLaw(1e-7, 0.3, 1.5))
+    p = typical(vin=3.0, laws=laws, design=design, junction=model.JunctionLaw(1e-5, 0.0, 1.0))
+    vbody, current, _ = model.left_branch(p, vg=2.0, vgc=1.0, drain_m1=3.0)
+
+    # Is exp(vf/VT) = I_spec exp((1 - vf - Vt0)/(n VT)), so
+    # vf = VT (ln(1e-7/1e-17) + (1 - 1.3)/(1.5 VT)) / (1 + 1/1.5) = 0.23734 V
+    forward = thermal * (math.log(1e10) + (1.0 - 1.3) / (1.5 * thermal)) / (1 + 1 / 1.5)
+    assert forward == pytest.approx(0.23734, abs=2e-5)
+    assert 3.0 - vbody == pytest.approx(forward, abs=1e-4)
+    assert current == pytest.approx(1e-17 * math.exp(forward / thermal), rel=5e-3)
+
+
+def test_typical_solution():
+    print("typical solution", flush=True)
+    solution = model.solve(typical())
+    assert 0.47 < solution["forward"] < 0.49
+    assert 0.44 < solution["vcore"] < 0.47
+    assert solution["vref"] == pytest.approx(solution["vcore"] + 2.141e-3)
+    assert solution["vout"] == pytest.approx(solution["fb"] * 2.626459)
+    assert solution["junction"] > 0.9 * (solution["left"] - solution["junction"])
+
+
+# Sign of each term
+def test_junction_area_raises_vbody_and_lowers_vcore():
+    print("M1's junction area", flush=True)
+    p = typical()
+    base = model.solve(p)
+    larger = model.solve(resized(p, "m1", source_area=2 * p.design["m1"].source_area))
+    assert larger["vbody"] > base["vbody"]
+    assert larger["vcore"] < base["vcore"]
+
+
+def test_m4_width_lowers_vbody_and_raises_vcore():
+    print("M4's width", flush=True)
+    p = typical()
+    base = model.solve(p)
+    wider = model.solve(resized(p, "m4", w=1.5 * p.design["m4"].w))
+    assert wider["vbody"] < base["vbody"]
+    assert wider["vcore"] > base["vcore"]
+
+
+def test_bias_current_lowers_vg_and_raises_vcore():
+    print("bias current", flush=True)
+    base = model.solve(typical())
+    more = model.solve(typical(bias_per_volt=1.2 * 1.9945e-06))
+    assert more["bias"] > base["bias"]
+    assert more["vg"] < base["vg"]
+    assert more["vbody"] < base["vbody"]
+    assert more["vcore"] > base["vcore"]
+
+
+def test_temperature_raises_vbody():
+    print("temperature", flush=True)
+    p = typical()
+    base = model.solve(p)
+    hotter = model.solve(p, temp=37.0)
+    assert p.junction.saturation(60e-12, 32e-6, 37.0) > p.junction.saturation(60e-12, 32e-6, 27.0)
+    assert hotter["forward"] < base["forward"]
+    assert hotter["vbody"] > base["vbody"]
+
+
+def test_buffer_offset_raises_vref_and_vout():
+    print("buffer offset", flush=True)
+    base = model.solve(typical())
+    shifted = model.solve(typical(buffer_offset=2.141e-3 + 1e-3))
+    assert shifted["vref"] - base["vref"] > 1e-3
+    assert shifted["vout"] - base["vout"] == pytest.approx(2.626459e-3, rel=0.2)
+
+
+def test_amplifier_offset_moves_vout_by_the_gain():
+    print("amplifier offset", flush=True)
+    base = model.solve(typical())
+    shifted = model.solve(typical(amplifier_offset=1e-3))
+    assert shifted["vcore"] == pytest.approx(base["vcore"], abs=1e-12)
+    assert shifted["vout"] - base["vout"] == pytest.approx(2.626459 * (1e-3 + 1.9e-7), rel=1e-6)
+
+
+# Missing or garbled fit data
+def test_good_sweep_is_read():
+    arrays = model.check_sweep(sweep_table())
+    assert arrays["id"].size == 8
+
+
+@pytest.mark.parametrize("column", ["vg", "id", "group", "sweep"])
+def test_missing_column(column):
+    table = sweep_table()
+    del table[column]
+    with pytest.raises(model.ModelError, match="missing"):
+        model.check_sweep(table)
+
+
+@pytest.mark.parametrize("value", ["abc", "", None, "nan", "inf"])
+def test_garbled_value(value):
+    table = sweep_table()
+    table["id"][3] = value
+    with pytest.raises(model.ModelError):
+        model.check_sweep(table)
+
+
+def test_empty_and_short_sweeps():
+    with pytest.raises(model.ModelError, match="fewer"):
+        model.check_sweep(sweep_table(0))
+    with pytest.raises(model.ModelError, match="fewer"):
+        model.check_sweep(sweep_table(3))
+
+
+def test_non_monotonic_sweep():
+    table = sweep_table()
+    table["sweep"][4], table["sweep"][5] = table["sweep"][5], table["sweep"][4]
+    with pytest.raises(model.ModelError, match="monotonic"):
+        model.check_sweep(table)
+
+
+def test_columns_of_different_lengths():
+    table = sweep_table()
+    table["ib"] = table["ib"][:-1]
+    with pytest.raises(model.ModelError, match="lengths"):
+        model.check_sweep(table)
+
+
+def test_sweep_files(tmp_path):
+    print("sweep files", flush=True)
+    good = tmp_path / "good.csv"
+    model.write_sweep(good, sweep_table())
+    assert model.read_sweep(good)["vg"].size == 8
+
+    missing = tmp_path / "missing.csv"
+    lines = good.read_text().splitlines()
+    missing.write_text("\n".join(",".join(line.split(",")[:-1]) for line in lines) + "\n")
+    with pytest.raises(model.ModelError, match="missing"):
+        model.read_sweep(missing)
+
+    empty = tmp_path / "empty.csv"
+    empty.write_text(",".join(model.SWEEP_COLUMNS) + "\n")
+    with pytest.raises(model.ModelError, match="empty"):
+        model.read_sweep(empty)
+
+    with pytest.raises(model.ModelError, match="missing"):
+        model.read_sweep(tmp_path / "absent.csv")
+
+
+def test_fit_refuses_dead_currents():
+    table = model.check_sweep(sweep_table())
+    table["id"] = np.zeros_like(table["id"])
+    with pytest.raises(model.ModelError, match="fewer"):
+        model.fit_mos(table, model.DESIGN["mb1"], 27.0, name="mb1")
+
+
+def test_fit_recovers_a_law():
+    print("fit of a known law", flush=True)
+    size = model.DESIGN["m3"]
+    law = model.MosLaw(2e-7, 0.65, 1.45)
+    vg = np.linspace(2.6, 3.1, 60)
+    current = law.current(size, vg, 3.3, vg, 3.3)
+    table = {"group": np.zeros(60), "sweep": vg, "vg": vg, "vs": np.full(60, 3.3), "vd": vg,
+             "vb": np.full(60, 3.3), "id": current, "ib": np.zeros(60)}
+    fitted = model.fit_mos(model.check_sweep(table), size, 27.0)
+    check = fitted.current(size, vg, 3.3, vg, 3.3)
+    assert np.max(np.abs(np.log(check / current))) < 1e-3
+
+
+def test_junction_needs_two_geometries():
+    table = model.check_sweep(sweep_table())
+    with pytest.raises(model.ModelError, match="two geometries"):
+        model.fit_junction({(60e-12, 32e-6): table}, 27.0)
+
+
+def test_no_root_gives_no_figure():
+    # A bias chain with no current leaves MB1 without a root, so no figure comes back
+    with pytest.raises(model.ModelError):
+        model.solve(typical(bias_per_volt=0.0))
+
+
+# Error after trim
+def flat_table(level=1.2, drift=0.0):
+    table = {}
+    for process in ("tt", "ss", "ff"):
+        for temp in (-20.0, 27.0, 85.0):
+            for vdd in (1.8, 2.5, 3.3):
+                table[(process, temp, vdd)] = level * (1 + drift * (temp - 27.0))
+    return table
+
+
+def test_trim_of_a_perfect_part():
+    print("trim of a part without spread", flush=True)
+    errors, _, refused = model.trimmed_errors(flat_table(), model.Spread(0, 0, 0, 0), samples=20)
+    assert refused == 0
+    assert np.max(errors) < 1e-9
+
+
+def test_trim_takes_out_a_level_error():
+    print("trim of a 3 % high part", flush=True)
+    errors, _, refused = model.trimmed_errors(flat_table(1.236), model.Spread(0, 0, 0, 0), samples=5)
+    assert refused == 0
+    assert np.max(errors) < 0.25
+
+
+def test_trim_leaves_the_drift():
+    print("drift after trim", flush=True)
+    errors, conditions, _ = model.trimmed_errors(flat_table(drift=1e-4), model.Spread(0, 0, 0, 0), samples=5)
+    assert len(conditions) == 9
+    assert np.max(errors) == pytest.approx(100 * 58 * 1e-4, rel=1e-6)
+
+
+def test_trim_is_seeded():
+    spread = model.Spread(0.005, 1e-3, 2e-4, 1e-4)
+    first, _, _ = model.trimmed_errors(flat_table(), spread, samples=50, seed=3)
+    second, _, _ = model.trimmed_errors(flat_table(), spread, samples=50, seed=3)
+    assert np.array_equal(first, second)
+
+
+def test_trim_refuses_a_short_table():
+    table = flat_table()
+    del table[("ss", 85.0, 3.3)]
+    with pytest.raises(model.ModelError, match="no ss point"):
+        model.trimmed_errors(table, model.Spread(0, 0, 0, 0), samples=5)
