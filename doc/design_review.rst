@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the regulator was read before any circuit was drawn, by readers who had only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and the published reference paper, and reported only faults that they could show with a failing case. A second reading of the plan, also by hand, added case S1. No circuit was simulated in either reading. Cases R17 to R30 came from a review of the first cut's circuits, which did simulate them, and of the plan revised after it. Cases R31 to R33 were met while closing the rows on the second and third cuts. The table keeps each case, its severity (blocker, major or minor), the fix in the plan or the reason for none, and the bench or run that covers it. A run named here as not yet run has no result behind it.
+The plan of the regulator was read before any circuit was drawn, by readers who had only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and the published reference paper, and reported only faults that they could show with a failing case. A second reading of the plan, also by hand, added case S1. No circuit was simulated in either reading. Cases R17 to R30 came from a review of the first cut's circuits, which did simulate them, and of the plan revised after it. Cases R31 to R33 were met while closing the rows on the second and third cuts, and R34 to R39 while drawing the core and building the error model. The table keeps each case, its severity (blocker, major or minor), the fix in the plan or the reason for none, and the bench or run that covers it. A run named here as not yet run has no result behind it.
 
 .. list-table::
    :header-rows: 1
@@ -182,4 +182,34 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
      - blocker
      - Not mended: the core's sink current must stop following rhigh. Listed as crossing_passives.
      - ``make crossings``.
+   * - R34
+     - An error model fitted on the very transistors that it is compared with agrees by construction: a slip in the drawn core would move both sides, and model_agreement could never fail.
+     - major
+     - The model keeps its own table of the core's designed sizes, M1's junction included, fits single kit devices at those sizes, and takes only the bias, buffer and amplifier figures from the other blocks on an ideal vcore. The planted fault draws M1's source 1.71 um long instead of 5.71 um, and the row then fails (2.57 % at slow_cold, ``signoff sim`` on a patched copy).
+     - model bench at every corner; fault ``tests/faults/m1_source_length.patch``.
+   * - R35
+     - A row whose deck uses a listed cell without a layout is judged on the schematic, so the drawn blocks' own rows cannot use the real bias generator.
+     - minor
+     - The amplifier's and the core's block benches copy the bias generator's output branches, with its own rhigh R_B and diodes and ideal 1:1 mirrors. I_B agrees with the bias generator's within 0.3 % and vcore within 0.2 mV at tt. Not mended: the copies must follow yarlo_bias by hand.
+     - ``signoff run`` on ``signoff/yarlo_ea.toml`` and ``signoff/yarlo_refcore.toml``.
+   * - R36
+     - The extraction renames every device, so a bench that probes a device of a drawn block by its schematic name stops: the model bench gave no figure at any corner.
+     - major
+     - Benches probe only the drawn blocks' nets. M1's source-bulk current on the core's block bench is taken by its connections from ngspice's device listing.
+     - model bench and refcore_block on the extracted core.
+   * - R37
+     - The estimated wire loads on the drawn blocks' nets are removed, so the routes from the drawn core to the schematic leaves carry only the blocks' own extracted wiring.
+     - minor
+     - Accepted until the other leaves are drawn. The largest load removed was 60 fF on the pass gate, against its Miller capacitor of several picofarads; vcore's 10 fF estimate compares with 6.7 fF of the core's own wiring.
+     - every macro row on the extracted core.
+   * - R38
+     - The kit's maximal rule deck has no LU.b rule (it has LU.a), so N+ far from a substrate tie would pass DRC, and the wide-metal spacings must be measured by a check of the project's own.
+     - major
+     - ``layout/rules.py`` measures LU.b and the wide-metal spacings on every layout in ``make check``. Its tests run on generated layouts with a violation of each rule, runs at the limit, both orders of two violations and unreadable files.
+     - ``make rules``; ``tests/test_rules.py``.
+   * - R39
+     - The error model predicts that fast parts miss 2.5 % after trim at -20 C: the model drifts -2.7 % there from 27 C, and the locked corners judge ff only at 85 C.
+     - major
+     - Not mended. The block bench gives the same drift (vcore -2.68 % at ff, -20 C). Listed as trim_ff_cold with the model's figure.
+     - ``make model-spread`` outside CI; ``make crossings`` (ff_cold_high).
 

@@ -151,8 +151,8 @@ gate_pad(34.0, 34.5, y_mc1, -1)
 rect("Metal1", 34.12, 28.75, 34.38, 29.65)
 rect("Metal1", source, y_mc1 + 2, source + 0.16, 32.99)
 via1(source - 0.065, 32.7)
-rect("Metal1", drain, y_mc1 + 2, drain + 0.16, 35.49)
-via1(drain - 0.065, 35.2)
+rect("Metal1", drain, y_mc1 + 2, drain + 0.16, 36.49)
+via1(drain - 0.065, 36.2)
 
 # Place M3, the diode from vin to vbody
 x_m3, y_m3 = 2.5, 30.0
@@ -275,15 +275,15 @@ place("ntap1", {"w": "1u", "l": "0.78u"}, 70.1, y_d1)
 rect("NWell", 68.9, y_d1 - 0.62, 71.72, y_d1 + 1.4)
 rect("Metal1", 70.3, y_d1 - 0.51, 70.59, y_d1 + 0.2)
 via1(70.3, y_d1 + 0.2)
-rect("Metal2", 70.3, y_d1 + 0.2, 70.6, 35.5)
+rect("Metal2", 70.3, y_d1 + 0.2, 70.6, 36.5)
 
-# Route the top tracks on Metal2
+# Route the top tracks on Metal2, with vcore 1.6 um clear of vbody, which follows vin
 rect("Metal2", 33.665, 32.7, 46.14, 33.0)
 rect("Metal2", 2.6, 33.4, x_source + 0.3, 33.7)
 rect("Metal2", 22.85, 34.3, 47.59, 34.6)
-rect("Metal2", 34.5, 35.2, 70.6, 35.5)
+rect("Metal2", 34.5, 36.2, 70.6, 36.5)
 label("Metal2.text", "vin", 10.0, 33.55)
-label("Metal2.text", "vcore", 60.0, 35.35)
+label("Metal2.text", "vcore", 60.0, 36.35)
 
 # Cover every device with thick gate oxide, kept off the substrate ties
 rect("ThickGateOx", 1.05, 1.6, 82.95, 13.1)

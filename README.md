@@ -90,11 +90,11 @@ A higher code gives a higher output. In the step table made by the divider model
 
 ## Using it
 
-You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice with its shared library, xschem, Python 3 with pytest, and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+You need the IHP SG13G2 PDK under `PDK_ROOT`, ngspice with its shared library, xschem, KLayout with its Python module, Magic and netgen (which the sign-off runs for LVS and extraction), Python 3 with pytest and NumPy (matplotlib for the datasheet plots), and `signoff`, the sign-off command. The last line of a `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
 ```sh
 make          # netlists the leaves and prints the typical results, bench by bench
-make check    # what CI runs: the Python tests, then signoff run on every configuration in signoff/
+make check    # what CI runs: the Python tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
 A whole `signoff run` took 13 minutes on 8 cores. These runs are outside CI:
@@ -108,6 +108,10 @@ A whole `signoff run` took 13 minutes on 8 cores. These runs are outside CI:
 | `make loop-mismatch` | `benches/loop_mismatch.toml` | the loop's DC sign and margin over 30 mismatch samples at 1 mA and 10 mA, tt, 3.3 V |
 | `make trim-wait` | `benches/trim_wait.toml` | the tester's reading 10 ms after power-up against the settled output, tt |
 | `make startup-cold` | `signoff/yarlo.toml` | the 10 us start-up at tt and -20 C |
+| `make model-spread` | `benches/model_spread.py` | the error model against the transistors at 27 points, and its error after trim |
+| `make model-heldout` | `benches/model_heldout.py` | the error model against the core at sizings it was not fitted on |
+| `make datasheet-temps` | `signoff/yarlo.toml` | the untrimmed output from -20 C to 85 C at the three corners, for the datasheet |
+| `make plots` | `doc/plots.py` | the datasheet's plots from the last whole run and the temperature sweep |
 
 ## Trim
 
@@ -169,9 +173,10 @@ The core's schematic:
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf schematics, and the script that types out the divider |
+| `layout/` | one KLayout script per drawn block, and the project's own rules script |
 | `spice/yarlo.spice` | hand-written top level with the output capacitor and wire loads |
 | `benches/` | macro benches for signoff, their simulation helpers, and the block benches |
-| `yarlo/` | trim procedure, divider model and step table |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `tests/` | Python tests, with their own inputs in `tests/cases/` |
-| `doc/` | design review, design failures and the core's schematic |
+| `yarlo/` | error model, trim procedure, divider model and step table |
+| `signoff/` | sign-off configurations (the macro, and each drawn block), the locked limits and the pending list |
+| `tests/` | Python tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `doc/` | datasheet, design review, design failures, the plots and their script |

@@ -143,3 +143,43 @@ The second cut's core settled in about 20 ms at ss and -20 C. The third cut scal
 ## Layout rules script
 
 **The wide-metal check first found no violation at all.** KLayout's separation check between a metal layer and its own wide part shields each edge with the coincident edge of the wide part, so two 0.4 um lines 0.2 um apart passed. Shielding is now off in that check, and the generated cases in tests/cases/rules (a violation of each rule, a notch in one shape, runs exactly at the limit, both orders of two violations) hold it.
+
+## Layouts
+
+**The amplifier's input-pair well failed DRC.** The net1 well enclosed its ring of well ties by 0.4 um, and inside the thick-oxide marker the kit asks for 0.62 um (NW.e1, 8 errors). The margin is now 0.7 um. The planted layout fault `tests/faults/pair_well_margin.patch` returns one side to 0.4 um.
+
+**The substrate-tie ring of the amplifier broke pSD spacing.** At the ring's joints a 0.3 um gap in Activ left the pSD of neighbouring strips 0.24 um apart, against 0.31 um (pSD.b, 12 errors). A pSD bridge now closes each joint.
+
+**The core's well ties broke the buried-layer rules.** ntap1 draws its own nBuLay, and the kit's deck derives a buried layer 1 um inside every well wider than about 3 um, so a tie near a well edge gave NBL.a to NBL.d errors. A tie at a well edge now has 1.24 um of well around it, or stays 1.5 um clear of the derived layer.
+
+**MB1 and MB2 lay more than 20 um from a well tie at one end (LU.a).** Each now has a tie at both ends.
+
+**A strip of substrate ties reached vss only through the substrate.** LVS found vss open. MSKB's source metal now runs down to the bottom rail.
+
+**A dummy tied wholly to vss took the substrate's junction.** In the extraction it got a source area of 113.5 um² and 468 um of perimeter. The dummies beside D1 are tied wholly to vcore instead.
+
+**D1 drawn as two 1.4 um fingers read vcore 0.68 % low.** The narrow fingers shift the threshold, which left fast_hot 0.8 mV above the 0.45 V floor. D1 is one 2.8 um finger between two tied-off dummies of the same size, and the extracted vcore lies within 0.1 mV of the schematic's.
+
+**The drawn core lost 2.4 dB of supply rejection at slow_cold.** In the first whole run on the extracted core, psrr_1k read 44.56 dB at slow_cold and 1.8 V (47.0 dB on the schematics). vcore's Metal2 track ran 0.6 um beside vbody's for 13 um, which coupled 0.97 fF from a node that follows vin into vcore, and through the buffer and the bias generator into the amplifier's bias. Runs with only one block extracted gave 46.5 dB (amplifier) and 44.7 dB (core). The vcore track now runs 1.6 um clear of vbody (0.37 fF), and the row reads 46.2 dB (`signoff sim`, slow_cold, 1.8 V).
+
+**A via pad 0.01 um short of its Metal2 track opened vcore.** The pad is now aligned to the track (M2.b, M2.d).
+
+**Block benches could not list the bias generator.** A row whose deck uses a listed cell without a layout is not judged on the extracted netlist. The amplifier's and the core's block benches therefore copy the bias generator's output branches (its rhigh R_B and its own diodes) with ideal 1:1 mirrors, and those copies must follow yarlo_bias.
+
+## Error model
+
+**The blocks' deck found no operating point from zero.** It holds yarlo_bias, yarlo_refout, yarlo_ea, yarlo_pass and yarlo_divider on an ideal vcore, and Newton, gmin and source stepping and the transient operating point all failed, as in the plain decks. It now starts from the node voltages of the macro's own power-up, renamed onto the blocks.
+
+**One slope factor per device left the model 0.24 % off at tt.** M1's body-effect slope changes with the forward bias, so a slope fitted over two decades gave M1 5 % too much current. Each law is now fitted again within half a decade of its own operating current, with its threshold held, which gave 0.0014 %.
+
+**The junction fit was 3.7 % low at slow_cold.** It averaged the slopes of the two junction geometries but kept each geometry's own intercept. The geometries now share one slope and keep an intercept each.
+
+**MC1's fit failed at fast_hot.** A 1.5 pA drain-junction leakage floors the sweep at 85 C. Points within 30 times of the sweep's minimum are dropped in the first fit only, since doing so in the refit broke MB2, whose lowest points are channel current.
+
+**A guess of M4's drain above vbody crashed the solve at fast_hot.** nd4 is now solved by bracketed Newton between vss and vbody.
+
+**The refit window was too wide at fast_hot (0.31 %).** Half a decade of reach and 0.15 decade of weighting gave 0.022 %.
+
+**vcore was 0.4 mV high at slow_cold.** ngspice's default abstol of 1 pA left the 8 pA D1 sweep 0.7 % off, while an operating point at the same voltages was exact. The model's decks use abstol of 1 fA.
+
+**The model bench stopped on the drawn core.** It printed the core's branch currents from device probes such as M1's ids, and the extraction renames the devices. It now prints only the core's nets beside the model's.
