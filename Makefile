@@ -84,15 +84,18 @@ model-spread: netlists layouts
 
 # Error model against the core at sizings it was not fitted on
 model-heldout: netlists layouts
+	signoff sim signoff/yarlo.toml model --corner tt --out build/sim_model_tt
 	$(PYTHON) benches/model_heldout.py
 
 # Block and macro benches between the locked corners
 crossings: netlists
 	$(PYTHON) benches/crossings.py --jobs $(JOBS)
 
-# Datasheet curves: a temperature sweep, then plots from it and from the last whole signoff run
+# Datasheet curves: a temperature sweep, then plots from it and from the last whole signoff run.
+# The sweep reaches temperatures that no row is written for, so its exit status is not a verdict;
+# the plot script refuses any point that gave no output.
 datasheet-temps: netlists layouts
-	signoff sim signoff/yarlo.toml regulation --corner tt,slow_cold,fast_hot \
+	-signoff sim signoff/yarlo.toml regulation --corner tt,slow_cold,fast_hot \
 	  --at temp=-20,0,27,55,85 --at vdd=2.5 --at iload=0.005 -j $(JOBS) --out build/datasheet/temps
 
 plots: layouts

@@ -2,7 +2,7 @@
 
 Yarlo is a trimmed 1.20 V, 10 mA low-dropout regulator hard macro for IHP SG13G2. It runs from a raw input of 1.8 V to 3.3 V, needs no external capacitor (100 pF of cap_cmim sits on the output), and is built only from sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors. Its reference is a nanoampere core in which the forward-biased bulk of the current-setting transistor M1 lowers its threshold. A 5-bit tap on the feedback divider is set once in production from a single reading of the output.
 
-This is the third cut at transistor level, on schematics. Its reference is a PMOS body-effect core whose bias chain is sunk by hv NMOS devices from the bias generator, a buffered Mf-Cf filter whose pseudo-resistor is held by a replica, a bypass that a power-on delay opens, a pass-gate clamp held by a supply detector and a short delay, and an amplifier and pass device without a load sense path. Every locked row built so far is met at tt, slow_cold and fast_hot. What is still open is listed in `signoff/pending` and below.
+The reference core (yarlo_refcore) and the error amplifier (yarlo_ea) are drawn, one short KLayout script each, and every bench simulates them from their extracted layouts. The other leaves are still schematics. The reference is a PMOS body-effect core whose bias chain is sunk by hv NMOS devices from the bias generator, followed by a buffered Mf-Cf filter whose pseudo-resistor is held by a replica, a bypass that a power-on delay opens, and a pass-gate clamp held by a supply detector. A Python error model predicts the untrimmed output from device laws fitted in ngspice, and gives the trim procedure its step table. Every locked row is met at tt, slow_cold and fast_hot, and the macro's whole sign-off run ends in SIGNOFF PASS. What is still open is listed in `signoff/pending` and below. The [datasheet](doc/datasheet.md) is written for users of the macro.
 
 ## Block diagram
 
@@ -32,40 +32,55 @@ The pass stage inverts, so fb drives the amplifier's non-inverting input and vre
 
 ## Results
 
-Figures are from the schematics (xschem netlists with the kit's default junction areas, explicit ones for the core's M1, and estimated wire loads in `spice/yarlo.spice`). They come from one whole `signoff run signoff/yarlo.toml` on these circuits and benches (768 s on 8 cores, verdict SIGNOFF OPEN, 14 of 15 items of the specification passed, the planted fault caught). The typical column is tt, 27 C, and the last column gives the other locked corners, slow_cold (ss, 1.8 V, -20 C) and fast_hot (ff, 3.3 V, 85 C). Nothing is extracted from a layout yet. A figure over several samples or conditions is the worst of them.
+Figures come from one whole `make signoff` on the final circuits (`signoff run` on each configuration in `signoff/`; the macro's run took 976 s on 8 cores and ended in SIGNOFF PASS, with 15 of 15 items of the specification and both planted faults caught). In that run yarlo_refcore and yarlo_ea are their extracted layouts (capacitance only) and the other leaves are xschem schematics with estimated wire loads in `spice/yarlo.spice`; signoff labels such a run "on the schematic" because not every leaf is drawn. The model_agreement row compares the error model with that netlist. The typical column is tt, 27 C, and the last column gives the other locked corners, slow_cold (ss, 1.8 V, -20 C) and fast_hot (ff, 3.3 V, 85 C). A figure over several samples or conditions is the worst of them.
 
 | Row | Limit | Typical (tt) | Other corners |
 |---|---|---|---|
-| regulation_tt, untrimmed error at code 16, tt | 2.5 % | 0.104 % (met) | (tt only) |
-| regulation, untrimmed error at code 16 | 6 % | 0.104 % (met) | fast_hot 0.27 %, slow_cold 2.02 % |
-| untrimmed_spread, sigma/mean over 30 samples | 1.5 % | 0.833 % (met) | (tt only) |
-| trimmed_accuracy, error after trim, 30 samples | 2.5 % | 0.21 % (met) | fast_hot 1.06 %, slow_cold 0.32 % |
-| dropout_accuracy, 1.8 V and 10 mA against the trimmed value | 1 % | 0.028 % (met) | fast_hot 0.042 %, slow_cold 0.020 % |
-| phase_margin, 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 66.8 deg (met) | fast_hot 58.7 deg, slow_cold 73.1 deg |
-| bias_loop_pm | 45 deg | 68.5 deg (met) | fast_hot 69.9 deg, slow_cold 68.1 deg |
-| psrr_1k, 10 mA, 1.8 V and 3.3 V | 45 dB | 51.3 dB (met) | fast_hot 53.0 dB, slow_cold 47.0 dB |
-| startup, 2 ms after a 10 us ramp to 3.3 V | 2 % | 0.048 % (met) | fast_hot 0.049 %, slow_cold 0.0017 % |
-| startup_slow_ramp, 20 ms after a 1 ms ramp | 2 % | 0.032 % (met) | fast_hot 0.024 %, slow_cold 0.029 % |
+| regulation_tt, untrimmed error at code 16, tt | 2.5 % | 0.110 % (met) | (tt only) |
+| regulation, untrimmed error at code 16 | 6 % | 0.110 % (met) | fast_hot 0.26 %, slow_cold 2.03 % |
+| untrimmed_spread, sigma/mean over 30 samples | 1.5 % | 0.589 % (met) | (tt only) |
+| trimmed_accuracy, error after trim, 30 samples | 2.5 % | 0.22 % (met) | fast_hot 1.08 %, slow_cold 0.27 % |
+| dropout_accuracy, 1.8 V and 10 mA against the trimmed value | 1 % | 0.029 % (met) | fast_hot 0.044 %, slow_cold 0.018 % |
+| phase_margin, 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 67.0 deg (met) | fast_hot 59.0 deg, slow_cold 73.3 deg |
+| bias_loop_pm | 45 deg | 68.6 deg (met) | fast_hot 70.0 deg, slow_cold 68.1 deg |
+| psrr_1k, 10 mA, 1.8 V and 3.3 V | 45 dB | 51.2 dB (met) | fast_hot 52.8 dB, slow_cold 46.2 dB |
+| startup, 2 ms after a 10 us ramp to 3.3 V | 2 % | 0.054 % (met) | fast_hot 0.052 %, slow_cold 0.0090 % |
+| startup_slow_ramp, 20 ms after a 1 ms ramp | 2 % | 0.037 % (met) | fast_hot 0.025 %, slow_cold 0.036 % |
 | quiescent, zero load, 3.3 V | 70 uA | 35.9 uA (met) | (tt only) |
-| model_agreement | 0.5 % | not built | not built |
-| noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | 300 uVrms | 92.7 uVrms | fast_hot 99.8 uVrms, slow_cold 84.9 uVrms |
-| load_step_undershoot, 0.1 to 5 mA in 1 us (stretch) | 300 mV | 242.2 mV | fast_hot 258.5 mV, slow_cold 236.4 mV |
+| model_agreement, the error model against the transistors at code 16 | 0.5 % | 0.0002 % (met) | fast_hot 0.023 %, slow_cold 0.013 % |
+| noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | 300 uVrms | 94.9 uVrms | fast_hot 100.5 uVrms, slow_cold 87.3 uVrms |
+| load_step_undershoot, 0.1 to 5 mA in 1 us (stretch) | 300 mV | 237.5 mV | fast_hot 254.0 mV, slow_cold 230.6 mV |
 
 The project adds three rows of its own in `signoff/yarlo.toml`:
 
 | Row | Limit | Typical (tt) | Other corners |
 |---|---|---|---|
-| startup_overshoot, peak output in the 10 us start-up, no load and 120 Ohm | 1.32 V | 1.271 V (met) | fast_hot 1.237 V, slow_cold 1.284 V |
-| startup_slow_overshoot, peak output in the 1 ms start-up | 1.32 V | 1.234 V (met) | fast_hot 1.212 V, slow_cold 1.308 V |
+| startup_overshoot, peak output in the 10 us start-up, no load and 120 Ohm | 1.32 V | 1.277 V (met) | fast_hot 1.240 V, slow_cold 1.262 V |
+| startup_slow_overshoot, peak output in the 1 ms start-up | 1.32 V | 1.241 V (met) | fast_hot 1.212 V, slow_cold 1.305 V |
 | load_step_settle, settling into 1 mV after a load step at 10 uA, 1 mA and 10 mA | 100 us | 2.4 us (met) | fast_hot 2.1 us, slow_cold 2.7 us |
 
-The configuration also plants one circuit fault, `tests/faults/filter_cap_on_vin.patch`, which returns Cf to vin instead of vss. The sign-off applies it to a copy and checks that psrr_1k then fails (at tt it reads -8.2 dB).
+Each drawn block has a configuration of its own, of kind analog, in which signoff runs the kit's DRC, LVS (Magic and netgen) and capacitance extraction and judges one row on the extracted block. Both ended in SIGNOFF PASS in the same `make signoff`:
 
-The error model, the layouts of yarlo_refcore and yarlo_ea, the second circuit fault, the layout fault and the datasheet are not built yet.
+| Block | Row | Limit | tt | slow_cold | fast_hot | Area | Extracted wiring |
+|---|---|---|---|---|---|---|---|
+| yarlo_ea (`signoff/yarlo_ea.toml`) | ea_gain, open-loop DC gain with out at its 5 mA level | 72 dB | 89.0 dB | 86.6 dB | 86.5 dB | 13,663 um² | 807 fF |
+| yarlo_refcore (`signoff/yarlo_refcore.toml`) | vcore_window, vcore with its sinks at vcore/R_B | 0.45 V to 0.55 V | 0.4552 V | 0.4641 V | 0.4533 V | 3,038 um² | 126 fF |
+
+Their block benches cannot list the bias generator, because a row whose deck uses a cell without a layout is not judged on the extracted netlist. They copy its output branches instead, with its own rhigh R_B and diodes and ideal 1:1 mirrors, and those copies must follow `xschem/yarlo_bias.sch`.
+
+`make check` also runs the project's own rules script, `layout/rules.py`, on both layouts. It measures what the kit's deck that signoff runs does not: every part of an N+ area outside a well within 20 um of a contacted substrate tie (LU.b), and the wide-metal spacings (0.22 um on Metal1 beside lines wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside lines wider than 0.39 um, each over a run above 1 um; 0.6 um where width and run pass 10 um; 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um). Both layouts pass, with the farthest N+ point 1.6 um (yarlo_ea) and 5.9 um (yarlo_refcore) from a tie. Its tests run on small layouts in `tests/cases/rules/`, typed out by `tests/cases/rules/generate.py`.
+
+Three faults are planted, each a patch that signoff applies to a copy:
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| `tests/faults/filter_cap_on_vin.patch` | Cf returned to vin instead of vss | psrr_1k |
+| `tests/faults/m1_source_length.patch` | M1's source diffusion drawn 1.71 um long instead of 5.71 um, so its junction is 18 um² | model_agreement (the model keeps the designed junction) |
+| `tests/faults/pair_well_margin.patch` | the input pair's well 0.4 um around its tie instead of 0.7 um | DRC of `signoff/yarlo_ea.toml` |
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at five combinations between the locked corners, outside CI: the reference core's fixture, the divider block bench, and the macro benches for regulation, loop, psrr, bias loop and the 10 us start-up at no load. The table below is from one run on these schematics (50 runs in 223 s on 6 cores). The start-up bench ramps to 3.3 V in every case.
+`make crossings` runs each block's shortest bench once at five combinations between the locked corners, outside CI: the reference core's fixture, the divider block bench, and the macro benches for regulation, loop, psrr, bias loop and the 10 us start-up at no load. The table below is from one run on the schematics, before the core and the amplifier were drawn (50 runs in 223 s on 6 cores). The start-up bench ramps to 3.3 V in every case.
 
 | Case | vcore (V) | vcore from 27 C | Left branch (nA) | vin - vbody (V) | Divider bench | Regulation, 0 mA | Regulation, 10 mA | Phase margin, 10 uA | Phase margin, 10 mA | PSRR, 1 kHz, 10 mA | Bias loop | Start-up settling | Start-up peak |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -115,9 +130,44 @@ A whole `signoff run` took 13 minutes on 8 cores. These runs are outside CI:
 
 ## Trim
 
-The production reading is taken at code 16, 27 C, 2.5 V input and 5 mA load. `python3 -m yarlo.trim READING` prints the code whose predicted output lies nearest 1.20 V, from the step table `yarlo/steps.csv`. A missing, garbled or out-of-window reading (outside 1.130 V to 1.274 V, judged to 1 mV) is refused with a non-zero exit and no code. The step table is generated from the divider model by `python3 -m yarlo.divider --vref 0.4569 --write`, which also types out `xschem/yarlo_divider.sch`. The value 0.4569 V is vref at tt, derived from the output of the regulation bench at code 16 at tt, so the untrimmed output sits near 1.20 V at tt.
+The production reading is taken at code 16, 27 C, 2.5 V input and 5 mA load. `python3 -m yarlo.trim READING` prints the code whose predicted output lies nearest 1.20 V, from the step table `yarlo/steps.csv`. A missing, garbled or out-of-window reading (outside 1.130 V to 1.274 V, judged to 1 mV) is refused with a non-zero exit and no code. The step table is generated from the error model's divider by `python3 -m yarlo.model --vref 0.4569 --write-steps`. `python3 -m yarlo.divider --vref 0.4569 --write` types out `xschem/yarlo_divider.sch` from the same divider design and then runs that command. The value 0.4569 V is vref at tt, derived from the output of the regulation bench at code 16 at tt, so the untrimmed output sits near 1.20 V at tt.
 
 The tester waits 10 ms after power-up before the reading. In `make trim-wait` (a transient from zero at tt, 2.5 V and 5 mA, schematics) the output is then 0.043 % from its settled value, against the 0.1 % that the trim allows.
+
+## Error model
+
+`yarlo/model.py` predicts the untrimmed output at code 16 from a few device laws fitted at the corner. Every PMOS of the core follows an EKV law referred to its bulk, I = (W/L) I_spec [F((V_P - V_S)/U_T) - F((V_P - V_D)/U_T)] with F(x) = ln²(1 + e^(x/2)) and V_P = (V_G - V_T0 + σ V_SD)/n, and M1's source junction is an ideal diode scaled by its area and perimeter. The model solves:
+
+| Step | Equation |
+|---|---|
+| Bias chain | I_B = g_B (vcore + V_buf), I_MB1 = (k_1 + k_2) I_B, I_MB2 = k_2 I_B |
+| Gates | vg = vin - V_SG,MB1(I_MB1), vgc = vg - V_SG,MB2(I_MB2) |
+| Left branch | I_M3(vin - vbody) + I_j,M1(vin - vbody) = I_M4(vbody - vg), solved for vbody by Newton-Raphson, with nd4 where I_M4 = I_M4C |
+| Right branch | I_M1(V_SG = 0, vin - vbody) = I_MC1, solved for n1 |
+| Core and output | vcore = V_SG,D1(I_M1), vref = vcore + V_buf, vout = (vref + V_os) G_16 |
+
+The bias chain closes through vcore, so the set is iterated until vcore moves by less than 0.1 nV. The model keeps its own table of the core's designed sizes, M1's junction included, so a slip in the drawn core moves the transistors and leaves the model where it is. The model bench (`benches/model.py`) fits I_spec, V_T0, n and σ of each PMOS from DC sweeps of single kit devices at those sizes, the junction from M1's bulk current at its drawn junction and at twice its source area, and g_B, k_1, k_2, V_buf and V_os from one deck of the bias generator, the filter, the amplifier, the pass device and the divider on an ideal vcore. G_16 comes from the divider model. It then simulates the whole macro at code 16, the corner's supply and 5 mA, and prints model_agreement (table above). Each run takes about 30 s.
+
+At core sizings that it was not fitted on (`make model-heldout`, the core with the bias generator on vcore, tt, 27 C, 3.3 V; the resized cores are schematic netlists), the model follows the transistors within 0.24 %:
+
+| Sizing | vcore, model (V) | vcore, transistors (V) | Error |
+|---|---|---|---|
+| as drawn | 0.45499 | 0.45499 | 0.001 % |
+| M1 8 um wide | 0.44648 | 0.44688 | 0.091 % |
+| M1 13 um wide | 0.46165 | 0.46141 | 0.052 % |
+| D1 2 um wide | 0.46985 | 0.46875 | 0.235 % |
+| D1 4 um wide | 0.43919 | 0.43989 | 0.158 % |
+
+`make model-spread` (outside CI, about 10 minutes on 2 cores) runs the model bench at tt, ss with wcs passives and ff with bcs passives, each at -20 C, 27 C and 85 C and at 1.8 V, 2.5 V and 3.3 V. On the extracted core the model lies within 0.033 % of the transistors at all 27 points. It then takes the mismatch spreads from 30 samples at tt, 27 C, 2.5 V (the core's vcore 0.391 %, the amplifier's offset 0.734 mV, the divider's gain 0.041 %; schematic netlists, because the mismatch deck includes the leaves directly) and the reading noise from the noise bench (95.1 uVrms), and trims 2000 seeded parts with `yarlo.trim` at the tester point. It treats the ss and ff corners as three sigma of process spread, which is an assumption of the model, not a figure of the kit. The predicted worst error of each part, in %:
+
+| Conditions | Mean | Sigma | 99th percentile | Worst | Parts beyond 2.5 % |
+|---|---|---|---|---|---|
+| -20 C | 0.971 | 0.474 | 2.344 | 2.830 | 6 |
+| 27 C | 0.124 | 0.057 | 0.227 | 0.244 | 0 |
+| 85 C | 0.782 | 0.359 | 1.520 | 1.838 | 0 |
+| -20 C to 85 C, 1.8 V to 3.3 V | 1.196 | 0.336 | 2.344 | 2.830 | 6 |
+
+The six parts beyond 2.5 % are fast parts at -20 C, where the output falls 2.7 % from its 27 C value. The locked corners judge ff only at 85 C, so no row catches it, and it is listed as trim_ff_cold.
 
 ## How the benches reach an operating point
 
@@ -129,7 +179,7 @@ Every macro bench prints its figures only when its operating point lies within 6
 
 ## Reference block
 
-The reference core was run with the bias generator that sinks its bias chain (the filter has no DC path, so vcore equals vref at DC) by `make refcore-sweep` on these schematics. Currents are in nA, voltages in V. The line figure is the change of vcore from 1.8 V to 3.3 V.
+The reference core was run with the bias generator that sinks its bias chain (the filter has no DC path, so vcore equals vref at DC) by `make refcore-sweep` on the schematics. Currents are in nA, voltages in V. The line figure is the change of vcore from 1.8 V to 3.3 V.
 
 | Point | vcore | vin - vbody | Left branch | Right branch | M1 source-bulk | M3 | I_B (uA) | Line (mV/V) | vin to vcore at 1 kHz (dB) |
 |---|---|---|---|---|---|---|---|---|---|

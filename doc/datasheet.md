@@ -1,6 +1,6 @@
 # Yarlo 1.20 V, 10 mA LDO macro for IHP SG13G2
 
-Yarlo is a low-dropout regulator hard macro that gives 1.20 V at up to 10 mA from an input of 1.8 V to 3.3 V, from -20 C to 85 C. It needs no external capacitor, because 100 pF of cap_cmim sits on the output, and it is built only from sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors, so it runs from the raw input. A 5-bit code on static pins sets the feedback divider's tap once in production, from a single reading of the output. After that trim the output stays within 2.5 % of 1.20 V over input, load and temperature.
+Yarlo is a low-dropout regulator hard macro that gives 1.20 V at up to 10 mA from an input of 1.8 V to 3.3 V, from -20 C to 85 C. It needs no external capacitor, because 100 pF of cap_cmim sits on the output, and it is built only from sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors, so it runs from the raw input. A 5-bit code on static pins sets the feedback divider's tap once in production, from a single reading of the output. After that trim the output stays within 2.5 % of 1.20 V over input and load at each of the three sign-off corners, which span -20 C to 85 C. A fast part below about 0 C is the exception (see Limitations).
 
 The reference is a nanoampere PMOS core in which the forward-biased source-bulk junction of the current-setting transistor M1 lowers its threshold. A unity-gain buffer and an Mf-Cf filter follow it, and a folded-cascode amplifier drives an hv PMOS pass device with Miller compensation. The reference core (yarlo_refcore) and the error amplifier (yarlo_ea) are drawn; the other blocks are still schematics.
 
@@ -11,7 +11,7 @@ The reference is a nanoampere PMOS core in which the forward-biased source-bulk 
 | vin | supply | 1.8 V to 3.3 V | raw input, supplies every block |
 | vss | ground | 0 V | |
 | vout | output | 1.20 V, 0 to 10 mA | regulated output, 100 pF on chip |
-| trim0..trim4 | input | 0 or vin, static | divider tap code, trim4 the most significant bit; open pins read as code 16 (10000b) |
+| trim0..trim4 | input | 0 or vin, static | divider tap code, trim4 the most significant bit; open pins read as code 16 (10000b) once vout is up |
 
 ## Operating conditions
 
@@ -25,7 +25,32 @@ The reference is a nanoampere PMOS core in which the forward-biased source-bulk 
 
 The macro has no enable pin and no current limit. Do not drive vout from outside.
 
-@@ELECTRICAL@@
+## Electrical characteristics
+
+Every figure below comes from one whole `make signoff` run on the circuits of commit bda0b56, unless its source says otherwise. In that run the reference core and the error amplifier are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads (source "extracted core"). "Model" marks a figure of the error model. The typical column is tt, 27 C, and the worst column is the worst over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 1.8 V, -20 C, resistors and capacitors at their high corner) and fast_hot (ff, 3.3 V, 85 C, resistors and capacitors at their low corner). Rows marked stretch are estimates that gate nothing.
+
+| Parameter | Conditions | Limit | Typical | Worst (corner) | Source |
+|---|---|---|---|---|---|
+| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA, tt | 2.5 % | 0.110 % | | extracted core |
+| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA | 6 % | 0.110 % | 2.03 % (slow_cold) | extracted core |
+| Untrimmed spread, sigma/mean | 30 mismatch samples, 2.5 V, 5 mA, code 16, tt | 1.5 % | 0.589 % | | extracted core |
+| Output error after trim | each of 30 samples, 1.8 V and 3.3 V, 0 and 10 mA | 2.5 % | 0.22 % | 1.08 % (fast_hot) | extracted core |
+| Output at 1.8 V and 10 mA against the trimmed value | each corner | 1 % | 0.029 % | 0.044 % (fast_hot) | extracted core |
+| Phase margin | 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 67.0 deg | 59.0 deg (fast_hot, 10 uA, 1.8 V) | extracted core |
+| Bias loop phase margin | 1 mA | 45 deg | 68.6 deg | 68.1 deg (slow_cold) | extracted core |
+| PSRR at 1 kHz | 10 mA, 1.8 V and 3.3 V | 45 dB | 51.2 dB | 46.2 dB (slow_cold, 1.8 V) | extracted core |
+| Settling after a 10 us ramp to 3.3 V | 2 ms after the ramp, no load and 120 Ohm | 2 % | 0.054 % | 0.054 % (tt) | extracted core |
+| Settling after a 1 ms ramp | 20 ms after the ramp, no load | 2 % | 0.037 % | 0.037 % (tt) | extracted core |
+| Peak output, 10 us ramp (project row) | no load and 120 Ohm | 1.32 V | 1.277 V | 1.277 V (tt, 120 Ohm) | extracted core |
+| Peak output, 1 ms ramp (project row) | no load | 1.32 V | 1.241 V | 1.305 V (slow_cold) | extracted core |
+| Settling after a load step (project row) | a tenth of 10 uA, 1 mA and 10 mA, into 1 mV | 100 us | 2.4 us | 2.7 us (slow_cold) | extracted core |
+| Quiescent current | zero load, 3.3 V, tt | 70 uA | 35.9 uA | | extracted core |
+| Model against transistors | untrimmed output at code 16, each corner | 0.5 % | 0.0002 % | 0.023 % (fast_hot) | model and extracted core |
+| Output noise (stretch) | 10 Hz to 100 kHz, 10 mA, estimate from .noise | 300 uVrms | 94.9 uVrms | 100.5 uVrms (fast_hot) | extracted core |
+| Undershoot (stretch) | 0.1 mA to 5 mA in 1 us | 300 mV | 237.5 mV | 254.0 mV (fast_hot) | extracted core |
+
+The drawn blocks are also judged alone in their own configurations, from their extracted layouts: the amplifier's open-loop DC gain is 89.0 dB at tt and 86.5 dB at worst (fast_hot) against 72 dB, and the core's vcore lies at 0.4552 V (tt), 0.4641 V (slow_cold) and 0.4533 V (fast_hot) against 0.45 V to 0.55 V. The amplifier occupies 13,663 um² and the core 3,038 um².
+
 
 ## Start-up
 
@@ -43,9 +68,58 @@ Trim each part once, at the tester point:
 
 A reading that is missing, not a plain number in volts, or outside 1.130 V to 1.274 V is refused with a non-zero exit and no code, because the part then lies outside the trim window. Each step moves the output by 0.37 % to 0.41 %, and the window runs from -5.9 % (code 0) to +6.2 % (code 31) of the output at code 16. The step table `yarlo/steps.csv` comes from the error model's divider and is written by `python3 -m yarlo.model --vref 0.4569 --write-steps`.
 
-@@BUDGET@@
+## Error budget
 
-@@CURVES@@
+The error model (`yarlo/model.py`) solves the reference core from device laws fitted in ngspice at each corner and agrees with the transistors to within 0.033 % over tt, ss and ff, -20 C to 85 C and 1.8 V to 3.3 V (`make model-spread`, extracted core). It adds the mismatch spreads, measured over 30 samples at tt, 27 C and 2.5 V, and the reading noise, and trims 2000 seeded parts with the procedure above. The ss and ff corners count as three sigma of process spread in that run, which is the model's assumption.
+
+| Term | One sigma | Source |
+|---|---|---|
+| Reference (vcore) | 0.391 % | 30 mismatch samples, schematic netlists |
+| Amplifier offset | 0.734 mV at the feedback input | same samples |
+| Divider gain | 0.041 % | same samples |
+| Reading noise | 95.1 uVrms | noise bench at tt, 2.5 V, extracted core |
+
+| | Predicted by the model | Measured on transistors |
+|---|---|---|
+| Untrimmed spread, sigma/mean at tt | about 0.42 % from these terms | 0.589 % over 30 samples (extracted core) |
+| Error after trim at 27 C, worst | 0.244 % | 0.22 % at tt (30 samples, whole run) |
+| Error after trim at 85 C, worst | 1.838 % | 1.08 % at fast_hot (30 samples) |
+| Error after trim at -20 C, worst | 2.830 %, 6 of 2000 parts beyond 2.5 %, all fast | 0.27 % at slow_cold; ff at -20 C is not a sign-off corner |
+
+The model's terms leave out the mismatch of the buffer between vcore and vbuf, whose systematic part the model bench does fit, and its mismatch run draws other samples than the whole run. Either may explain why it predicts less untrimmed spread than the transistors show; neither has been checked. After trim each part's own offset is removed at 27 C, so this matters less for the trimmed error. A fast part trimmed at 27 C loses about 2.7 % when cooled to -20 C and 1.1 % at 0 C (`make datasheet-temps`, extracted core), so it can miss 2.5 % well below 0 C until this is mended.
+
+## Curves
+
+All curves come from the same whole run, except the output against temperature, which comes from `make datasheet-temps` (the regulation bench at 2.5 V and 5 mA, at -20 C, 0 C, 27 C, 55 C and 85 C on each corner's process and passives, extracted core). `make plots` draws them with `doc/plots.py`.
+
+The untrimmed output at code 16 against temperature. The trim at 27 C removes each part's offset, so the curve's shape is what the trimmed part keeps. The fast corner falls by 2.7 % from 27 C to -20 C.
+
+![Output against temperature](output_temperature.png)
+
+Supply rejection at 10 mA. The dashed line is the 45 dB limit at 1 kHz.
+
+![PSRR](psrr.png)
+
+Loop gain and phase of the regulation loop at tt and 3.3 V, at the lightest and heaviest load.
+
+![Loop gain](loop.png)
+
+Start-up with a 10 us input ramp to 3.3 V and 120 Ohm of load. The clamp holds the pass gate until the bias generator has started, and the output rises once the reference is up.
+
+![Start-up](startup.png)
+
+The untrimmed error at the tester point over 30 mismatch samples at tt, and the worst error of each sample after trim at each corner.
+
+![Histograms](histograms.png)
+
+## Layout
+
+The reference core (84 um by 36 um) and the error amplifier (144 um by 95 um) are drawn with the kit's PCells by `layout/yarlo_refcore.py` and `layout/yarlo_ea.py`. Both pass the kit's DRC, match their schematics in LVS, and pass the project's own check of substrate-tie distance and wide-metal spacing (`layout/rules.py`). The core's M1 has its source drawn 5.71 um long, which sets its source-bulk junction (60 um²), and D1 sits between two dummies in its own well. The amplifier's input pair is drawn in common centroid (dummy, M1, M2, M2, M1, dummy) in its own well.
+
+![yarlo_refcore](yarlo_refcore_layout.png)
+
+![yarlo_ea](yarlo_ea_layout.png)
+
 
 ## Limitations
 
