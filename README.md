@@ -112,7 +112,7 @@ make          # netlists the leaves and prints the typical results, bench by ben
 make check    # what CI runs: the Python tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-A whole `signoff run` took 13 minutes on 8 cores. These runs are outside CI:
+A whole `make signoff` took about 17 minutes on 8 cores (976 s for the macro's configuration, 17 s and 8 s for the two drawn blocks'). These runs are outside CI:
 
 | Target | Bench | What it prints |
 |---|---|---|
@@ -203,6 +203,8 @@ The reference core was run with the bias generator that sinks its bias chain (th
 | ff, 85 C, 3.3 V | 0.4532 | 0.4462 | 22.45 | 12.02 | 22.1 | 0.349 | 1.378 | 0.233 | -67.2 |
 
 The third cut scales the second cut's core down (M1's source area from 750 um² to 60 um², M4 from 18.42 um to 1.5 um long, D1 2.8 um wide, MC1's bulk on vin), so that vbody settles in 0.15 ms at ss and -20 C. It meets the drift budget at every budgeted point (-0.79 % and -0.85 % at tt, +0.13 % at ss and -20 C, +0.74 % at ff and 85 C), the process shift (+1.88 % at ss, -1.13 % at ff), the mismatch (sigma/mean 0.56 % over 30 samples at tt, 27 C, with the bias generator's own mismatch), the line figure (0.23 mV/V at worst), the current at ff and 85 C (370 nA without I_B), the leakage into vbody (0.06 % at worst) and the time constants at ss and -20 C (vcore 0.24 ms, vbody 0.15 ms). It misses the vcore floor at ff and -20 C (0.4375 V against 0.45 V), and on this bench alone, whose vcore load is 30 fF, vcore is still 51 % (1.8 V) and 18 % (3.3 V) low 1.5 ms after a 10 us ramp at ss and -20 C. In the macro the same ramp settles (startup row), because the bias start lifts vcore above its final value and D1 brings it down quickly. The 1 ms ramp at ss and -20 C settles and never overshoots once vin passes 1.3 V. The rejection from vin to vcore at 1 kHz is -23 dB to -68 dB, before the filter. The core's sinks take their current from the bias generator, and the bias generator takes its reference from the core, so the core is not loop-free.
+
+The sweep was also run once with the extracted core's netlist copied over the schematic's (before the vcore track was moved clear of vbody, which changes only its coupling). It gave the same drift, process shift and vcore range, a line figure of 0.231 mV/V, time constants of 0.268 ms (vcore) and 0.159 ms (vbody) at ss and -20 C, and a mismatch of 0.449 % against 0.562 %; that difference was not looked into. The sweep's own estimate of the well capacitances is smaller than drawn: with the drawn wells (vbody 114 um², vcore 61 um², nd4 12 um², vg 80 um²) vcore's time constant at ss and -20 C is 0.293 ms, inside the 0.3 ms budget.
 
 Four designs of the core were compared on copies of this bench (schematics, second cut). Their full tables and the failures behind them are in `doc/failures.md`:
 
