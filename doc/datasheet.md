@@ -40,7 +40,7 @@ Every figure below comes from one whole `make signoff` run on the circuits of co
 | Bias loop phase margin | 1 mA | 45 deg | 68.6 deg | 68.1 deg (slow_cold) | extracted core |
 | PSRR at 1 kHz | 10 mA, 1.8 V and 3.3 V | 45 dB | 51.2 dB | 46.2 dB (slow_cold, 1.8 V) | extracted core |
 | Settling after a 10 us ramp to 3.3 V | 2 ms after the ramp, no load and 120 Ohm | 2 % | 0.054 % | 0.054 % (tt) | extracted core |
-| Settling after a 1 ms ramp | 20 ms after the ramp, no load | 2 % | 0.037 % | 0.037 % (tt) | extracted core |
+| Settling after a 1 ms ramp to the supply | 20 ms after the start of the ramp, no load | 2 % | 0.037 % | 0.037 % (tt) | extracted core |
 | Peak output, 10 us ramp (project row) | no load and 120 Ohm | 1.32 V | 1.277 V | 1.277 V (tt, 120 Ohm) | extracted core |
 | Peak output, 1 ms ramp (project row) | no load | 1.32 V | 1.241 V | 1.305 V (slow_cold) | extracted core |
 | Settling after a load step (project row) | a tenth of 10 uA, 1 mA and 10 mA, into 1 mV | 100 us | 2.4 us | 2.7 us (slow_cold) | extracted core |
@@ -54,7 +54,7 @@ The drawn blocks are also judged alone in their own configurations, from their e
 
 ## Start-up
 
-The output follows the input from power-up. While the bias generator starts, a clamp holds the pass gate at vin, and a supply detector keeps that clamp on until vin passes about 1.41 V (ss, -20 C), 1.23 V (tt) or 1.0 V (ff, 85 C). A delay then opens the bypass across the reference filter, and the output settles within 2 % in about a millisecond for a 10 us input ramp. The peak output during start-up is held to 1.32 V by a project row. A 100 us ramp to 1.8 V at slow_cold with a 120 Ohm load is not covered by a row and peaks at 1.381 V (schematics, before the core was drawn).
+The output follows the input from power-up. While the bias generator starts, a clamp holds the pass gate at vin, and a supply detector keeps that clamp on until vin passes about 1.41 V (ss, -20 C), 1.23 V (tt) or 1.0 V (ff, 85 C). A delay then opens the bypass across the reference filter. After a 10 us input ramp to 3.3 V the output passes half its value between 88 us (fast_hot) and 158 us (slow_cold) with 120 Ohm of load, and lies within 0.06 % of its final value 2 ms after the ramp at every corner (startup curve below). The peak output during start-up is held to 1.32 V by a project row. A 100 us ramp to 1.8 V at slow_cold with a 120 Ohm load is not covered by a row and peaks at 1.381 V (schematics, before the core was drawn).
 
 ## Trim procedure
 
