@@ -98,7 +98,7 @@ def test_wide_space_worst_in_both_orders(name):
 
 
 # Layouts that cannot be read
-@pytest.mark.parametrize("path", [CASES / "unreadable.gds", CASES / "two_top_cells.txt",
+@pytest.mark.parametrize("path", [CASES / "not_a_layout.txt", CASES / "two_top_cells.txt",
                                   CASES / "no_such_layout.gds"])
 def test_unreadable_layout_fails(path):
     with pytest.raises(rules.LayoutError):

@@ -82,8 +82,8 @@ def main():
     two = gds_text("first", tie(0, 0)).replace("ENDLIB\n", "") + \
         "BGNSTR\nSTRNAME second\n\n" + boundary(ACTIV, 0, 0, 1, 1) + "ENDSTR\nENDLIB\n"
     (HERE / "two_top_cells.txt").write_text(two)
-    (HERE / "unreadable.gds").write_text(f"{GENERATED}\nthis is not a layout\n")
-    print("wrote two_top_cells.txt and unreadable.gds")
+    (HERE / "not_a_layout.txt").write_text(f"{GENERATED}\nthis is not a layout\n")
+    print("wrote two_top_cells.txt and not_a_layout.txt")
 
 
 if __name__ == "__main__":
