@@ -12,20 +12,15 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import spice  # noqa: E402
 from bench import Macro, environment, show  # noqa: E402
+from macro import CODE16, LOAD, REGULATION_LIMIT_PCT, TARGET_V  # noqa: E402
 from spice import SimulationError  # noqa: E402
 from yarlo import divider, model  # noqa: E402
 
-TARGET_V = 1.2
-REGULATION_LIMIT_PCT = 6.0
 LOAD_A = 5e-3
 SOURCE_OHM = 1.0
 VCORE_GUESS = 0.455
 REFITS = 2
 ABSTOL_A = 1e-15
-
-CODE16 = "xdut vin 0 vout 0 0 0 0 vin yarlo\n"
-LOAD = "rload vout 0 {1.2 / max(load_a, 1e-12)}\n"
-
 
 def device_line(name, size, drain, gate, source, bulk, extra=""):
     model_name = f"sg13_hv_{size.kind}"
