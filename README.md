@@ -68,7 +68,7 @@ Each drawn block has a configuration of its own, of kind analog, in which signof
 
 Their block benches cannot list the bias generator, because a row whose deck uses a cell without a layout is not judged on the extracted netlist. They copy its output branches instead, with its own rhigh R_B and diodes and ideal 1:1 mirrors, and those copies must follow `xschem/yarlo_bias.sch`.
 
-`make check` also runs the project's own rules script, `layout/rules.py`, on both layouts. It measures what the kit's deck that signoff runs does not: every part of an N+ area outside a well within 20 um of a contacted substrate tie (LU.b), and the wide-metal spacings (0.22 um on Metal1 beside lines wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside lines wider than 0.39 um, each over a run above 1 um; 0.6 um where width and run pass 10 um; 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um). Both layouts pass, with the farthest N+ point 1.6 um (yarlo_ea) and 5.9 um (yarlo_refcore) from a tie. Its tests run on small layouts in `tests/cases/rules/`, typed out by `tests/cases/rules/generate.py`.
+`make check` also runs the project's own rules script, `layout/rules.py`, on both layouts. It measures what the kit's deck that signoff runs does not: every part of an N+ area outside a well within 20 um of a contacted substrate tie (LU.b), and the wide-metal spacings (0.22 um on Metal1 beside lines wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside lines wider than 0.39 um, each over a run above 1 um; 0.6 um where width and run pass 10 um; 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um). In `make rules` on the final layouts both pass, with the farthest N+ point 1.6 um (yarlo_ea) and 5.9 um (yarlo_refcore) from a tie. Its tests run on small layouts in `tests/cases/rules/`, typed out by `tests/cases/rules/generate.py`.
 
 Three faults are planted, each a patch that signoff applies to a copy:
 
@@ -101,7 +101,7 @@ The macro misses the regulation window where the passives sit at the opposite co
 | vout | output | 1.20 V, 0 to 10 mA | regulated output, 100 pF on chip |
 | trim0..trim4 | input | 0 or vin, static | divider tap code; open pins read as code 16 (10000b) once vout is up |
 
-A higher code gives a higher output. In the step table made by the divider model (`yarlo/steps.csv`), each step is 0.37 % to 0.41 % of the output, and the window runs from -5.9 % (code 0) to +6.2 % (code 31) of the output at code 16.
+A higher code gives a higher output. In the step table made by the error model's divider (`yarlo/steps.csv`), each step is 0.37 % to 0.41 % of the output, and the window runs from -5.9 % (code 0) to +6.2 % (code 31) of the output at code 16.
 
 ## Using it
 

@@ -54,7 +54,7 @@ The drawn blocks are also judged alone in their own configurations, from their e
 
 ## Start-up
 
-The output follows the input from power-up. While the bias generator starts, a clamp holds the pass gate at vin, and a supply detector keeps that clamp on until vin passes about 1.41 V (ss, -20 C), 1.23 V (tt) or 1.0 V (ff, 85 C). A delay then opens the bypass across the reference filter. After a 10 us input ramp to 3.3 V the output passes half its value between 88 us (fast_hot) and 158 us (slow_cold) with 120 Ohm of load, and lies within 0.06 % of its final value 2 ms after the ramp at every corner (startup curve below). The peak output during start-up is held to 1.32 V by a project row. A 100 us ramp to 1.8 V at slow_cold with a 120 Ohm load is not covered by a row and peaks at 1.381 V (schematics, before the core was drawn).
+The output follows the input from power-up. While the bias generator starts, a clamp holds the pass gate at vin, and a supply detector keeps that clamp on until vin passes about 1.41 V (ss, -20 C), 1.23 V (tt) or 1.0 V (ff, 85 C), as read from 1 ms supply ramps of the macro on the schematics, before the core was drawn. A delay then opens the bypass across the reference filter. After a 10 us input ramp to 3.3 V the output passes half its value between 88 us (fast_hot) and 158 us (slow_cold) with 120 Ohm of load, and lies within 0.06 % of its final value 2 ms after the ramp at every corner (startup curve below). The peak output during start-up is held to 1.32 V by a project row. A 100 us ramp to 1.8 V at slow_cold with a 120 Ohm load is not covered by a row and peaks at 1.381 V (schematics, before the core was drawn).
 
 ## Trim procedure
 
@@ -66,7 +66,7 @@ Trim each part once, at the tester point:
 4. Run `python3 -m yarlo.trim READING`. It prints the code whose predicted output lies nearest 1.20 V.
 5. Tie the trim pins to that code.
 
-A reading that is missing, not a plain number in volts, or outside 1.130 V to 1.274 V is refused with a non-zero exit and no code, because the part then lies outside the trim window. Each step moves the output by 0.37 % to 0.41 %, and the window runs from -5.9 % (code 0) to +6.2 % (code 31) of the output at code 16. The step table `yarlo/steps.csv` comes from the error model's divider and is written by `python3 -m yarlo.model --vref 0.4569 --write-steps`.
+A reading that is missing, not a plain number in volts, or outside 1.130 V to 1.274 V is refused with a non-zero exit and no code, because the part then lies outside the trim window. In that step table each step moves the output by 0.37 % to 0.41 %, and the window runs from -5.9 % (code 0) to +6.2 % (code 31) of the output at code 16 (model). The step table `yarlo/steps.csv` comes from the error model's divider and is written by `python3 -m yarlo.model --vref 0.4569 --write-steps`.
 
 ## Error budget
 
@@ -114,7 +114,7 @@ The untrimmed error at the tester point over 30 mismatch samples at tt, and the 
 
 ## Layout
 
-The reference core (84 um by 36 um) and the error amplifier (144 um by 95 um) are drawn with the kit's PCells by `layout/yarlo_refcore.py` and `layout/yarlo_ea.py`. Both pass the kit's DRC, match their schematics in LVS, and pass the project's own check of substrate-tie distance and wide-metal spacing (`layout/rules.py`). The core's M1 has its source drawn 5.71 um long, which sets its source-bulk junction (60 um²), and D1 sits between two dummies in its own well. The amplifier's input pair is drawn in common centroid (dummy, M1, M2, M2, M1, dummy) in its own well.
+The reference core (84 um by 36 um, 3,038 um²) and the error amplifier (144 um by 95 um, 13,663 um²), as measured by signoff's LVS in the same whole run, are drawn with the kit's PCells by `layout/yarlo_refcore.py` and `layout/yarlo_ea.py`. Both pass the kit's DRC, match their schematics in LVS, and pass the project's own check of substrate-tie distance and wide-metal spacing (`layout/rules.py`). The core's M1 has its source drawn 5.71 um long, which sets its source-bulk junction (60 um²), and D1 sits between two dummies in its own well. The amplifier's input pair is drawn in common centroid (dummy, M1, M2, M2, M1, dummy) in its own well.
 
 ![yarlo_refcore](yarlo_refcore_layout.png)
 
