@@ -7,23 +7,36 @@ from pathlib import Path
 from session import Session
 from spice import ROOT, SimulationError
 
-# Power-ups tried in turn: ramp, supply, largest step, integration method and settling time.
-# ngspice stops with a too small timestep in the first microseconds of a ramp unless the step
-# is held short, and the reference settles in milliseconds when cold, so the later attempts
-# settle longer.
-SUPPLY = "vsupply supply 0 dc 0 pwl(0 0 {ramp} {{supply_v}})\nrsupply supply vin 1"
+# Power-ups tried in turn: ramp, step through the ramp, largest step after it, integration
+# method and settling time. ngspice stops with a too small timestep in the first microseconds of
+# a ramp unless the step is held short there, so the ramp is written point by point, and each
+# point is a breakpoint that holds the step. After the ramp the step may grow to 10 us, which
+# makes a long settling time cheap. The attempts with the short step throughout are for a ramp
+# that stalls. An output that still moves is given longer, never another ramp of the same
+# length, since the reference settles in milliseconds when cold.
 POWER_UP_ATTEMPTS = [
-    (100e-6, SUPPLY, 0.5e-6, "gear", 3e-3),
-    (100e-6, SUPPLY, 0.5e-6, "trap", 3e-3),
-    (10e-6, SUPPLY, 0.5e-6, "trap", 3e-3),
-    (1e-3, SUPPLY, 0.5e-6, "gear", 4e-3),
-    (30e-6, SUPPLY, 0.1e-6, "trap", 3e-3),
-    (100e-6, SUPPLY, 0.5e-6, "trap", 12e-3),
-    (100e-6, SUPPLY, 0.5e-6, "gear", 25e-3),
+    (100e-6, 0.5e-6, 300e-6, 10e-6, "gear", 4e-3),
+    (100e-6, 0.5e-6, 0, 0.5e-6, "trap", 3e-3),
+    (10e-6, 0.5e-6, 0, 0.5e-6, "trap", 3e-3),
+    (1e-3, 0.5e-6, 0, 0.5e-6, "gear", 4e-3),
+    (30e-6, 0.1e-6, 0, 0.1e-6, "trap", 3e-3),
+    (100e-6, 0.5e-6, 300e-6, 10e-6, "gear", 12e-3),
+    (100e-6, 0.5e-6, 300e-6, 10e-6, "gear", 25e-3),
 ]
 SETTLE_WINDOW = 0.8
 SETTLED_V = 0.5e-3
 NODESETS_PER_LINE = 8
+
+
+class StillMoving(SimulationError):
+    pass
+
+
+def ramp_points(ramp_s, step_s, hold_s):
+    """Return a PWL ramp from zero to supply_v with a point every step until hold_s."""
+    moments = [step_s * index for index in range(round(max(hold_s, ramp_s) / step_s) + 1)]
+    points = " ".join(f"{moment:.6g} {{supply_v * {min(moment / ramp_s, 1.0):.6g}}}" for moment in moments)
+    return f"pwl({points})"
 
 
 def environment(name):
@@ -104,10 +117,18 @@ class Macro:
     def power_up(self):
         """Ramp the supply, let the macro settle, and keep its node voltages as nodesets."""
         failures = []
-        for ramp_s, source, max_step_s, method, settle_s in POWER_UP_ATTEMPTS:
+        moving_after_s = 0.0
+        for ramp_s, ramp_step_s, hold_s, max_step_s, method, settle_s in POWER_UP_ATTEMPTS:
+            if settle_s <= moving_after_s:
+                continue
             self.method = method
             try:
-                final = self._power_up_once(settle_s, ramp_s, source, max_step_s)
+                final = self._power_up_once(settle_s, ramp_s, ramp_step_s, hold_s, max_step_s)
+            except StillMoving as error:
+                moving_after_s = settle_s
+                failures.append(f"ramp {ramp_s * 1e6:g} us: {error}")
+                print(f"# power-up with a {ramp_s * 1e6:g} us ramp failed: {error}", flush=True)
+                continue
             except SimulationError as error:
                 failures.append(f"ramp {ramp_s * 1e6:g} us: {error}")
                 print(f"# power-up with a {ramp_s * 1e6:g} us ramp failed: {error}", flush=True)
@@ -118,11 +139,13 @@ class Macro:
         self.session.write_log()
         raise SimulationError("no power-up settled: " + "; ".join(failures))
 
-    def _power_up_once(self, settle_s, ramp_s, source, max_step_s):
+    def _power_up_once(self, settle_s, ramp_s, ramp_step_s, hold_s, max_step_s):
         self.nodesets = ""
-        self.session.load(self.deck(source.format(ramp=f"{ramp_s:g}")))
+        ramp = (ramp_points(ramp_s, ramp_step_s, hold_s) if max_step_s > ramp_step_s
+                else f"pwl(0 0 {ramp_s:g} {{supply_v}})")
+        self.session.load(self.deck(f"vsupply supply 0 dc 0 {ramp}\nrsupply supply vin 1"))
         self.session.command(f"option temp={self.temp:g}")
-        self.session.command(f"tran {max_step_s / 5:g} {settle_s:g} 0 {max_step_s:g}")
+        self.session.command(f"tran {ramp_step_s / 5:g} {settle_s:g} 0 {max_step_s:g}")
 
         # Refuse a transient that stopped early, or an output that still moves at its end
         time = self.array("time")
@@ -133,7 +156,7 @@ class Macro:
         earlier = next(index for index, value in enumerate(time) if value >= SETTLE_WINDOW * settle_s)
         drift = abs(vout[-1] - vout[earlier])
         if drift > SETTLED_V:
-            raise SimulationError(f"vout still moves by {drift * 1e3:.2f} mV at the end")
+            raise StillMoving(f"vout still moves by {drift * 1e3:.2f} mV at the end")
 
         self.nodesets = self._nodesets()
         self.powered_vout = vout[-1]

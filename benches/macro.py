@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench import Macro, parameter, show  # noqa: E402
+from bench import Macro, parameter, ramp_points, show  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 TARGET_V = 1.2
@@ -156,16 +156,24 @@ def noise():
     return macro
 
 
-def settle(macro, ramp, stop_s, step_s):
-    """Start the macro from zero with a supply ramp and return vout at the end and its peak."""
+def settle(macro, ramp_s, stop_s, step_s, hold_s):
+    """Start the macro from zero with a supply ramp and return vout at the end and its peak.
+
+    The ramp is written point by point until hold_s, which holds the step short through the ramp
+    and the start-up's peak, and the step may then grow to a hundredth of hold_s.
+    """
     stops = []
-    # Try the other integration method, then a shorter step, when a run stops on a too small timestep
-    attempts = [(macro.method, step_s), ("trap" if macro.method == "gear" else "gear", step_s),
-                ("trap", step_s / 5), ("gear", step_s / 5)]
-    for method, step in attempts:
+    coarse_s = hold_s / 100
+    other = "trap" if macro.method == "gear" else "gear"
+    # Try the other integration method, then a short step throughout, when a run stops on a too small timestep
+    attempts = [(macro.method, step_s, coarse_s), (other, step_s, coarse_s),
+                ("trap", step_s / 5, step_s / 5), ("gear", step_s / 5, step_s / 5)]
+    for method, step, largest in attempts:
         macro.method = method
+        ramp = (ramp_points(ramp_s, step, hold_s) if largest > step
+                else f"pwl(0 0 {ramp_s:g} {{supply_v}})")
         macro.start_from_zero(ramp)
-        macro.command_checked(f"tran {step / 5:g} {stop_s:g} 0 {step:g}")
+        macro.command_checked(f"tran {step / 5:g} {stop_s:g} 0 {largest:g}")
         time = macro.array("time")
         if time[-1] >= 0.999 * stop_s:
             vout = macro.array("vout")
@@ -192,7 +200,7 @@ def startup():
     rload = parameter("rload")
     body = CODE16 + "rload vout 0 {rload_ohm}\n"
     macro, final = powered(body, {"supply_v": 3.3, "supply_ac": 0, "rload_ohm": rload})
-    settled, peak = settle(macro, "pwl(0 0 10u {supply_v})", 2e-3, 0.5e-6)
+    settled, peak = settle(macro, 10e-6, 2e-3, 0.5e-6, 0.5e-3)
     judge_start(macro, final, settled, peak)
     return macro
 
@@ -201,7 +209,7 @@ def startup_slow():
     # Final value from the regulated operating point, then a 1 ms ramp from zero, no load
     body = CODE16 + "rload vout 0 1e9\n"
     macro, final = powered(body, {"supply_v": parameter("vdd"), "supply_ac": 0})
-    settled, peak = settle(macro, "pwl(0 0 1m {supply_v})", 20e-3, 1e-6)
+    settled, peak = settle(macro, 1e-3, 20e-3, 1e-6, 1.5e-3)
     judge_start(macro, final, settled, peak)
     return macro
 
@@ -237,10 +245,13 @@ def load_steps():
     # Step the load by a tenth (at least 10 uA) in 1 us and time the settling into a 1 mV band
     base = parameter("iload")
     step = max(0.1 * base, 10e-6)
-    body = CODE16 + LOAD + "istep vout 0 pwl(0 0 {step_s} 0 {step_s + 1u} {step_a})\n"
+    # Hold 50 ns steps for 20 us after the edge with a point every 50 ns, then let the step grow
+    held = " ".join(f"{{step_s + {moment:.4g}}} {{step_a}}" for moment in
+                    (1e-6 + 50e-9 * index for index in range(1, 400)))
+    body = CODE16 + LOAD + f"istep vout 0 pwl(0 0 {{step_s}} 0 {{step_s + 1u}} {{step_a}} {held})\n"
     macro, _ = powered(body, {"supply_v": parameter("vdd"), "supply_ac": 0, "load_a": base,
                               "step_s": 1, "step_a": step}, step_s=20e-6)
-    macro.command_checked("tran 20n 220u 0 50n")
+    macro.command_checked("tran 20n 220u 0 0.25u")
     time = macro.array("time")
     vout = macro.array("vout")
     final = vout[-1]
