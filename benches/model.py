@@ -4,6 +4,7 @@ import os
 import re
 import sys
 import time
+from dataclasses import replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -48,33 +49,74 @@ def fixture(name, size, gate, source, drain="gate", bulk="source"):
     return lines, nodes
 
 
-def sweeps_plan(vin):
-    """Sweeps of each core device at its drawn size, and the analysis that runs each one."""
-    design = model.DESIGN
+# Sizes beside the designed one that give each law its length and width terms
+FIT_LENGTHS = (0.5, 2.0)
+FIT_WIDTHS = (0.5,)
+MIN_LENGTH = 0.5e-6
+MIN_FINGER_WIDTH = 0.3e-6
+WITH_SIGMA = ("m4", "m1", "mc1")
+
+
+def fit_sizes(size):
+    """The designed size first, then the resized ones, each under a tag for its instance name."""
+    sizes = {"": size}
+    for scale in FIT_LENGTHS:
+        # A length under the rated 0.5 um is replaced by one between the others
+        if size.l * scale < MIN_LENGTH * (1 - 1e-9):
+            scale = 1.5
+        sizes[f"_l{round(scale * 100)}"] = replace(size, l=size.l * scale)
+    for scale in FIT_WIDTHS:
+        if size.w * scale / size.ng < MIN_FINGER_WIDTH * (1 - 1e-9):
+            scale = 1 / scale
+        sizes[f"_w{round(scale * 100)}"] = replace(size, w=size.w * scale)
+    return sizes
+
+
+def recipes(vin):
+    """Bias of each core device, and the sweep that runs over it with {name} for the instance.
+
+    Every diode of the output stack is swept as D1 is, on its own source, since its law is
+    referred to its bulk.
+    """
     vbody = vin - 0.45
     vg_level = vin - 0.9
     plan = {
-        "mb1": (fixture("mb1", design["mb1"], vin - 0.5, vin), f"dc vmb1_g {vin - 1.4:.4f} {vin - 0.2:.4f} 0.01"),
-        "mb2": (fixture("mb2", design["mb2"], vg_level - 0.5, vg_level),
-                f"dc vmb2_g {vg_level - 0.9:.4f} {vg_level - 0.05:.4f} 0.01"),
-        "m3": (fixture("m3", design["m3"], vin - 0.5, vin), f"dc vm3_g {vin - 0.8:.4f} {vin - 0.1:.4f} 0.01"),
-        "d1": (fixture("d1", design["d1"], 0.0, 0.45), "dc vd1_s 0.2 0.75 0.005"),
-        "m4": (fixture("m4", design["m4"], vbody - 0.4, vbody, drain=vbody - 0.3),
-               f"dc vm4_g {vbody - 0.75:.4f} {vbody - 0.05:.4f} 0.005 vm4_d {vbody - 0.6:.4f} {vbody - 0.1:.4f} 0.1"),
-        "m4c": (fixture("m4c", design["m4c"], vg_level - 0.4, vg_level, drain=0.0),
-                f"dc vm4c_g {vg_level - 0.8:.4f} {vg_level - 0.05:.4f} 0.01"),
-        "m1": (fixture("m1", design["m1"], vin, vin, drain=vin - 0.4, bulk=vin - 0.45),
-               f"dc vm1_b {vin - 0.65:.4f} {vin - 0.25:.4f} 0.005 vm1_d {vin - 0.7:.4f} {vin - 0.15:.4f} 0.05"),
-        "mc1": (fixture("mc1", design["mc1"], vin - 0.9, vin - 0.4, drain=0.45, bulk=vin),
-                f"dc vmc1_s {vin - 0.8:.4f} {vin - 0.05:.4f} 0.005 vmc1_g {vin - 1.3:.4f} {vin - 0.5:.4f} 0.05"),
+        "mb1": (dict(gate=vin - 0.5, source=vin), f"dc v{{name}}_g {vin - 1.4:.4f} {vin - 0.2:.4f} 0.01"),
+        "mb2": (dict(gate=vg_level - 0.5, source=vg_level),
+                f"dc v{{name}}_g {vg_level - 0.9:.4f} {vg_level - 0.05:.4f} 0.01"),
+        "m3": (dict(gate=vin - 0.5, source=vin), f"dc v{{name}}_g {vin - 0.8:.4f} {vin - 0.1:.4f} 0.01"),
+        "m4": (dict(gate=vbody - 0.4, source=vbody, drain=vbody - 0.3),
+               f"dc v{{name}}_g {vbody - 0.75:.4f} {vbody - 0.05:.4f} 0.005 "
+               f"v{{name}}_d {vbody - 0.6:.4f} {vbody - 0.1:.4f} 0.1"),
+        "m4c": (dict(gate=vg_level - 0.4, source=vg_level, drain=0.0),
+                f"dc v{{name}}_g {vg_level - 0.8:.4f} {vg_level - 0.05:.4f} 0.01"),
+        "m1": (dict(gate=vin, source=vin, drain=vin - 0.4, bulk=vin - 0.45),
+               f"dc v{{name}}_b {vin - 0.65:.4f} {vin - 0.25:.4f} 0.005 v{{name}}_d {vin - 0.7:.4f} {vin - 0.15:.4f} 0.05"),
+        "mc1": (dict(gate=vin - 0.9, source=vin - 0.4, drain=0.45, bulk=vin),
+                f"dc v{{name}}_s {vin - 0.8:.4f} {vin - 0.05:.4f} 0.005 v{{name}}_g {vin - 1.3:.4f} {vin - 0.5:.4f} 0.05"),
     }
+    for name in model.OUTPUT_STACK:
+        plan[name] = (dict(gate=0.0, source=0.45), "dc v{name}_s 0.2 0.75 0.005")
+    return plan
+
+
+def sweeps_plan(vin, design=None):
+    """Sweeps of each core device at its designed size and beside it, keyed by instance name.
+
+    Each entry holds the fixture, the analysis, the device and the drawn size.
+    """
+    design = design or model.DESIGN
+    plan = {}
+    for device, (bias, analysis) in recipes(vin).items():
+        for tag, size in fit_sizes(design[device]).items():
+            name = device + tag
+            plan[name] = (fixture(name, size, **bias), analysis.format(name=name), device, size)
 
     # Second junction geometry, twice the source area, for the area and perimeter densities
     m1 = design["m1"]
-    doubled = model.Size("pmos", m1.w, m1.l, m1.ng, 2 * m1.source_area, m1.drain_area,
-                         m1.source_perimeter, m1.drain_perimeter)
+    doubled = replace(m1, source_area=2 * m1.source_area)
     plan["m1_area"] = (fixture("m1_area", doubled, vin, vin, drain=vin - 0.4, bulk=vin - 0.45),
-                       f"dc vm1_area_b {vin - 0.65:.4f} {vin - 0.25:.4f} 0.005")
+                       f"dc vm1_area_b {vin - 0.65:.4f} {vin - 0.25:.4f} 0.005", "junction", doubled)
     return plan
 
 
@@ -83,10 +125,10 @@ def devices_deck(header, vin, plan):
     # currents of the core, which otherwise leaves the currents a percent off
     lines = ["* Yarlo model device sweeps", f".include {header}",
              f".options method=gear reltol=1e-5 abstol={ABSTOL_A:g}", ""]
-    for (fixture_lines, _), _ in plan.values():
+    for (fixture_lines, _), *_ in plan.values():
         lines += fixture_lines
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames", "option numdgt=12"]
-    for name, ((_, nodes), analysis) in plan.items():
+    for name, ((_, nodes), analysis, *_) in plan.items():
         lines.append(analysis)
         lines.append(f"wrdata {name}.txt v({nodes['gate']}) v({nodes['source']}) v({nodes['drain']}) "
                      f"v({nodes['bulk']}) i(vm{name}_d) i(vm{name}_b)")
@@ -96,6 +138,8 @@ def devices_deck(header, vin, plan):
 
 def read_wrdata(path):
     """Read a wrdata file of a nested sweep into the model's sweep columns."""
+    if not Path(path).is_file():
+        raise SimulationError(f"{Path(path).name} is missing")
     text = Path(path).read_text().split("\n")
     rows = [line.split() for line in text if line.strip()]
     if len(rows) < 2:
@@ -113,14 +157,20 @@ def read_wrdata(path):
     return table
 
 
-def simulate_devices(header, folder, vin):
-    plan = sweeps_plan(vin)
+def simulate_devices(header, folder, vin, design=None):
+    """Sweeps of each device as {device: {drawn size: sweep}}, the junction's under 'junction'."""
+    design = design or model.DESIGN
+    plan = sweeps_plan(vin, design)
     spice.run(devices_deck(header, vin, plan), folder)
-    sweeps = {}
-    for name in plan:
+    sweeps = {"junction": {}}
+    for name, (*_, device, size) in plan.items():
         table = read_wrdata(folder / f"{name}.txt")
         model.write_sweep(folder / f"{name}.csv", table)
-        sweeps[name] = model.read_sweep(folder / f"{name}.csv")
+        sweep = model.read_sweep(folder / f"{name}.csv")
+        if name in ("m1", "m1_area"):
+            sweeps["junction"][(size.source_area, size.source_perimeter)] = sweep
+        if device != "junction":
+            sweeps.setdefault(device, {})[size] = sweep
     return sweeps
 
 
@@ -140,6 +190,19 @@ def block_nodesets(macro_nodesets):
     return "\n".join(".nodeset " + " ".join(renamed[start:start + 8]) for start in range(0, len(renamed), 8))
 
 
+def sink_chain(design):
+    """The core's bias chain as single devices, with ammeters on the two sinks into vg and vgc."""
+    return [
+        device_line("mb1", design["mb1"], "vg", "vg", "vin", "vin"),
+        "vmsk vg nskd 0",
+        device_line("msk", design["msk"], "nskd", "vbn", "nsk", "0"),
+        device_line("mskb", design["mskb"], "nsk", "vbn", "0", "0"),
+        "vmsk2 vg nb2 0",
+        device_line("mb2", design["mb2"], "vgc", "vgc", "nb2", "nb2"),
+        device_line("msk2", design["msk2"], "vgc", "vbn", "0", "0"),
+    ]
+
+
 def blocks_deck(header, netlist, vin, vcore, nodesets):
     design = model.DESIGN
     return "\n".join([
@@ -153,13 +216,7 @@ def blocks_deck(header, netlist, vin, vcore, nodesets):
         "xbias vin 0 vbuf vbp vbpc vbnc vbn og og yarlo_bias",
         "",
         "* Sink chain of single devices at the core's sizes, gated by vbn",
-        device_line("mb1", design["mb1"], "vg", "vg", "vin", "vin"),
-        "vmsk vg nskd 0",
-        device_line("msk", design["msk"], "nskd", "vbn", "nsk", "0"),
-        device_line("mskb", design["mskb"], "nsk", "vbn", "0", "0"),
-        "vmsk2 vg nb2 0",
-        device_line("mb2", design["mb2"], "vgc", "vgc", "nb2", "nb2"),
-        device_line("msk2", design["msk2"], "vgc", "vbn", "0", "0"),
+        *sink_chain(design),
         "",
         "* Amplifier in its loop at code 16 and 5 mA",
         "xea vin 0 fb vref gate vbp vbpc vbnc vbn yarlo_ea",
@@ -203,20 +260,16 @@ def simulate_blocks(header, netlist, folder, vin, vcore, nodesets):
     return values
 
 
-def fit(sweeps, temp, focus=None, thresholds=None):
-    """Fit each law at the corner, then near its operating current with its threshold held."""
+def fit(sweeps, temp, focus=None, held=None, design=None):
+    """Fit each law at the corner, or again near its operating current from the held laws."""
     focus = focus or {}
-    thresholds = thresholds or {}
-    design = model.DESIGN
+    held = held or {}
+    design = design or model.DESIGN
     laws = {}
     for name in model.MOS_DEVICES:
-        laws[name] = model.fit_mos(sweeps[name], design[name], temp, with_sigma=name in ("m4", "m1", "mc1"),
-                                   focus=focus.get(name), threshold=thresholds.get(name), name=name)
-    m1 = design["m1"]
-    junction = model.fit_junction({
-        (m1.source_area, m1.source_perimeter): sweeps["m1"],
-        (2 * m1.source_area, m1.source_perimeter): sweeps["m1_area"],
-    }, temp, focus=focus.get("junction"))
+        laws[name] = model.fit_mos(sweeps[name], design[name], temp, with_sigma=name in WITH_SIGMA,
+                                   focus=focus.get(name), hold=held.get(name), name=name)
+    junction = model.fit_junction(sweeps["junction"], temp, focus=focus.get("junction"))
     return laws, junction
 
 
@@ -236,7 +289,7 @@ def parameters(vin, temp, laws, junction, blocks):
 def model_side(header, netlist, folder, vin, temp, nodesets):
     sweeps = simulate_devices(header, folder / "devices", vin)
     laws, junction = fit(sweeps, temp)
-    thresholds = {name: law.vt0 for name, law in laws.items()}
+    broad = dict(laws)
     vcore = VCORE_GUESS
     for attempt in range(REFITS + 1):
         blocks = simulate_blocks(header, netlist, folder / f"blocks_{attempt}", vin, vcore, nodesets)
@@ -246,7 +299,7 @@ def model_side(header, netlist, folder, vin, temp, nodesets):
         print(f"# model pass {attempt}: vcore {solution['vcore']:.6f} V, vin - vbody "
               f"{solution['forward']:.5f} V, left {solution['left'] * 1e9:.4g} nA, right "
               f"{solution['right'] * 1e9:.4g} nA", flush=True)
-        laws, junction = fit(sweeps, temp, model.operating_currents(solution), thresholds)
+        laws, junction = fit(sweeps, temp, model.operating_currents(solution), broad)
         vcore = solution["vcore"]
     p = parameters(vin, temp, laws, junction, blocks)
     return model.solve(p), p

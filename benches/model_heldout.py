@@ -19,35 +19,52 @@ FOLDER = ROOT / "build" / "work" / "model_heldout"
 CELLS = ("yarlo_refcore", "yarlo_refout", "yarlo_bias", "yarlo_ea", "yarlo_pass", "yarlo_divider")
 SOURCE_LENGTH = 5.71e-6
 
-# Core sizings: M1's source is drawn W by 5.71 um, so its area and perimeter follow its width
+# Core sizings as changes of drawn width and length. M1's source is drawn W by 5.71 um, so its
+# area and perimeter follow its width.
 VARIANTS = {
     "drawn": {},
-    "m1_8u": {"m1": 8e-6},
-    "m1_13u": {"m1": 13e-6},
-    "d1_2u": {"d1": 2e-6},
-    "d1_4u": {"d1": 4e-6},
+    "m4_0u75": {"m4": {"l": 0.75e-6}},
+    "m4_3u": {"m4": {"l": 3e-6}},
+    "m3_12u": {"m3": {"l": 12e-6}},
+    "m3_32u": {"m3": {"l": 32e-6}},
+    "m1_l0u8": {"m1": {"l": 0.8e-6}},
+    "m1_l1u6": {"m1": {"l": 1.6e-6}},
+    "mb1_20u": {"mb1": {"l": 20e-6}},
+    "mb1_48u": {"mb1": {"l": 48e-6}},
+    "d1_l2u2": {"d1": {"l": 2.2e-6}},
+    "d1_l5u": {"d1": {"l": 5e-6}},
+    "m1_w8u": {"m1": {"w": 8e-6}},
+    "m1_w13u": {"m1": {"w": 13e-6}},
+    "d1_w2u": {"d1": {"w": 2e-6}},
+    "d1_w4u": {"d1": {"w": 4e-6}},
 }
 
 
 def resized(design, changes):
     design = dict(design)
-    for name, width in changes.items():
-        size = replace(design[name], w=width)
+    for name, dimensions in changes.items():
+        size = replace(design[name], **dimensions)
         if name == "m1":
-            size = replace(size, source_area=width * SOURCE_LENGTH,
-                           source_perimeter=2 * (width + SOURCE_LENGTH))
+            size = replace(size, source_area=size.w * SOURCE_LENGTH,
+                           source_perimeter=2 * (size.w + SOURCE_LENGTH))
         design[name] = size
     return design
 
 
-def core_netlist(design, path):
-    """The drawn core netlist with the resized M1 and D1."""
+def core_netlist(design, changes, path):
+    """The drawn core netlist with the resized devices."""
     text = spice.netlist("yarlo_refcore").read_text()
-    m1, d1 = design["m1"], design["d1"]
-    text = re.sub(r"^(XM1 .*?) w=\S+ (.*?) as=\S+ (ad=\S+) ps=\S+", lambda match:
-                  f"{match.group(1)} w={m1.w:.6g} {match.group(2)} as={m1.source_area:.6g} {match.group(3)} "
-                  f"ps={m1.source_perimeter:.6g}", text, flags=re.M)
-    text = re.sub(r"^(XD1 .*?) w=\S+", lambda match: f"{match.group(1)} w={d1.w:.6g}", text, flags=re.M)
+    for name in changes:
+        size = design[name]
+        line = re.search(rf"^X{name.upper()} .*$", text, flags=re.M)
+        if line is None:
+            raise SystemExit(f"the core has no X{name.upper()}")
+        new = re.sub(r" w=\S+", f" w={size.w:.6g}", line.group(0))
+        new = re.sub(r" l=\S+", f" l={size.l:.6g}", new)
+        if size.source_area:
+            new = re.sub(r" as=\S+", f" as={size.source_area:.6g}", new)
+            new = re.sub(r" ps=\S+", f" ps={size.source_perimeter:.6g}", new)
+        text = text.replace(line.group(0), new)
     path.write_text(text)
     return path
 
@@ -93,37 +110,36 @@ def main():
                 "xdut.xmacro.vbnc")]])
     print("fitting the model at tt, 27 C, 3.3 V", flush=True)
     sweeps = bench.simulate_devices(header, FOLDER / "devices", vin)
-    laws, junction = bench.fit(sweeps, temp)
-    thresholds = {name: law.vt0 for name, law in laws.items()}
+    broad, junction = bench.fit(sweeps, temp)
     blocks = bench.simulate_blocks(header, netlist, FOLDER / "blocks", vin, 0.455, blocks_nodesets)
     blocks["vcore_v"] = 0.455
-    drawn = bench.parameters(vin, temp, laws, junction, blocks)
+    drawn = bench.parameters(vin, temp, broad, junction, blocks)
     # The core alone feeds the bias generator from vcore, so no buffer offset enters the bias
     drawn = replace(drawn, buffer_offset=0.0, bias_per_volt=blocks["bias_a"] / blocks["vbuf_v"])
 
     print("| Sizing | vcore, model (V) | vcore, transistors (V) | Error (%) | vin - vbody, model (V) | vin - vbody, transistors (V) |")
     print("|---|---|---|---|---|---|")
+    worst = 0.0
     for name, changes in VARIANTS.items():
         design = resized(model.DESIGN, changes)
         p = replace(drawn, design=design)
         solution = model.solve(p)
         for _ in range(2):
-            # Refit where the drawn device, which the sweeps hold, carries the same current density
+            # Refit near the operating currents, the junction where the drawn one has the same forward bias
             focus = model.operating_currents(solution)
-            for device in changes:
-                focus[device] *= model.DESIGN[device].squares / design[device].squares
-            if "m1" in changes:
-                focus["junction"] *= model.DESIGN["m1"].source_area / design["m1"].source_area
-            laws, junction = bench.fit(sweeps, temp, focus, thresholds)
+            focus["junction"] *= model.DESIGN["m1"].source_area / design["m1"].source_area
+            laws, junction = bench.fit(sweeps, temp, focus, broad)
             p = replace(p, laws=laws, junction=junction)
             solution = model.solve(p)
-        core = core_netlist(design, FOLDER / f"core_{name}.spice")
+        core = core_netlist(design, changes, FOLDER / f"core_{name}.spice")
         values = spice.run(core_deck(header, core, core_nodesets, vin), FOLDER / name)
         if "Transient op started" in (FOLDER / name / "run.log").read_text():
             raise SystemExit(f"{name}: the core's operating point failed")
         error = abs(solution["vcore"] - values["vcore_v"]) / values["vcore_v"] * 100
+        worst = max(worst, error)
         print(f"| {name} | {solution['vcore']:.5f} | {values['vcore_v']:.5f} | {error:.3f} | "
               f"{solution['forward']:.5f} | {vin - values['vbody_v']:.5f} |", flush=True)
+    print(f"worst error {worst:.3f} % over {len(VARIANTS)} sizings")
     return 0
 
 

@@ -198,21 +198,97 @@ def test_sweep_files(tmp_path):
 def test_fit_refuses_dead_currents():
     table = model.check_sweep(sweep_table())
     table["id"] = np.zeros_like(table["id"])
+    size = model.DESIGN["mb1"]
     with pytest.raises(model.ModelError, match="fewer"):
-        model.fit_mos(table, model.DESIGN["mb1"], 27.0, name="mb1")
+        model.fit_mos({size: table}, size, 27.0, geometry=False, name="mb1")
+
+
+def diode_sweep(law, size, points=60):
+    vg = np.linspace(2.5, 3.1, points)
+    current = law.current(size, vg, 3.3, vg, 3.3)
+    return model.check_sweep({"group": np.zeros(points), "sweep": vg, "vg": vg, "vs": np.full(points, 3.3),
+                              "vd": vg, "vb": np.full(points, 3.3), "id": current, "ib": np.zeros(points)})
 
 
 def test_fit_recovers_a_law():
-    print("fit of a known law", flush=True)
+    print("fit of a known law at one size", flush=True)
     size = model.DESIGN["m3"]
     law = model.MosLaw(2e-7, 0.65, 1.45)
-    vg = np.linspace(2.6, 3.1, 60)
-    current = law.current(size, vg, 3.3, vg, 3.3)
-    table = {"group": np.zeros(60), "sweep": vg, "vg": vg, "vs": np.full(60, 3.3), "vd": vg,
-             "vb": np.full(60, 3.3), "id": current, "ib": np.zeros(60)}
-    fitted = model.fit_mos(model.check_sweep(table), size, 27.0)
-    check = fitted.current(size, vg, 3.3, vg, 3.3)
-    assert np.max(np.abs(np.log(check / current))) < 1e-3
+    sweep = diode_sweep(law, size)
+    fitted = model.fit_mos({size: sweep}, size, 27.0, geometry=False)
+    check = fitted.current(size, sweep["vg"], 3.3, sweep["vg"], 3.3)
+    assert np.max(np.abs(np.log(check / sweep["id"]))) < 1e-3
+
+
+# Law in W and L
+GEOMETRY_LAW = model.MosLaw(1.2e-7, 0.68, 1.48, dl=0.1e-6, dw=0.05e-6, eta_length=-25e-9, eta_width=-12e-9,
+                            nu=-20e-9)
+D1 = model.DESIGN["d1"]
+FIT_SIZES = (D1, replace(D1, l=D1.l / 2), replace(D1, l=2 * D1.l), replace(D1, w=D1.w / 2))
+
+
+def test_geometry_terms_by_hand():
+    half = FIT_SIZES[1]
+    assert GEOMETRY_LAW.squares(half) == pytest.approx((2.8 - 0.05) / (1.65 - 0.1))
+    assert GEOMETRY_LAW.threshold(half) == pytest.approx(0.68 - 0.025 / 1.65 - 0.012 / 2.8)
+    assert GEOMETRY_LAW.slope(half) == pytest.approx(1.48 - 0.02 / 1.65)
+    assert model.MosLaw(1e-7, 0.65, 1.5).squares(half) == pytest.approx(half.squares)
+
+
+def test_longer_device_loses_current_per_square():
+    print("current per square against length", flush=True)
+    law = model.MosLaw(1.2e-7, 0.68, 1.48, eta_length=-25e-9)
+    per_square = [law.current(size, 2.85, 3.3, 2.85, 3.3) / size.squares for size in FIT_SIZES[:3]]
+    assert per_square[2] < per_square[0] < per_square[1]
+
+
+def test_fit_recovers_geometry():
+    print("fit of a known law over four sizes", flush=True)
+    sweeps = {size: diode_sweep(GEOMETRY_LAW, size) for size in FIT_SIZES}
+    fitted = model.fit_mos(sweeps, D1, 27.0)
+    assert fitted.ispec == pytest.approx(1.2e-7, rel=0.03)
+    assert fitted.vt0 == pytest.approx(0.68, abs=3e-3)
+    assert fitted.n == pytest.approx(1.48, abs=0.01)
+    assert fitted.dl == pytest.approx(0.1e-6, abs=0.02e-6)
+    assert fitted.dw == pytest.approx(0.05e-6, abs=0.02e-6)
+    assert fitted.eta_width == pytest.approx(-12e-9, abs=2e-9)
+    for size in FIT_SIZES + (replace(D1, l=2.2e-6), replace(D1, w=4e-6)):
+        assert fitted.threshold(size) == pytest.approx(GEOMETRY_LAW.threshold(size), abs=2e-3)
+        assert fitted.slope(size) == pytest.approx(GEOMETRY_LAW.slope(size), abs=0.01)
+        vg = np.linspace(2.6, 3.0, 9)
+        ratio = fitted.current(size, vg, 3.3, vg, 3.3) / GEOMETRY_LAW.current(size, vg, 3.3, vg, 3.3)
+        assert np.max(np.abs(np.log(ratio))) < 2e-3
+
+
+def test_refit_keeps_threshold_and_size():
+    print("refit near an operating current", flush=True)
+    sweeps = {size: diode_sweep(GEOMETRY_LAW, size) for size in FIT_SIZES}
+    broad = model.fit_mos(sweeps, D1, 27.0)
+    refit = model.fit_mos(sweeps, D1, 27.0, focus=1e-9, hold=broad)
+    assert (refit.vt0, refit.dl, refit.dw) == (broad.vt0, broad.dl, broad.dw)
+    vg = np.linspace(2.75, 2.85, 5)
+    for size in FIT_SIZES:
+        ratio = refit.current(size, vg, 3.3, vg, 3.3) / GEOMETRY_LAW.current(size, vg, 3.3, vg, 3.3)
+        assert np.max(np.abs(np.log(ratio))) < 2e-3
+
+
+def test_fit_needs_every_size():
+    sweeps = {size: diode_sweep(GEOMETRY_LAW, size) for size in FIT_SIZES}
+    for missing in FIT_SIZES[1:]:
+        short = {size: sweep for size, sweep in sweeps.items() if size != missing}
+        with pytest.raises(model.ModelError, match="lengths"):
+            model.fit_mos(short, D1, 27.0)
+    with pytest.raises(model.ModelError, match="designed size"):
+        model.fit_mos({size: sweeps[size] for size in FIT_SIZES[1:]}, D1, 27.0, geometry=False)
+
+
+def test_fit_refuses_a_garbled_size():
+    sweeps = {size: diode_sweep(GEOMETRY_LAW, size) for size in FIT_SIZES}
+    garbled = dict(sweeps[FIT_SIZES[2]])
+    garbled["id"] = garbled["id"][::-1].copy()
+    sweeps[FIT_SIZES[2]] = garbled
+    with pytest.raises(model.ModelError, match="does not fit"):
+        model.fit_mos(sweeps, D1, 27.0)
 
 
 def test_junction_needs_two_geometries():

@@ -61,8 +61,13 @@ DESIGN = {
     "d1": Size("pmos", 2.8e-6, 3.3e-6),
 }
 
-# PMOS laws the core needs, each fitted on its own sweep
-MOS_DEVICES = ("mb1", "mb2", "m3", "m4", "m4c", "m1", "mc1", "d1")
+# Diode-connected PMOS of the output stack from vss up, each with its bulk on its source, and
+# how many of them lie under the vcore tap
+OUTPUT_STACK = ("d1",)
+VCORE_TAP = 1
+
+# PMOS laws the core needs, each fitted on its own sweeps
+MOS_DEVICES = ("mb1", "mb2", "m3", "m4", "m4c", "m1", "mc1") + OUTPUT_STACK
 
 
 # Device laws
@@ -76,8 +81,10 @@ def ekv_branch(x):
 class MosLaw:
     """EKV law of a PMOS with its voltages taken from the bulk, as for a mirrored NMOS.
 
-    ispec is the specific current per square, vt0 the threshold at zero source-bulk bias, n the
-    slope factor and sigma the threshold lowering per volt of source-drain voltage.
+    A device drawn W by L has (W - dw)/(L - dl) squares of specific current ispec, a threshold
+    vt0 + eta_length/L + eta_length2/L^2 + eta_width/W at zero source-bulk bias, a slope factor
+    n + nu/L + nu2/L^2, and a threshold lowering of sigma + sigma_length/L^2 per volt of
+    source-drain voltage. Laws with the geometry terms at zero scale by W/L alone.
     """
 
     ispec: float
@@ -85,16 +92,36 @@ class MosLaw:
     n: float
     sigma: float = 0.0
     temp: float = 27.0
+    dl: float = 0.0
+    dw: float = 0.0
+    eta_length: float = 0.0
+    eta_width: float = 0.0
+    nu: float = 0.0
+    sigma_length: float = 0.0
+    eta_length2: float = 0.0
+    nu2: float = 0.0
+
+    def squares(self, size):
+        return (size.w - self.dw) / (size.l - self.dl)
+
+    def threshold(self, size):
+        return self.vt0 + self.eta_length / size.l + self.eta_length2 / size.l ** 2 + self.eta_width / size.w
+
+    def slope(self, size):
+        return self.n + self.nu / size.l + self.nu2 / size.l ** 2
+
+    def lowering(self, size):
+        return self.sigma + self.sigma_length / size.l ** 2
 
     def current(self, size, gate, source, drain, bulk, temp=None):
         thermal = thermal_voltage(self.temp if temp is None else temp)
         gate_bulk = bulk - gate
         source_bulk = bulk - source
         drain_bulk = bulk - drain
-        pinch = (gate_bulk - self.vt0 + self.sigma * (drain_bulk - source_bulk)) / self.n
+        pinch = (gate_bulk - self.threshold(size) + self.lowering(size) * (drain_bulk - source_bulk)) / self.slope(size)
         forward = ekv_branch((pinch - source_bulk) / thermal)
         reverse = ekv_branch((pinch - drain_bulk) / thermal)
-        return size.squares * self.ispec * (forward - reverse)
+        return self.squares(size) * self.ispec * (forward - reverse)
 
 
 @dataclass
@@ -134,6 +161,8 @@ class Parameters:
     amplifier_offset: float
     gain: float
     design: dict = field(default_factory=lambda: dict(DESIGN))
+    stack: tuple = OUTPUT_STACK
+    tap: int = VCORE_TAP
 
 
 # Solvers
@@ -209,36 +238,53 @@ def left_branch(p, vg, vgc, drain_m1, temp=None):
     return vbody, current, drain
 
 
-def right_branch(p, vg, vbody, vcore, temp=None):
-    """M1's channel current at zero Vsg through the cascode MC1, and M1's drain n1."""
+def right_branch(p, vg, vbody, top, temp=None):
+    """M1's channel current at zero Vsg through the cascode MC1 into the top of the stack, and M1's drain n1."""
     design, laws = p.design, p.laws
 
     def balance(drain):
-        into_cascode = laws["mc1"].current(design["mc1"], vg, drain, vcore, p.vin, temp)
+        into_cascode = laws["mc1"].current(design["mc1"], vg, drain, top, p.vin, temp)
         through_m1 = laws["m1"].current(design["m1"], p.vin, p.vin, drain, vbody, temp)
         return math.log(max(into_cascode, 1e-300)) - math.log(max(through_m1, 1e-300))
 
-    drain = newton(balance, p.vin - 0.3, max(vcore, vg - 0.5) + 1e-6, p.vin - 1e-7)
+    drain = newton(balance, p.vin - 0.3, max(top, vg - 0.5) + 1e-6, p.vin - 1e-7)
     return laws["m1"].current(design["m1"], p.vin, p.vin, drain, vbody, temp), drain
+
+
+def bias_chain(p, vcore, temp=None):
+    """Bias current I_B = g_B (vcore + V_buf), its sinks, and the gates vg and vgc they set.
+
+    MB1 carries both sinks from vin to vg, and MB2 the second one from vg to vgc.
+    """
+    bias = p.bias_per_volt * (vcore + p.buffer_offset)
+    sink, sink2 = p.sink_ratio * bias, p.sink2_ratio * bias
+    vg = p.vin - diode_vsg(p.laws["mb1"], p.design["mb1"], sink + sink2, p.vin, temp)
+    vgc = vg - diode_vsg(p.laws["mb2"], p.design["mb2"], sink2, vg, temp)
+    return {"bias": bias, "sink": sink, "sink2": sink2, "vg": vg, "vgc": vgc}
+
+
+def output_stack(p, current, temp=None):
+    """Node voltages of the output stack from vss up, every diode carrying the right branch."""
+    levels = [0.0]
+    for name in p.stack:
+        levels.append(levels[-1] + diode_vsg(p.laws[name], p.design[name], current, 0.0, temp))
+    return levels
 
 
 def solve(p, temp=None):
     """Solve the core, the buffer and the divider at one corner."""
-    design, laws = p.design, p.laws
     vcore = 0.45
+    top = vcore * len(p.stack) / p.tap
     drain_m1 = p.vin - 0.3
     for _ in range(100):
-        # Bias chain from I_B = vbuf / R_B
-        bias = p.bias_per_volt * (vcore + p.buffer_offset)
-        sink, sink2 = p.sink_ratio * bias, p.sink2_ratio * bias
-        vg = p.vin - diode_vsg(laws["mb1"], design["mb1"], sink + sink2, p.vin, temp)
-        vgc = vg - diode_vsg(laws["mb2"], design["mb2"], sink2, vg, temp)
+        bias = bias_chain(p, vcore, temp)
 
-        # Left branch, then M1 and D1
-        vbody, left, drain_m4 = left_branch(p, vg, vgc, drain_m1, temp)
-        right, drain_m1 = right_branch(p, vg, vbody, vcore, temp)
-        # D1 has its bulk on its source vcore and its gate and drain on vss
-        updated = diode_vsg(laws["d1"], design["d1"], right, 0.0, temp)
+        # Left branch, then M1 and the output stack
+        vbody, left, drain_m4 = left_branch(p, bias["vg"], bias["vgc"], drain_m1, temp)
+        right, drain_m1 = right_branch(p, bias["vg"], vbody, top, temp)
+        levels = output_stack(p, right, temp)
+        top = levels[-1]
+        updated = levels[p.tap]
         if abs(updated - vcore) < 1e-10:
             vcore = updated
             break
@@ -246,13 +292,13 @@ def solve(p, temp=None):
     else:
         raise ModelError("the bias loop of the model did not converge")
 
-    m1 = design["m1"]
+    m1 = p.design["m1"]
     vref = vcore + p.buffer_offset
     return {
-        "bias": bias, "sink": sink, "sink2": sink2, "vg": vg, "vgc": vgc, "vbody": vbody, "forward": p.vin - vbody,
+        **bias, "vbody": vbody, "forward": p.vin - vbody,
         "left": left, "junction": float(p.junction.current(m1.source_area, m1.source_perimeter,
                                                            p.vin - vbody, temp)),
-        "right": right, "drain_m1": drain_m1, "drain_m4": drain_m4,
+        "right": right, "drain_m1": drain_m1, "drain_m4": drain_m4, "top": top,
         "vcore": vcore, "vref": vref, "fb": vref + p.amplifier_offset,
         "vout": (vref + p.amplifier_offset) * p.gain,
     }
@@ -263,8 +309,8 @@ def operating_currents(solution):
     left = solution["left"]
     return {"mb1": solution["sink"] + solution["sink2"], "mb2": solution["sink2"],
             "m3": max(left - solution["junction"], 1e-3 * left), "m4": left, "m4c": left,
-            "m1": solution["right"], "mc1": solution["right"], "d1": solution["right"],
-            "junction": solution["junction"]}
+            "m1": solution["right"], "mc1": solution["right"], "junction": solution["junction"],
+            **{name: solution["right"] for name in OUTPUT_STACK}}
 
 
 # Fit data
@@ -369,50 +415,100 @@ def focus_weights(current, focus, decades=0.15, reach=0.5):
 
 TYPICAL_THRESHOLD = 0.65
 THRESHOLD_PULL = 0.05
+GEOMETRY_PULL = 0.05
 LEAKAGE_MARGIN = 30.0
 
+# Fitted terms of a PMOS law, and the unit each is fitted in
+LAW_UNITS = {"ispec": 1.0, "vt0": 1.0, "n": 1.0, "sigma": 1.0, "dl": 1e-6, "dw": 1e-6,
+             "eta_length": 1e-6, "eta_width": 1e-6, "nu": 1e-6, "sigma_length": 1e-12,
+             "eta_length2": 1e-12, "nu2": 1e-12}
+LENGTH_TERMS = ("eta_length", "nu", "dl")
+CURVATURE_TERMS = ("eta_length2", "nu2")
+WIDTH_TERMS = ("eta_width", "dw")
 
-def fit_mos(sweep, size, temp, with_sigma=False, focus=None, threshold=None, floor=1e-13, ceiling=1e-6,
-            name="device"):
-    """Fit a PMOS law to a sweep's drain current, in log current.
 
-    A given threshold is held, as in the refit near the operating current, where a short stretch
-    of weak inversion cannot tell the threshold from the specific current.
+def law_terms(sizes, with_sigma, held):
+    """Terms that a set of sizes can tell apart, and those a refit keeps.
+
+    A refit near the operating current keeps vt0 and the effective size, because a short
+    stretch of weak inversion cannot tell them from ispec and the threshold's geometry terms.
     """
-    current = sweep["id"]
-    # Points near the leakage floor are dropped, since no channel law holds there
-    if focus is not None:
-        floor = max(floor, 1e-3 * focus)
-    elif current.size and np.min(current) > 0:
-        floor = max(floor, LEAKAGE_MARGIN * float(np.min(current)))
-    used = (current > floor) & (current < ceiling) & (focus_weights(current, focus) > 0)
-    if np.count_nonzero(used) < MINIMUM_POINTS:
-        raise ModelError(f"{name}: fewer than {MINIMUM_POINTS} points between {floor:g} A and {ceiling:g} A")
-    gate, source, drain, bulk = (sweep[key][used] for key in ("vg", "vs", "vd", "vb"))
-    measured = np.log(current[used])
-    weights = np.sqrt(focus_weights(current[used], focus))
+    terms = ["ispec", "n"] + (["sigma"] if with_sigma else [])
+    if len({size.l for size in sizes}) > 1:
+        terms += list(LENGTH_TERMS) + (["sigma_length"] if with_sigma else [])
+    if len({size.l for size in sizes}) > 2:
+        terms += list(CURVATURE_TERMS)
+    if len({size.w for size in sizes}) > 1:
+        terms += list(WIDTH_TERMS)
+    if not held:
+        return terms + ["vt0"]
+    return [term for term in terms if term not in ("dl", "dw")]
+
+
+def fit_mos(sweeps, reference, temp, with_sigma=False, focus=None, hold=None, geometry=True, floor=1e-13,
+            ceiling=1e-6, name="device"):
+    """Fit a PMOS law to the drain current of sweeps at several sizes, in log current.
+
+    sweeps maps each drawn Size to its sweep, and reference is the designed size. A held law
+    gives the starting point and keeps its vt0 and effective size, as in the refit near the
+    operating current. Without geometry, one size gives a law that scales by W/L alone.
+    """
+    if reference not in sweeps:
+        raise ModelError(f"{name}: no sweep at the designed size")
+    sizes, data = list(sweeps), []
+    lengths, widths = len({size.l for size in sizes}), len({size.w for size in sizes})
+    if geometry and (lengths < 3 or widths < 2):
+        raise ModelError(f"{name}: sweeps at {lengths} lengths and {widths} widths, where the law needs "
+                         f"three lengths and two widths")
+    for size in sizes:
+        current = sweeps[size]["id"]
+        # Points near the leakage floor are dropped, since no channel law holds there
+        low = floor
+        if focus is not None:
+            low = max(floor, 1e-3 * focus)
+        elif current.size and np.min(current) > 0:
+            low = max(floor, LEAKAGE_MARGIN * float(np.min(current)))
+        used = (current > low) & (current < ceiling) & (focus_weights(current, focus) > 0)
+        if np.count_nonzero(used) < MINIMUM_POINTS:
+            raise ModelError(f"{name} at {size.w * 1e6:g}/{size.l * 1e6:g} um: fewer than {MINIMUM_POINTS} points "
+                             f"between {low:g} A and {ceiling:g} A")
+        voltages = tuple(sweeps[size][key][used] for key in ("vg", "vs", "vd", "vb"))
+        data.append((size, voltages, np.log(current[used]), np.sqrt(focus_weights(current[used], focus))))
+    weights = np.concatenate([entry[3] for entry in data])
+
+    terms = law_terms(sizes, with_sigma, hold is not None)
+    start = hold if hold is not None else MosLaw(1e-7, TYPICAL_THRESHOLD, 1.4, temp=temp)
 
     def law(params):
-        vt0 = threshold if threshold is not None else params[-1]
-        return MosLaw(math.exp(params[0]), vt0, params[1], params[2] if with_sigma else 0.0, temp)
+        values = {term: getattr(start, term) for term in LAW_UNITS}
+        for term, value in zip(terms, params):
+            values[term] = math.exp(value) if term == "ispec" else value * LAW_UNITS[term]
+        return MosLaw(temp=temp, **values)
 
-    # Without moderate inversion in the sweep the threshold trades against the specific
-    # current, so a pull holds it near a typical PMOS threshold
+    # Without moderate inversion in the sweeps the threshold trades against the specific
+    # current and the threshold's length term against dl, so pulls hold them near typical values
     def residual(params):
-        if params[1] < 0.5:
-            return np.full(measured.size + 1, 1e3)
+        trial = law(params)
+        pulls = []
+        if "vt0" in terms:
+            pulls.append(THRESHOLD_PULL * (trial.threshold(reference) - TYPICAL_THRESHOLD))
+        pulls += [GEOMETRY_PULL * getattr(trial, term) / LAW_UNITS[term] for term in ("dl", "dw") if term in terms]
+        if min(min(trial.slope(size), trial.squares(size)) for size in sizes) <= 0 or \
+                min(trial.slope(size) for size in sizes) < 0.5:
+            return np.full(weights.size + len(pulls), 1e3)
+        errors = []
         with np.errstate(all="ignore"):
-            model = law(params).current(size, gate, source, drain, bulk)
-            errors = weights * (np.log(np.maximum(model, 1e-300)) - measured)
-        pull = 0.0 if threshold is not None else THRESHOLD_PULL * (params[-1] - TYPICAL_THRESHOLD)
-        return np.append(errors, pull)
+            for size, voltages, measured, weight in data:
+                model = trial.current(size, *voltages)
+                errors.append(weight * (np.log(np.maximum(model, 1e-300)) - measured))
+        return np.concatenate(errors + [np.array(pulls)])
 
-    start = [math.log(1e-7), 1.4] + ([0.0] if with_sigma else []) + ([TYPICAL_THRESHOLD] if threshold is None else [])
-    params, _ = levenberg(residual, start)
-    errors = residual(params)[:-1]
+    params, _ = levenberg(residual, [math.log(start.ispec) if term == "ispec" else getattr(start, term) / LAW_UNITS[term]
+                                     for term in terms])
+    errors = residual(params)[:weights.size]
     spread = math.sqrt(float(errors @ errors) / max(float(np.sum(weights ** 2)), 1e-30))
     if not np.all(np.isfinite(params)) or spread > 0.2:
-        raise ModelError(f"{name}: the law does not fit its sweep (rms {spread:.3g} in log current)")
+        raise ModelError(f"{name}: the law does not fit its sweeps (rms {spread:.3g} in log current)")
     return law(params)
 
 
