@@ -22,6 +22,8 @@ SOURCE_OHM = 1.0
 VCORE_GUESS = 0.455
 REFITS = 2
 ABSTOL_A = 1e-15
+DIAGNOSIS_LIMIT_PCT = 15.0
+VCORE_NUDGES = (0.0, 2e-4, -2e-4, 5e-4, -5e-4)
 
 def device_line(name, size, drain, gate, source, bulk, extra=""):
     model_name = f"sg13_hv_{size.kind}"
@@ -243,7 +245,7 @@ def blocks_deck(header, netlist, vin, vcore, nodesets):
     ])
 
 
-def simulate_blocks(header, netlist, folder, vin, vcore, nodesets):
+def simulate_blocks(header, netlist, folder, vin, vcore, nodesets, window=REGULATION_LIMIT_PCT):
     values = spice.run(blocks_deck(header, netlist, vin, vcore, nodesets), folder)
     log = (folder / "run.log").read_text()
     # A singular matrix on the way through gmin stepping is harmless once a stepping completes
@@ -253,7 +255,7 @@ def simulate_blocks(header, netlist, folder, vin, vcore, nodesets):
     missing = [name for name in needed if name not in values]
     if missing:
         raise SimulationError(f"the blocks printed no {', '.join(missing)}")
-    if abs(values["vout_v"] - TARGET_V) / TARGET_V * 100 > REGULATION_LIMIT_PCT:
+    if abs(values["vout_v"] - TARGET_V) / TARGET_V * 100 > window:
         raise SimulationError(f"the amplifier's loop does not regulate ({values['vout_v']:.4f} V)")
     if min(values["sink_a"], values["sink2_a"], values["bias_a"]) <= 0:
         raise SimulationError("the bias chain carries no current")
@@ -286,13 +288,30 @@ def parameters(vin, temp, laws, junction, blocks):
         gain=gain)
 
 
-def model_side(header, netlist, folder, vin, temp, nodesets):
+def blocks_near(header, netlist, folder, vin, vcore, nodesets, window):
+    """The blocks' deck at vcore, or a fraction of a millivolt beside it where the operating point fails.
+
+    At fast_cold the deck's operating point fails at some values of vcore and converges 0.2 mV
+    away. The blocks' figures move smoothly with vcore, and the buffer offset is taken at the vcore
+    actually used.
+    """
+    for shift in VCORE_NUDGES:
+        try:
+            return simulate_blocks(header, netlist, folder, vin, vcore + shift, nodesets, window), vcore + shift
+        except SimulationError as error:
+            if "operating point failed" not in str(error) and "ngspice failed" not in str(error):
+                raise
+            print(f"# blocks at vcore {vcore + shift:.6f} V: {error}", flush=True)
+    raise SimulationError(f"the blocks' operating point failed at every vcore near {vcore:.6f} V")
+
+
+def model_side(header, netlist, folder, vin, temp, nodesets, window=REGULATION_LIMIT_PCT):
     sweeps = simulate_devices(header, folder / "devices", vin)
     laws, junction = fit(sweeps, temp)
     broad = dict(laws)
     vcore = VCORE_GUESS
     for attempt in range(REFITS + 1):
-        blocks = simulate_blocks(header, netlist, folder / f"blocks_{attempt}", vin, vcore, nodesets)
+        blocks, vcore = blocks_near(header, netlist, folder / f"blocks_{attempt}", vin, vcore, nodesets, window)
         blocks["vcore_v"] = vcore
         p = parameters(vin, temp, laws, junction, blocks)
         solution = model.solve(p)
@@ -322,8 +341,6 @@ def transistor_side():
     vectors = ("v(vout)", "v(xdut.xmacro.vcore)", "v(xdut.xmacro.vref)", "v(vin)") + tuple(INSIDE.values())
     values = macro.operating_point(vectors=vectors, near=macro.powered_vout)
     macro.finish()
-    if abs(values["v(vout)"] - TARGET_V) / TARGET_V * 100 > REGULATION_LIMIT_PCT:
-        raise SimulationError(f"the macro does not regulate ({values['v(vout)']:.4f} V), no comparison")
     return values, block_nodesets(macro.nodesets)
 
 
@@ -340,9 +357,20 @@ def main():
     # Transistors first, the whole macro at code 16, whose power-up starts the blocks' deck
     transistors, nodesets = transistor_side()
     print(f"# macro solved in {time.time() - start:.1f} s", flush=True)
+    vout = transistors["v(vout)"]
+    offset = abs(vout - TARGET_V) / TARGET_V * 100
+    refusal = f"the macro does not regulate ({vout:.4f} V), no comparison"
+    if offset > DIAGNOSIS_LIMIT_PCT:
+        raise SimulationError(refusal)
 
     # Model fitted from single devices and blocks
-    solution, p = model_side(header, netlist, folder, vin, temp, nodesets)
+    window = REGULATION_LIMIT_PCT if offset <= REGULATION_LIMIT_PCT else DIAGNOSIS_LIMIT_PCT
+    try:
+        solution, p = model_side(header, netlist, folder, vin, temp, nodesets, window)
+    except (SimulationError, model.ModelError) as error:
+        if offset > REGULATION_LIMIT_PCT:
+            raise SimulationError(f"{refusal}, and the model failed: {error}") from error
+        raise
     print(f"# model fitted and solved in {time.time() - start:.1f} s", flush=True)
 
     for name, vector in INSIDE.items():
@@ -350,6 +378,14 @@ def main():
         print(f"# {name}: model {model_value}, transistors {transistors[vector]:.6g}")
     print(f"# buffer offset {p.buffer_offset * 1e3:.4f} mV, amplifier offset {p.amplifier_offset * 1e3:.4f} mV, "
           f"gain {p.gain:.6f}")
+
+    # An output outside the regulation window gives no figure, only the comparison as a comment
+    if offset > REGULATION_LIMIT_PCT:
+        print(f"# not judged: vcore model {solution['vcore']:.6g} V, transistors "
+              f"{transistors['v(xdut.xmacro.vcore)']:.6g} V; vout model {solution['vout']:.6g} V, transistors "
+              f"{vout:.6g} V, {100 * abs(solution['vout'] - vout) / vout:.4g} % apart", flush=True)
+        raise SimulationError(refusal)
+
     show("vcore_model", solution["vcore"])
     show("vcore_transistors", transistors["v(xdut.xmacro.vcore)"])
     show("vref_model", solution["vref"])

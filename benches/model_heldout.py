@@ -88,16 +88,19 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--session", default=str(ROOT / "build" / "sim_model_tt" / "spec" / "model" / "tt" / "session.sp"),
                         help="a powered-up macro deck of the model bench at tt, for the nodesets")
+    parser.add_argument("--process", choices=("tt", "ss", "ff"), default="tt",
+                        help="process corner, with its own passives, at 27 C and 3.3 V")
     arguments = parser.parse_args()
     bench = load_bench()
-    FOLDER.mkdir(parents=True, exist_ok=True)
+    folder = FOLDER if arguments.process == "tt" else FOLDER.with_name(f"{FOLDER.name}_{arguments.process}")
+    folder.mkdir(parents=True, exist_ok=True)
     temp, vin = 27.0, 3.3 - 5e-3
 
-    # Fit at tt, 27 C, 3.3 V on the drawn sizes
-    point = spice.Point("tt", temp, 3.3)
-    header = FOLDER / "header.spice"
-    header.write_text(f"* tt\n{spice.model_lines(point)}\n.options gmin=1e-15\n.temp {temp:g}\n")
-    netlist = FOLDER / "cells.spice"
+    # Fit at 27 C, 3.3 V on the drawn sizes
+    point = spice.Point(arguments.process, temp, 3.3)
+    header = folder / "header.spice"
+    header.write_text(f"* {arguments.process}\n{spice.model_lines(point)}\n.options gmin=1e-15\n.temp {temp:g}\n")
+    netlist = folder / "cells.spice"
     netlist.write_text("".join(f".include {spice.netlist(cell)}\n" for cell in CELLS))
     session = Path(arguments.session).read_text()
     blocks_nodesets = bench.block_nodesets(session)
@@ -108,10 +111,10 @@ def main():
             if name.startswith(("xdut.xmacro.xrefcore.", "xdut.xmacro.xbias.")) or name in (
                 "xdut.xmacro.vcore", "xdut.xmacro.vbn", "xdut.xmacro.vbp", "xdut.xmacro.vbpc",
                 "xdut.xmacro.vbnc")]])
-    print("fitting the model at tt, 27 C, 3.3 V", flush=True)
-    sweeps = bench.simulate_devices(header, FOLDER / "devices", vin)
+    print(f"fitting the model at {arguments.process}, 27 C, 3.3 V", flush=True)
+    sweeps = bench.simulate_devices(header, folder / "devices", vin)
     broad, junction = bench.fit(sweeps, temp)
-    blocks = bench.simulate_blocks(header, netlist, FOLDER / "blocks", vin, 0.455, blocks_nodesets)
+    blocks = bench.simulate_blocks(header, netlist, folder / "blocks", vin, 0.455, blocks_nodesets)
     blocks["vcore_v"] = 0.455
     drawn = bench.parameters(vin, temp, broad, junction, blocks)
     # The core alone feeds the bias generator from vcore, so no buffer offset enters the bias
@@ -131,9 +134,9 @@ def main():
             laws, junction = bench.fit(sweeps, temp, focus, broad)
             p = replace(p, laws=laws, junction=junction)
             solution = model.solve(p)
-        core = core_netlist(design, changes, FOLDER / f"core_{name}.spice")
-        values = spice.run(core_deck(header, core, core_nodesets, vin), FOLDER / name)
-        if "Transient op started" in (FOLDER / name / "run.log").read_text():
+        core = core_netlist(design, changes, folder / f"core_{name}.spice")
+        values = spice.run(core_deck(header, core, core_nodesets, vin), folder / name)
+        if "Transient op started" in (folder / name / "run.log").read_text():
             raise SystemExit(f"{name}: the core's operating point failed")
         error = abs(solution["vcore"] - values["vcore_v"]) / values["vcore_v"] * 100
         worst = max(worst, error)
