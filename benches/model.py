@@ -262,15 +262,19 @@ def simulate_blocks(header, netlist, folder, vin, vcore, nodesets, window=REGULA
     return values
 
 
-def fit(sweeps, temp, focus=None, held=None, design=None):
-    """Fit each law at the corner, or again near its operating current from the held laws."""
+def fit(sweeps, temp, focus=None, held=None, design=None, geometry=True):
+    """Fit each law at the corner, or again near its operating current from the held laws.
+
+    Without geometry each law is fitted at its designed size alone and scales by W/L.
+    """
     focus = focus or {}
     held = held or {}
     design = design or model.DESIGN
     laws = {}
     for name in model.MOS_DEVICES:
-        laws[name] = model.fit_mos(sweeps[name], design[name], temp, with_sigma=name in WITH_SIGMA,
-                                   focus=focus.get(name), hold=held.get(name), name=name)
+        device_sweeps = sweeps[name] if geometry else {design[name]: sweeps[name][design[name]]}
+        laws[name] = model.fit_mos(device_sweeps, design[name], temp, with_sigma=name in WITH_SIGMA,
+                                   focus=focus.get(name), hold=held.get(name), geometry=geometry, name=name)
     junction = model.fit_junction(sweeps["junction"], temp, focus=focus.get("junction"))
     return laws, junction
 

@@ -90,9 +90,12 @@ def main():
                         help="a powered-up macro deck of the model bench at tt, for the nodesets")
     parser.add_argument("--process", choices=("tt", "ss", "ff"), default="tt",
                         help="process corner, with its own passives, at 27 C and 3.3 V")
+    parser.add_argument("--single-size", action="store_true",
+                        help="fit each law at its designed size alone, so that it scales by W/L")
     arguments = parser.parse_args()
     bench = load_bench()
-    folder = FOLDER if arguments.process == "tt" else FOLDER.with_name(f"{FOLDER.name}_{arguments.process}")
+    suffix = ("" if arguments.process == "tt" else f"_{arguments.process}") + ("_single" if arguments.single_size else "")
+    folder = FOLDER.with_name(FOLDER.name + suffix)
     folder.mkdir(parents=True, exist_ok=True)
     temp, vin = 27.0, 3.3 - 5e-3
 
@@ -113,7 +116,8 @@ def main():
                 "xdut.xmacro.vbnc")]])
     print(f"fitting the model at {arguments.process}, 27 C, 3.3 V", flush=True)
     sweeps = bench.simulate_devices(header, folder / "devices", vin)
-    broad, junction = bench.fit(sweeps, temp)
+    geometry = not arguments.single_size
+    broad, junction = bench.fit(sweeps, temp, geometry=geometry)
     blocks = bench.simulate_blocks(header, netlist, folder / "blocks", vin, 0.455, blocks_nodesets)
     blocks["vcore_v"] = 0.455
     drawn = bench.parameters(vin, temp, broad, junction, blocks)
@@ -131,7 +135,7 @@ def main():
             # Refit near the operating currents, the junction where the drawn one has the same forward bias
             focus = model.operating_currents(solution)
             focus["junction"] *= model.DESIGN["m1"].source_area / design["m1"].source_area
-            laws, junction = bench.fit(sweeps, temp, focus, broad)
+            laws, junction = bench.fit(sweeps, temp, focus, broad, geometry=geometry)
             p = replace(p, laws=laws, junction=junction)
             solution = model.solve(p)
         core = core_netlist(design, changes, folder / f"core_{name}.spice")
