@@ -86,6 +86,8 @@ model-spread: netlists layouts
 model-heldout: netlists layouts
 	signoff sim signoff/yarlo.toml model --corner tt --out build/sim_model_tt
 	$(PYTHON) benches/model_heldout.py
+	$(PYTHON) benches/model_heldout.py --process ss
+	$(PYTHON) benches/model_heldout.py --process ff
 
 # Block and macro benches between the locked corners
 crossings: netlists

@@ -136,7 +136,16 @@ The tester waits 10 ms after power-up before the reading. In `make trim-wait` (a
 
 ## Error model
 
-`yarlo/model.py` predicts the untrimmed output at code 16 from a few device laws fitted at the corner. Every PMOS of the core follows an EKV law referred to its bulk, I = (W/L) I_spec [F((V_P - V_S)/U_T) - F((V_P - V_D)/U_T)] with F(x) = ln²(1 + e^(x/2)) and V_P = (V_G - V_T0 + σ V_SD)/n, and M1's source junction is an ideal diode scaled by its area and perimeter. The model solves:
+`yarlo/model.py` predicts the untrimmed output at code 16 from a few device laws fitted at the corner. Every PMOS of the core follows an EKV law referred to its bulk, I = S I_spec [F((V_P - V_S)/U_T) - F((V_P - V_D)/U_T)] with F(x) = ln²(1 + e^(x/2)) and V_P = (V_G - V_T0 + σ V_SD)/n, and M1's source junction is an ideal diode scaled by its area and perimeter. The terms of each law depend on the drawn width W and length L:
+
+| Term | Law in W and L |
+|---|---|
+| Squares | S = (W - ΔW)/(L - ΔL) |
+| Threshold | V_T0 = V_T0,0 + η_L/L + η_L2/L² + η_W/W |
+| Slope factor | n = n_0 + ν/L + ν_2/L² |
+| Threshold lowering | σ = σ_0 + σ_L/L² (M4, M1 and MC1 only) |
+
+The model solves:
 
 | Step | Equation |
 |---|---|
@@ -146,17 +155,29 @@ The tester waits 10 ms after power-up before the reading. In `make trim-wait` (a
 | Right branch | I_M1(V_SG = 0, vin - vbody) = I_MC1, solved for n1 |
 | Core and output | vcore = V_SG,D1(I_M1), vref = vcore + V_buf, vout = (vref + V_os) G_16 |
 
-The bias chain closes through vcore, so the set is iterated until vcore moves by less than 0.1 nV. The model keeps its own table of the core's designed sizes, M1's junction included, so a slip in the drawn core moves the transistors and leaves the model where it is. The model bench (`benches/model.py`) fits I_spec, V_T0, n and σ of each PMOS from DC sweeps of single kit devices at those sizes, the junction from M1's bulk current at its drawn junction and at twice its source area, and g_B, k_1, k_2, V_buf and V_os from one deck of the bias generator, the filter, the amplifier, the pass device and the divider on an ideal vcore. G_16 comes from the divider model. It then simulates the whole macro at code 16, the corner's supply and 5 mA, and prints model_agreement (table above). Each run takes about 30 s.
+The bias chain closes through vcore, so the set is iterated until vcore moves by less than 0.1 nV. The model keeps its own table of the core's designed sizes (`DESIGN`), M1's junction included, so a slip in the drawn core moves the transistors and leaves the model where it is. The output stack is a list of diode-connected PMOS from vss up (`OUTPUT_STACK`), each with its bulk on its source and carrying the right branch, with vcore taken at the tap `VCORE_TAP`, and the bias chain is the one function `bias_chain`.
 
-At core sizings that it was not fitted on (`make model-heldout`, the core with the bias generator on vcore, tt, 27 C, 3.3 V; the resized cores are schematic netlists), the model follows the transistors within 0.24 %:
+The model bench (`benches/model.py`) fits each PMOS law from DC sweeps of single kit devices at four sizes: the designed one, half and twice its length, and half its width. Where half the length would fall under 0.5 um (MB2, M4C and MC1), 1.5 times the length is swept instead, and where half the width would leave a finger under 0.3 um (M3), twice the width is swept. A first fit over the whole sweeps gives every term. Each law is then fitted again within half a decade of its operating current, with V_T0,0, ΔL and ΔW held, because a short stretch of weak inversion cannot tell them from I_spec and the threshold's geometry terms. The junction comes from M1's bulk current at its drawn junction and at twice its source area, and g_B, k_1, k_2, V_buf and V_os from one deck of the bias generator, the filter, the amplifier, the pass device and the divider on an ideal vcore. G_16 comes from the divider model. The bench then simulates the whole macro at code 16, the corner's supply and 5 mA, and prints model_agreement (table above). Where the output lies outside the 6 % regulation window, it prints no figure and fails, and gives the model's output beside the transistors' only as a comment. Each run takes 42 s to 57 s, of which the 33 device sweeps take about 12 s.
 
-| Sizing | vcore, model (V) | vcore, transistors (V) | Error |
-|---|---|---|---|
-| as drawn | 0.45499 | 0.45499 | 0.001 % |
-| M1 8 um wide | 0.44648 | 0.44688 | 0.091 % |
-| M1 13 um wide | 0.46165 | 0.46141 | 0.052 % |
-| D1 2 um wide | 0.46985 | 0.46875 | 0.235 % |
-| D1 4 um wide | 0.43919 | 0.43989 | 0.158 % |
+At core sizings that it was not fitted on (`make model-heldout`, the core with the bias generator on vcore, 27 C, 3.3 V; the resized cores are schematic netlists), the model follows the transistors within 0.09 % at tt, ss (wcs passives) and ff (bcs passives). The errors of vcore, in %, with the law in W and L and, for comparison, with each law fitted at its designed size alone and scaled by W/L (`--single-size`, tt):
+
+| Sizing | tt | ss | ff | tt, W/L scaling |
+|---|---|---|---|---|
+| as drawn | 0.006 | 0.008 | 0.001 | 0.001 |
+| M4 0.75 um long | 0.002 | 0.006 | 0.004 | 1.277 |
+| M4 3 um long | 0.007 | 0.008 | 0.001 | 0.604 |
+| M3 12 um long | 0.006 | 0.008 | 0.001 | 0.005 |
+| M3 32 um long | 0.007 | 0.008 | 0.002 | 0.000 |
+| M1 0.8 um long | 0.015 | 0.006 | 0.019 | 0.467 |
+| M1 1.6 um long | 0.016 | 0.022 | 0.006 | 0.838 |
+| MB1 20 um long | 0.030 | 0.015 | 0.040 | 0.052 |
+| MB1 48 um long | 0.013 | 0.003 | 0.025 | 0.026 |
+| D1 2.2 um long | 0.009 | 0.012 | 0.002 | 0.891 |
+| D1 5 um long | 0.005 | 0.007 | 0.000 | 0.487 |
+| M1 8 um wide | 0.034 | 0.035 | 0.028 | 0.104 |
+| M1 13 um wide | 0.032 | 0.028 | 0.037 | 0.045 |
+| D1 2 um wide | 0.024 | 0.020 | 0.032 | 0.245 |
+| D1 4 um wide | 0.084 | 0.077 | 0.089 | 0.147 |
 
 `make model-spread` (outside CI, about 10 minutes on 2 cores) runs the model bench at tt, ss with wcs passives and ff with bcs passives, each at -20 C, 27 C and 85 C and at 1.8 V, 2.5 V and 3.3 V. On the extracted core the model lies within 0.033 % of the transistors at all 27 points. It then takes the mismatch spreads from 30 samples at tt, 27 C, 2.5 V (the core's vcore 0.391 %, the amplifier's offset 0.734 mV, the divider's gain 0.041 %; schematic netlists, because the mismatch deck includes the leaves directly) and the reading noise from the noise bench (95.1 uVrms), and trims 2000 seeded parts with `yarlo.trim` at the tester point. It treats the ss and ff corners as three sigma of process spread, which is an assumption of the model, not a figure of the kit. The predicted worst error of each part, in %:
 
