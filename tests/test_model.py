@@ -95,6 +95,20 @@ def test_m4_width_lowers_vbody_and_raises_vcore():
     assert wider["vcore"] > base["vcore"]
 
 
+def test_two_diode_stack_takes_vcore_from_its_tap():
+    print("output stack of two diodes", flush=True)
+    p = typical()
+    single = model.solve(p)
+    design = dict(p.design, d2=p.design["d1"])
+    laws = dict(p.laws, d2=p.laws["d1"])
+    stacked = model.solve(replace(p, design=design, laws=laws, stack=("d1", "d2"), tap=1))
+    assert stacked["top"] == pytest.approx(2 * stacked["vcore"], rel=1e-9)
+    assert stacked["vcore"] == pytest.approx(model.diode_vsg(laws["d1"], design["d1"], stacked["right"], 0.0),
+                                             abs=1e-9)
+    # MC1 shields M1 from the higher top of the stack
+    assert stacked["vcore"] == pytest.approx(single["vcore"], abs=2e-3)
+
+
 def test_bias_current_lowers_vg_and_raises_vcore():
     print("bias current", flush=True)
     base = model.solve(typical())
