@@ -482,7 +482,7 @@ def fit_mos(sweeps, reference, temp, with_sigma=False, focus=None, hold=None, ge
     def law(params):
         values = {term: getattr(start, term) for term in LAW_UNITS}
         for term, value in zip(terms, params):
-            values[term] = math.exp(value) if term == "ispec" else value * LAW_UNITS[term]
+            values[term] = float(math.exp(value) if term == "ispec" else value * LAW_UNITS[term])
         return MosLaw(temp=temp, **values)
 
     # Without moderate inversion in the sweeps the threshold trades against the specific
@@ -493,14 +493,13 @@ def fit_mos(sweeps, reference, temp, with_sigma=False, focus=None, hold=None, ge
         if "vt0" in terms:
             pulls.append(THRESHOLD_PULL * (trial.threshold(reference) - TYPICAL_THRESHOLD))
         pulls += [GEOMETRY_PULL * getattr(trial, term) / LAW_UNITS[term] for term in ("dl", "dw") if term in terms]
-        if min(min(trial.slope(size), trial.squares(size)) for size in sizes) <= 0 or \
-                min(trial.slope(size) for size in sizes) < 0.5:
+        if any(trial.slope(size) < 0.5 or trial.squares(size) <= 0 for size in sizes):
             return np.full(weights.size + len(pulls), 1e3)
         errors = []
         with np.errstate(all="ignore"):
             for size, voltages, measured, weight in data:
-                model = trial.current(size, *voltages)
-                errors.append(weight * (np.log(np.maximum(model, 1e-300)) - measured))
+                predicted = trial.current(size, *voltages)
+                errors.append(weight * (np.log(np.maximum(predicted, 1e-300)) - measured))
         return np.concatenate(errors + [np.array(pulls)])
 
     params, _ = levenberg(residual, [math.log(start.ispec) if term == "ispec" else getattr(start, term) / LAW_UNITS[term]
