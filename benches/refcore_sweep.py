@@ -32,29 +32,36 @@ BUDGET_LEAK = 1.0
 BUDGET_UNIQUE = 1e-3
 
 # High-impedance nodes whose time constant is printed
-NODES = {"vcore": "vcore", "vbody": "xcore.vbody", "vg": "xcore.vg", "vgc": "xcore.vgc"}
+NODES = {"vcore": "vcore", "vtop": "xcore.vtop", "vbody": "xcore.vbody", "vg": "xcore.vg", "vgc": "xcore.vgc"}
 
 # Devices and the branch each one carries
 DEVICE = "@n.xcore.{}.nsg13_hv_pmos[{}]"
 BRANCHES = {"left": "xm4", "right": "xm1", "bias": "xmb1", "bias_gc": "xmb2"}
 
-# Wells on the core's nodes as width and length in um, from the device sizes and a 1.5 um well
-# overlap. The kit has no n-well to substrate diode. Its deep n-well diode (ddnwpsub) stands in
-# for the leakage and the capacitance, reduced to one plain diode because its edge breakdown
-# terms stop the ramp with a timestep too small.
+# Wells on the core's nodes as area in um2 and perimeter in um, measured on the drawn core. D2's
+# well, on vtop, is taken as drawn for D1. The kit has no n-well to substrate diode. Its deep
+# n-well diode (ddnwpsub) stands in for the leakage and the capacitance, reduced to one plain
+# diode because its edge breakdown terms stop the ramp with a timestep too small.
 WELL_MODEL = (".model dwell d tnom=27 level=1 tlev=2 is=4.052e-18 jsw=17.26e-18 n=1.01 xti=2.112 "
               "cj=70.13e-18 mj=0.3874 vj=0.3357 cjsw=471.3e-18 mjsw=0.3 php=0.51")
-# MC1 sits in the vin well, so n1 has no well of its own.
-WELLS = [("vbody_m1", "xcore.vbody", 13.5, 10.14),
-         ("vbody_m4", "xcore.vbody", 6.0, 5.2),
-         ("vcore", "vcore", 5.8, 7.7),
-         ("nd4", "xcore.nd4", 5.0, 4.2),
-         ("vg", "xcore.vg", 23.0, 6.0)]
+# MC1 sits in the vin well, so vtop has only D2's well.
+WELLS = [("vbody", "xcore.vbody", 114.35, 45.2),
+         ("vcore", "vcore", 60.64, 40.56),
+         ("vtop", "xcore.vtop", 60.64, 40.56),
+         ("nd4", "xcore.nd4", 11.6, 14.68),
+         ("vg", "xcore.vg", 80.04, 57.96)]
+
+# Speed-up branch, removed from a copy of the core for the ramps without it
+BRANCH = ("XCS ", "XMS1 ", "XMS2 ", "XMS3 ", "XMS4 ")
+BUDGET_BRANCH_LEAK = 34e-15
 
 OPTIONS = ".options gmin=1e-15 method=gear reltol=1e-4"
 
 # Guesses of vin - vbody at 27 C and their slope per kelvin, tried in turn for the operating point
 BODY_GUESSES = ((0.40, 0.0), (0.45, 0.0011), (0.42, 0.0011), (0.48, 0.0011), (0.50, 0.0))
+
+# Maximum steps tried in turn for the ramps, which can stop with a timestep too small
+RAMP_STEPS = ("2u", "1u", "0.5u")
 
 SLOW_RAMP = 1e-3
 SLOW_SETTLE = 15e-3
@@ -76,8 +83,8 @@ def header(point, core, mismatch=False, seed=None):
 
 def fixture(supply, point, guess=BODY_GUESSES[0]):
     wells = "\n".join(f"Vwell_{name} {node} well_{name} 0\n"
-                      f"Dwell_{name} 0 well_{name} dwell area={width * length:.4g} pj={2 * (width + length):.4g}"
-                      for name, node, width, length in WELLS)
+                      f"Dwell_{name} 0 well_{name} dwell area={area:g} pj={perimeter:g}"
+                      for name, node, area, perimeter in WELLS)
     vdd = point.vdd
     return f"""{supply}
 Rsource vsup vin 1
@@ -87,7 +94,7 @@ Xbias vin 0 vcore vbp vbpc vbnc vbn og og yarlo_bias
 Cload vcore 0 30f
 {wells}
 {WELL_MODEL}
-.nodeset v(vcore)=0.46 v(vbn)=0.78 v(xcore.vbody)={vdd - guess[0] + guess[1] * (point.temp - 27):.3f} v(xcore.vg)={vdd - 0.87:.3f} v(xcore.vgc)={vdd - 1.2:.3f}
+.nodeset v(vcore)=0.46 v(xcore.vtop)=0.92 v(xcore.ks)=0 v(vbn)=0.78 v(xcore.vbody)={vdd - guess[0] + guess[1] * (point.temp - 27):.3f} v(xcore.vg)={vdd - 0.87:.3f} v(xcore.vgc)={vdd - 1.2:.3f}
 """
 
 
@@ -113,6 +120,11 @@ alter @iinj_{name}[acmag] = 0""")
 op
 let vcore = v(vcore)
 let vsg_d1 = v(vcore)
+let vtop = v(xcore.vtop)
+let vsg_d2 = v(xcore.vtop) - v(vcore)
+let vsd_mc1 = v(xcore.n1) - v(xcore.vtop)
+let v_ks = v(xcore.ks)
+let i_branch = -i(v.xcore.vbranch)
 let vsb = v(vin) - v(xcore.vbody)
 let vsd_m1 = v(vin) - v(xcore.n1)
 let vsd_m4 = v(xcore.vbody) - v(xcore.nd4)
@@ -124,7 +136,7 @@ let i_m3 = {DEVICE.format('xm3', 'ids')}
 let i_supply = i(vcore_supply)
 let i_b = @n.xbias.xmf.nsg13_hv_nmos[ids]
 let leak_body = {leak}
-print vcore vsg_d1 vsb vsd_m1 vsd_m4 v_sink v_sink_gc {" ".join("i_" + name for name in BRANCHES)} i_sb_m1 i_m3 i_supply i_b leak_body
+print vcore vsg_d1 vtop vsg_d2 vsd_mc1 v_ks i_branch vsb vsd_m1 vsd_m4 v_sink v_sink_gc {" ".join("i_" + name for name in BRANCHES)} i_sb_m1 i_m3 i_supply i_b leak_body
 alter @vsup[acmag] = 1
 ac lin 1 1k 1k
 let psrr_db = db(v(vcore))
@@ -136,24 +148,26 @@ alter @vsup[acmag] = 0
 """
 
 
-def ramp_deck(point, core):
-    return header(point, core) + fixture(f"Vsup vsup 0 pwl(0 0 10u {point.vdd})", point) + """
+def ramp_deck(point, core, step="2u"):
+    return header(point, core) + fixture(f"Vsup vsup 0 pwl(0 0 10u {point.vdd})", point) + f"""
 .control
-tran 0.5u 1.6m 0 2u
+tran 0.5u 1.6m 0 {step}
 meas tran v_settle find v(vcore) at=1.5m
 meas tran v_end find v(vcore) at=1.6m
 meas tran v_peak max v(vcore) from=10u to=1.5m
-print v_settle v_end v_peak
+meas tran top_settle find v(xcore.vtop) at=1.5m
+meas tran top_peak max v(xcore.vtop) from=10u to=1.5m
+print v_settle v_end v_peak top_settle top_peak
 .endc
 .end
 """
 
 
-def slow_ramp_deck(point, core):
+def slow_ramp_deck(point, core, step="2u"):
     start = SLOW_FROM / point.vdd * SLOW_RAMP
     return header(point, core) + fixture(f"Vsup vsup 0 pwl(0 0 {SLOW_RAMP:g} {point.vdd})", point) + f"""
 .control
-tran 1u {SLOW_SETTLE + 0.1e-3:g} 0 2u
+tran 1u {SLOW_SETTLE + 0.1e-3:g} 0 {step}
 meas tran v_settle find v(vcore) at={SLOW_SETTLE:g}
 meas tran v_end find v(vcore) at={SLOW_SETTLE + 0.1e-3:g}
 meas tran v_peak max v(vcore) from={start:g} to={SLOW_SETTLE:g}
@@ -174,14 +188,42 @@ print vcore
 """
 
 
+def core_copies(core):
+    """Write the core with the branch's current into vtop brought out, and the core without the branch."""
+    FOLDER.mkdir(parents=True, exist_ok=True)
+    lines = core.read_text().splitlines(True)
+    sensed = []
+    for line in lines:
+        # route MS2's source and MS1's gate through a 0 V source on vtop
+        if line.startswith("XMS2 "):
+            line = line.replace(" ks vtop ", " ks vtop_branch ")
+        elif line.startswith("XMS1 "):
+            line = line.replace(" ks vtop ", " ks vtop_branch ")
+        elif line.startswith(".ends"):
+            sensed.append("Vbranch vtop vtop_branch 0\n")
+        sensed.append(line)
+    if sum("vtop_branch" in line for line in sensed) != 3:
+        raise spice.SimulationError(f"{core} has no speed-up branch as expected")
+    with_branch = FOLDER / "core_sensed.spice"
+    without = FOLDER / "core_without_branch.spice"
+    with_branch.write_text("".join(sensed))
+    without.write_text("".join(line for line in lines if not line.startswith(BRANCH)))
+    return with_branch, without
+
+
 def simulate(task):
     kind, point, core, seed = task
     tag = f"{kind}_{point.label}" + (f"_seed{seed}" if seed is not None else "")
     folder = FOLDER / tag
-    guesses = BODY_GUESSES if kind == "op" else BODY_GUESSES[:1]
-    for number, guess in enumerate(guesses, 1):
-        deck = {"op": lambda: operating_deck(point, core, guess), "ramp": lambda: ramp_deck(point, core),
-                "slow": lambda: slow_ramp_deck(point, core),
+    if kind in ("op", "mismatch"):
+        attempts = [(guess, None) for guess in (BODY_GUESSES if kind == "op" else BODY_GUESSES[:1])]
+    else:
+        attempts = [(BODY_GUESSES[0], step) for step in RAMP_STEPS]
+    for number, (guess, step) in enumerate(attempts, 1):
+        deck = {"op": lambda: operating_deck(point, core, guess),
+                "ramp": lambda: ramp_deck(point, core, step),
+                "ramp_without": lambda: ramp_deck(point, core, step),
+                "slow": lambda: slow_ramp_deck(point, core, step),
                 "mismatch": lambda: mismatch_deck(point, core, seed)}[kind]()
         try:
             values = spice.run(deck, folder, timeout=None)
@@ -190,9 +232,11 @@ def simulate(task):
         if values is not None and "Transient op started" not in (folder / "run.log").read_text():
             return task, values
 
-        # try the next guess of vbody
-        if number < len(guesses):
-            print(f"  {tag}: operating point failed, retrying from vin - vbody = {guesses[number][0]:g} V", flush=True)
+        # try the next guess of vbody, or a shorter step for a ramp
+        if number < len(attempts):
+            guess, step = attempts[number]
+            retry = f"vin - vbody = {guess[0]:g} V" if step is None else f"a maximum step of {step}"
+            print(f"  {tag}: simulation failed, retrying with {retry}", flush=True)
     raise spice.SimulationError(f"operating point failed in {folder}, see run.log")
 
 
@@ -210,12 +254,13 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--skip-mismatch", action="store_true")
     args = parser.parse_args()
-    core = Path(args.core).resolve()
+    core, core_without = core_copies(Path(args.core).resolve())
 
     # list the runs
     tasks = [("op", spice.Point(p, t, v), core, None) for p in PROCESSES for t in TEMPS for v in SUPPLIES]
     tasks += [("ramp", spice.Point(p, t, 3.3), core, None) for p in PROCESSES for t in TEMPS]
     tasks.append(("ramp", spice.Point("ss", -20.0, 1.8), core, None))
+    tasks += [("ramp_without", spice.Point("ss", -20.0, vdd), core_without, None) for vdd in SUPPLIES]
     tasks.append(("slow", spice.Point(*SLOW_POINT), core, None))
     if not args.skip_mismatch:
         tasks += [("mismatch", spice.Point("tt", 27.0, 3.3), core, seed) for seed in SEEDS]
@@ -231,10 +276,10 @@ def main():
 
     # print the operating points
     print()
-    columns = ("point", "vcore", "Vsg D1", "vin-vbody", "Vsd M1", "Vsd M4", "vg", "vgc", "I left", "I right",
+    columns = ("point", "vcore", "Vsg D1", "vtop", "Vsg D2", "Vsd MC1", "ks", "vin-vbody", "Vsd M1", "Vsd M4", "vg", "vgc", "I left", "I right",
                "I bias", "I bias_gc", "Isb M1", "Id M3", "I_B", "line", "1 kHz")
-    units = ("", "V", "V", "V", "V", "V", "V", "V", "nA", "nA", "nA", "nA", "nA", "nA", "uA", "mV/V", "dB")
-    widths = (16, 7, 7, 9, 6, 6, 6, 6, 9, 9, 9, 9, 9, 9, 6, 7, 6)
+    units = ("", "V", "V", "V", "V", "V", "V", "V", "V", "V", "V", "V", "nA", "nA", "nA", "nA", "nA", "nA", "uA", "mV/V", "dB")
+    widths = (16, 7, 7, 7, 7, 7, 6, 9, 6, 6, 6, 6, 9, 9, 9, 9, 9, 9, 6, 7, 6)
     print(" ".join(f"{text:>{width}}" for text, width in zip(columns, widths)))
     print(" ".join(f"{text:>{width}}" for text, width in zip(units, widths)))
     for process in PROCESSES:
@@ -243,6 +288,7 @@ def main():
             for vdd in SUPPLIES:
                 v = op[(process, temp, vdd)]
                 cells = (f"{process} {temp:g}C {vdd:g}V", f"{v['vcore']:.4f}", f"{v['vsg_d1']:.4f}",
+                         f"{v['vtop']:.4f}", f"{v['vsg_d2']:.4f}", f"{v['vsd_mc1']:.3f}", f"{v['v_ks']:.3f}",
                          f"{v['vsb']:.4f}", f"{v['vsd_m1']:.3f}", f"{v['vsd_m4']:.3f}",
                          f"{v['v_sink']:.3f}", f"{v['v_sink_gc']:.3f}",
                          *(f"{v['i_' + name] * 1e9:.4g}" for name in BRANCHES),
@@ -283,6 +329,8 @@ def main():
         notes = [f"{process} {pct(op[(process, 27.0, vdd)]['vcore'], base):+.2f} %"
                  + flag(abs(pct(op[(process, 27.0, vdd)]["vcore"], base)) <= BUDGET_SHIFT) for process in ("ss", "ff")]
         print(f"process shift at 27 C, {vdd:g} V: " + ", ".join(notes))
+    print(f"lowest Vsd at 1.8 V: M1 {min(v['vsd_m1'] for key, v in op.items() if key[2] == 1.8):.3f} V, "
+          f"MC1 {min(v['vsd_mc1'] for key, v in op.items() if key[2] == 1.8):.3f} V")
     lines = {key: (op[(key[0], key[1], 3.3)]["vcore"] - op[(key[0], key[1], 1.8)]["vcore"]) / 1.5 * 1e3
              for key in {(p, t) for p in PROCESSES for t in TEMPS}}
     worst = max(lines.values(), key=abs)
@@ -313,16 +361,27 @@ def main():
         sigma = statistics.stdev(samples) / statistics.mean(samples) * 100
         print(f"mismatch at tt 27 C 3.3 V, {len(samples)} seeds: mean {statistics.mean(samples):.4f} V, "
               f"sigma/mean {sigma:.3f} %{flag(sigma <= BUDGET_SIGMA)}")
-    print("10 us ramp from 0 V (vcore at 1.5 ms and its peak after the ramp, against the operating point):")
+    print("speed-up branch current into vtop, off (positive into vtop):")
+    for process in PROCESSES:
+        cells = []
+        for temp in TEMPS:
+            for vdd in SUPPLIES:
+                current = op[(process, temp, vdd)]["i_branch"]
+                cells.append(f"{temp:g} C {vdd:g} V {current * 1e15:+.3g} fA{flag(abs(current) <= BUDGET_BRANCH_LEAK)}")
+        print(f"  {process}: " + ", ".join(cells))
+    print("10 us ramp from 0 V (vcore and vtop at 1.5 ms and their peaks after the ramp, against the operating point):")
     for key, values in sorted(results.items(), key=lambda item: (item[0][1], item[0][2], item[0][3])):
         kind, process, temp, vdd, _ = key
-        if kind != "ramp":
+        if kind not in ("ramp", "ramp_without"):
             continue
         final = op[(process, temp, vdd)]["vcore"]
         settle = pct(values["v_settle"], final)
         peak = pct(values["v_peak"], final)
-        print(f"  {process} {temp:g} C {vdd:g} V: at 1.5 ms {values['v_settle']:.4f} V ({settle:+.2f} %"
-              f"{flag(abs(settle) <= BUDGET_SETTLE)}), peak {values['v_peak']:.4f} V ({peak:+.2f} %)")
+        top = op[(process, temp, vdd)]["vtop"]
+        label = "without the branch" if kind == "ramp_without" else "with the branch"
+        print(f"  {process} {temp:g} C {vdd:g} V {label}: vcore at 1.5 ms {values['v_settle']:.4f} V ({settle:+.2f} %"
+              f"{flag(abs(settle) <= BUDGET_SETTLE) if kind == 'ramp' else ''}), peak {values['v_peak']:.4f} V ({peak:+.2f} %), "
+              f"vtop at 1.5 ms {pct(values['top_settle'], top):+.2f} %, peak {pct(values['top_peak'], top):+.2f} %")
     values = results[("slow", *SLOW_POINT, None)]
     final = op[SLOW_POINT]["vcore"]
     settle = pct(values["v_settle"], final)
@@ -331,6 +390,7 @@ def main():
           f"at {SLOW_SETTLE * 1e3:g} ms {values['v_settle']:.4f} V ({settle:+.2f} %{flag(abs(settle) <= BUDGET_SETTLE)}), "
           f"peak after vin passes {SLOW_FROM:g} V {values['v_peak']:.4f} V ({peak:+.2f} %{flag(peak <= BUDGET_SLOW_PEAK)})")
     offsets = [results[key]["v_end"] - op[key[1:4]]["vcore"] for key in results if key[0] in ("ramp", "slow")]
+    # the ramps without the branch are printed only
     worst_offset = max(offsets, key=abs)
     print(f"ramp end at 1.6 ms against the operating point, worst {worst_offset * 1e3:+.3f} mV"
           f"{flag(abs(worst_offset) <= BUDGET_UNIQUE)}")

@@ -7,18 +7,22 @@ E {}
 T {Yarlo reference core} -400 -560 0 0 0.4 0.4 {}
 C {iopin.sym} -400 -420 0 1 {name=p1 lab=vin}
 C {iopin.sym} -400 240 0 1 {name=p2 lab=vss}
-C {opin.sym} 1500 0 0 0 {name=p3 lab=vcore}
+C {opin.sym} 1500 110 0 0 {name=p3 lab=vcore}
 C {ipin.sym} -200 -50 0 0 {name=p4 lab=vbn}
 N -400 -420 0 -420 {}
 N 0 -420 800 -420 {}
 N 800 -420 1200 -420 {}
 N 1200 -420 1260 -420 {}
+N 1260 -420 1800 -420 {}
+N 1800 -420 1920 -420 {}
 N -400 240 0 240 {}
 N 0 240 100 240 {}
 N 100 240 400 240 {}
 N 400 240 800 240 {}
 N 800 240 1140 240 {}
 N 1140 240 1200 240 {}
+N 1200 240 1800 240 {}
+N 1800 240 1960 240 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} -20 -300 0 0 {name=MB1 w=8u l=32.51u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 0 -420 0 -330 {}
@@ -123,18 +127,82 @@ C {lab_pin.sym} 1160 -100 0 0 {name=l5 lab=vg}
 N 1200 -70 1200 0 {}
 N 1200 -100 1260 -100 {}
 N 1260 -100 1260 -300 {}
-N 1200 0 1200 70 {}
-N 1200 0 1500 0 {}
-T {cascode, bulk on vin so that
-n1 follows vin in a ramp} 1290 -130 0 0 0.2 0.2 {}
+N 1200 0 1200 30 {}
+N 1200 0 1740 0 {}
+C {lab_wire.sym} 1400 0 0 0 {name=l93 lab=vtop}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 100 0 0 {name=D1 w=2.8u l=3.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-N 1200 70 1200 100 {}
-N 1200 130 1200 240 {}
-N 1160 100 1140 100 {}
-N 1140 100 1140 240 {}
-T {single diode, its width sets
-the PTAT share} 1290 80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 60 0 0 {name=D2 w=1.4u l=1.65u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1200 30 1200 60 {}
+N 1200 90 1200 110 {}
+N 1160 60 1140 60 {}
+N 1140 60 1140 110 {}
+N 1140 110 1200 110 {}
+N 1200 110 1200 140 {}
+N 1200 110 1460 110 {}
+N 1460 110 1500 110 {}
+T {upper diode at D1's density, a quarter
+of its area to keep vcore and vtop fast} 1290 30 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 170 0 0 {name=D1 w=2.8u l=3.3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 1200 140 1200 170 {}
+N 1200 200 1200 240 {}
+N 1160 170 1140 170 {}
+N 1140 170 1140 240 {}
+T {lower diode, vcore is its Vsg,
+its width sets the PTAT share} 1290 140 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/cap_cmim.sym} 1800 -250 0 0 {name=CS w=6u l=6u m=1 model=cap_cmim spiceprefix=X}
+N 1800 -420 1800 -280 {}
+N 1800 -220 1800 -100 {}
+N 1800 -100 1880 -100 {}
+N 1800 -100 1800 30 {}
+N 1650 30 1800 30 {}
+N 1650 30 1650 140 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1630 170 0 0 {name=MS4 w=0.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1610 170 1460 170 {}
+N 1460 170 1460 110 {}
+N 1650 170 1650 200 {}
+N 1650 200 1650 240 {}
+T {discharges ks once vcore nears its
+final value, then holds it at vss
+and shorts vin's coupling through CS} 1330 190 0 0 0.2 0.2 {}
+C {lab_wire.sym} 1800 -160 0 1 {name=l94 lab=ks}
+T {couples the supply ramp
+onto MS2's gate, 54 fF so that
+a 1 ms ramp lifts vcore under 5 %} 1560 -310 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -100 0 0 {name=MS2 w=0.6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1920 -420 1920 -130 {}
+N 1920 -70 1920 0 {}
+N 1740 0 1920 0 {}
+N 1920 -100 1960 -100 {}
+N 1960 -100 1960 240 {}
+T {follower, charges the stack in the ramp,
+off at Vgs = -vtop afterwards, narrow to
+couple little of ks's fall into vtop} 1990 -130 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 60 0 0 {name=MS1 w=1.2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1760 60 1740 60 {}
+N 1740 60 1740 0 {}
+N 1800 60 1840 60 {}
+N 1840 60 1840 240 {}
+N 1800 90 1800 120 {}
+N 1800 120 1800 140 {}
+C {lab_wire.sym} 1800 110 0 1 {name=l95 lab=ns}
+T {limits vtop to about two NMOS Vgs
+while ks is high, short and narrow
+to couple little into vtop} 1870 30 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 170 0 0 {name=MS3 w=1.2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 1760 170 1750 170 {}
+N 1750 170 1750 120 {}
+N 1750 120 1800 120 {}
+N 1800 170 1800 200 {}
+N 1800 200 1800 240 {}
+T {diode, lifts the trip of MS1 to
+about vtop's final value when cold} 1870 150 0 0 0.2 0.2 {}
+
 C {lab_pin.sym} 1200 -130 0 1 {name=l90 lab=n1}
 C {lab_pin.sym} 800 70 0 1 {name=l91 lab=nd4}
 C {lab_pin.sym} 0 -30 0 1 {name=l92 lab=nsk}
