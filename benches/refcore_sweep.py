@@ -52,7 +52,7 @@ WELLS = [("vbody", "xcore.vbody", 114.35, 45.2),
          ("vg", "xcore.vg", 80.04, 57.96)]
 
 # Speed-up branch, removed from a copy of the core for the ramps without it
-BRANCH = ("XCS ", "XMS1 ", "XMS2 ", "XMS3 ", "XMS4 ")
+BRANCH = ("XCS ", "XMS1 ", "XMS2 ")
 BUDGET_BRANCH_LEAK = 34e-15
 
 OPTIONS = ".options gmin=1e-15 method=gear reltol=1e-4"
@@ -125,6 +125,7 @@ let vsg_d2 = v(xcore.vtop) - v(vcore)
 let vsd_mc1 = v(xcore.n1) - v(xcore.vtop)
 let v_ks = v(xcore.ks)
 let i_branch = -i(v.xcore.vbranch)
+let i_branch_core = -i(v.xcore.vbranch_core)
 let vsb = v(vin) - v(xcore.vbody)
 let vsd_m1 = v(vin) - v(xcore.n1)
 let vsd_m4 = v(xcore.vbody) - v(xcore.nd4)
@@ -136,7 +137,7 @@ let i_m3 = {DEVICE.format('xm3', 'ids')}
 let i_supply = i(vcore_supply)
 let i_b = @n.xbias.xmf.nsg13_hv_nmos[ids]
 let leak_body = {leak}
-print vcore vsg_d1 vtop vsg_d2 vsd_mc1 v_ks i_branch vsb vsd_m1 vsd_m4 v_sink v_sink_gc {" ".join("i_" + name for name in BRANCHES)} i_sb_m1 i_m3 i_supply i_b leak_body
+print vcore vsg_d1 vtop vsg_d2 vsd_mc1 v_ks i_branch i_branch_core vsb vsd_m1 vsd_m4 v_sink v_sink_gc {" ".join("i_" + name for name in BRANCHES)} i_sb_m1 i_m3 i_supply i_b leak_body
 alter @vsup[acmag] = 1
 ac lin 1 1k 1k
 let psrr_db = db(v(vcore))
@@ -189,20 +190,20 @@ print vcore
 
 
 def core_copies(core):
-    """Write the core with the branch's current into vtop brought out, and the core without the branch."""
+    """Write the core with the branch's currents into vtop and vcore brought out, and the core without the branch."""
     FOLDER.mkdir(parents=True, exist_ok=True)
     lines = core.read_text().splitlines(True)
     sensed = []
     for line in lines:
-        # route MS2's source and MS1's gate through a 0 V source on vtop
+        # route MS2's source and MS1's gate through 0 V sources
         if line.startswith("XMS2 "):
             line = line.replace(" ks vtop ", " ks vtop_branch ")
         elif line.startswith("XMS1 "):
-            line = line.replace(" ks vtop ", " ks vtop_branch ")
+            line = line.replace(" ks vcore ", " ks vcore_branch ")
         elif line.startswith(".ends"):
-            sensed.append("Vbranch vtop vtop_branch 0\n")
+            sensed.append("Vbranch vtop vtop_branch 0\nVbranch_core vcore vcore_branch 0\n")
         sensed.append(line)
-    if sum("vtop_branch" in line for line in sensed) != 3:
+    if "".join(sensed).count("_branch ") != 4:
         raise spice.SimulationError(f"{core} has no speed-up branch as expected")
     with_branch = FOLDER / "core_sensed.spice"
     without = FOLDER / "core_without_branch.spice"
@@ -361,14 +362,15 @@ def main():
         sigma = statistics.stdev(samples) / statistics.mean(samples) * 100
         print(f"mismatch at tt 27 C 3.3 V, {len(samples)} seeds: mean {statistics.mean(samples):.4f} V, "
               f"sigma/mean {sigma:.3f} %{flag(sigma <= BUDGET_SIGMA)}")
-    print("speed-up branch current into vtop, off (positive into vtop):")
-    for process in PROCESSES:
-        cells = []
-        for temp in TEMPS:
-            for vdd in SUPPLIES:
-                current = op[(process, temp, vdd)]["i_branch"]
-                cells.append(f"{temp:g} C {vdd:g} V {current * 1e15:+.3g} fA{flag(abs(current) <= BUDGET_BRANCH_LEAK)}")
-        print(f"  {process}: " + ", ".join(cells))
+    for node, key in (("vtop", "i_branch"), ("vcore", "i_branch_core")):
+        print(f"speed-up branch current into {node}, off (positive into the node):")
+        for process in PROCESSES:
+            cells = []
+            for temp in TEMPS:
+                for vdd in SUPPLIES:
+                    current = op[(process, temp, vdd)][key]
+                    cells.append(f"{temp:g} C {vdd:g} V {current * 1e15:+.3g} fA{flag(abs(current) <= BUDGET_BRANCH_LEAK)}")
+            print(f"  {process}: " + ", ".join(cells))
     print("10 us ramp from 0 V (vcore and vtop at 1.5 ms and their peaks after the ramp, against the operating point):")
     for key, values in sorted(results.items(), key=lambda item: (item[0][1], item[0][2], item[0][3])):
         kind, process, temp, vdd, _ = key

@@ -128,7 +128,7 @@ N 1200 -70 1200 0 {}
 N 1200 -100 1260 -100 {}
 N 1260 -100 1260 -300 {}
 N 1200 0 1200 30 {}
-N 1200 0 1740 0 {}
+N 1200 0 1920 0 {}
 C {lab_wire.sym} 1400 0 0 0 {name=l93 lab=vtop}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 60 0 0 {name=D2 w=1.4u l=1.65u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -159,14 +159,14 @@ N 1800 -100 1800 30 {}
 N 1650 30 1800 30 {}
 N 1650 30 1650 140 {}
 
-C {sg13g2_pr/sg13_hv_nmos.sym} 1630 170 0 0 {name=MS4 w=0.5u l=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1630 170 0 0 {name=MS1 w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1610 170 1460 170 {}
 N 1460 170 1460 110 {}
 N 1650 170 1650 200 {}
 N 1650 200 1650 240 {}
 T {discharges ks once vcore nears its
-final value, then holds it at vss
-and shorts vin's coupling through CS} 1330 190 0 0 0.2 0.2 {}
+final value, then holds it at vss and
+shorts vin's coupling through CS} 1330 190 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1800 -160 0 1 {name=l94 lab=ks}
 T {couples the supply ramp
 onto MS2's gate, 54 fF so that
@@ -175,33 +175,11 @@ a 1 ms ramp lifts vcore under 5 %} 1560 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -100 0 0 {name=MS2 w=0.6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 1920 -420 1920 -130 {}
 N 1920 -70 1920 0 {}
-N 1740 0 1920 0 {}
 N 1920 -100 1960 -100 {}
 N 1960 -100 1960 240 {}
 T {follower, charges the stack in the ramp,
-off at Vgs = -vtop afterwards, narrow to
-couple little of ks's fall into vtop} 1990 -130 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 60 0 0 {name=MS1 w=1.2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1760 60 1740 60 {}
-N 1740 60 1740 0 {}
-N 1800 60 1840 60 {}
-N 1840 60 1840 240 {}
-N 1800 90 1800 120 {}
-N 1800 120 1800 140 {}
-C {lab_wire.sym} 1800 110 0 1 {name=l95 lab=ns}
-T {limits vtop to about two NMOS Vgs
-while ks is high, short and narrow
-to couple little into vtop} 1870 30 0 0 0.2 0.2 {}
-
-C {sg13g2_pr/sg13_hv_nmos.sym} 1780 170 0 0 {name=MS3 w=1.2u l=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-N 1760 170 1750 170 {}
-N 1750 170 1750 120 {}
-N 1750 120 1800 120 {}
-N 1800 170 1800 200 {}
-N 1800 200 1800 240 {}
-T {diode, lifts the trip of MS1 to
-about vtop's final value when cold} 1870 150 0 0 0.2 0.2 {}
+off at Vgs = -vtop afterwards, narrow
+to couple little of ks's fall into vtop} 1990 -130 0 0 0.2 0.2 {}
 
 C {lab_pin.sym} 1200 -130 0 1 {name=l90 lab=n1}
 C {lab_pin.sym} 800 70 0 1 {name=l91 lab=nd4}
