@@ -164,9 +164,10 @@ N 1610 170 1460 170 {}
 N 1460 170 1460 110 {}
 N 1650 170 1650 200 {}
 N 1650 200 1650 240 {}
-T {discharges ks once vcore nears its
-final value, then holds it at vss and
-shorts vin's coupling through CS} 1330 190 0 0 0.2 0.2 {}
+T {discharges ks once vcore
+nears its final value, then
+holds it at vss and shorts
+vin's coupling through CS} 1760 120 0 0 0.2 0.2 {}
 C {lab_wire.sym} 1800 -160 0 1 {name=l94 lab=ks}
 T {couples the supply ramp
 onto MS2's gate, 54 fF so that
