@@ -58,12 +58,13 @@ DESIGN = {
     "m1": Size("pmos", 10.5e-6, 1.09e-6, source_area=60e-12, drain_area=3.57e-12,
                source_perimeter=32.43e-6, drain_perimeter=21.68e-6),
     "mc1": Size("pmos", 2e-6, 0.5e-6),
-    "d1": Size("pmos", 2.8e-6, 3.3e-6),
+    "d1": Size("pmos", 2.8e-6, 3.3e-6, ng=2),
+    "d2": Size("pmos", 1.4e-6, 1.65e-6),
 }
 
 # Diode-connected PMOS of the output stack from vss up, each with its bulk on its source, and
 # how many of them lie under the vcore tap
-OUTPUT_STACK = ("d1",)
+OUTPUT_STACK = ("d1", "d2")
 VCORE_TAP = 1
 
 # PMOS laws the core needs, each fitted on its own sweeps
