@@ -8,7 +8,7 @@ import pytest
 
 from yarlo import model
 
-# Laws fitted at tt, 27 C, 3.3 V, rounded
+# Laws fitted at tt, 27 C, 3.3 V, rounded, on the third cut's core with its single output diode
 TYPICAL_LAWS = {
     "mb1": model.MosLaw(7.954e-08, 0.6402, 1.558),
     "mb2": model.MosLaw(6.475e-05, 0.8761, 1.512),
@@ -25,7 +25,8 @@ def typical(**changes):
     values = dict(vin=3.295, temp=27.0, laws=dict(TYPICAL_LAWS),
                   junction=model.JunctionLaw(8.657e-08, 1.044e-14, 1.0059),
                   bias_per_volt=1.9945e-06, sink_ratio=0.23593, sink2_ratio=0.0049689,
-                  buffer_offset=2.141e-3, amplifier_offset=-1.9e-7, gain=2.626459)
+                  buffer_offset=2.141e-3, amplifier_offset=-1.9e-7, gain=2.626459,
+                  design=dict(model.DESIGN, d1=model.Size("pmos", 2.8e-6, 3.3e-6)), stack=("d1",), tap=1)
     values.update(changes)
     return model.Parameters(**values)
 
