@@ -140,6 +140,27 @@ The second cut's core settled in about 20 ms at ss and -20 C. The third cut scal
 
 **The cold reference was still creeping after 25 ms.** At slow_cold the core settles in about 20 ms, after the bypass has opened, and vref then follows through Mf with its time constant of about 40 ms. No power-up settled to 0.5 mV. The last attempt's state is kept as the nodesets, and its operating point must then lie within 6 % of 1.20 V instead of within 2 mV of that state.
  With the third cut's core no power-up needed that fallback, in the whole run or in the crossings run, so it was removed again, and a power-up that still moves after 25 ms now gives no figure.
+
+**Power-ups set the CI time.** Every macro run powered the macro up in a transient held at 0.5 us steps for 3 ms (about 6,000 points, 25 s per run), and a cold output still moving by 0.69 mV at 3 ms at slow_cold and 3.3 V went through every other ramp before the long attempts (80 s per run). The ramp is now written point by point, which holds the step short through it and for 300 us after it, and the step then grows to 10 us. An output that still moves is given a longer settling time with the same ramp. At slow_cold a loop run fell from 67 s to 22 s and a psrr run from 54 s to 23 s, with the same figures within 0.02 mV of output (`signoff sim` on one corner). The start-up benches step through their first 0.5 ms (10 us ramp) and 1.5 ms (1 ms ramp) in the same way, and the load-step bench holds 50 ns steps for 20 us after its edge.
+
+## Diode stack and speed-up branch
+
+D1 became the lower diode of a two-diode stack, with vcore at the tap and vtop at the top, and a charge-injecting branch (CS, MS2, MS1) was added on vtop. The figures are from `make refcore-sweep` and `signoff sim` on the schematics, with the drawn wells counted.
+
+**An upper diode of D1's size made vcore too slow.** Its gate load put vcore's time constant at ss and -20 C at 0.303 ms. D2 is drawn at D1's density with a quarter of its area (1.4 um by 1.65 um), which gives 0.293 ms.
+
+**The first cut-off tripped below vtop's final value.** A single NMOS with its gate on vtop tripped at 0.65 V at ss and -20 C, because an hv NMOS already passes 1 nA at 0.53 V of Vgs. vtop stalled there, and vcore was 0.22 V at 1.5 ms. A diode-connected NMOS under it raised the trip, and that pair was then replaced (below).
+
+**A trip above the final value overshot in the 1 ms ramp.** CS's coupling current must flow through the cut-off device, which held vtop at the trip for the whole ramp, and vcore overshot by 9.5 %. CS went from 100 fF to 54 fF.
+
+**The fall of MS2's gate coupled into the core.** Through the vtop-gated cut-off's gate-drain capacitance it left vcore 1 mV to 2.4 mV low for milliseconds, and at slow_cold the macro's power-up ended 5.6 mV low on vout, so the startup bench gave no figure. The cut-off is now one NMOS gated by vcore (MS1).
+
+**MS2's gate floated at DC.** The stack's cut-off carried no current, so vin reached vcore through CS and the rejection at 1 kHz fell from -26.9 dB to -20.7 dB. MS1 on vcore holds the gate at vss at every point (0.000 V at all 18 operating points), which gives -27.0 dB.
+
+**The block bench's 1 ms ramp stopped on a too small timestep** at 0.45 ms, in a well diode, for some sizes. The bench retries that ramp with largest steps of 1 us and 0.5 us.
+
+**A wider MS2 (4 um by 1 um) landed vcore worse at 1.8 V.** The cause was not found, and MS2 stays at 0.6 um by 1 um.
+
 ## Layout rules script
 
 **The wide-metal check first found no violation at all.** KLayout's separation check between a metal layer and its own wide part shields each edge with the coincident edge of the wide part, so two 0.4 um lines 0.2 um apart passed. Shielding is now off in that check, and the generated cases in tests/cases/rules (a violation of each rule, a notch in one shape, runs exactly at the limit, both orders of two violations) hold it.
@@ -183,3 +204,9 @@ The second cut's core settled in about 20 ms at ss and -20 C. The third cut scal
 **vcore was 0.4 mV high at slow_cold.** ngspice's default abstol of 1 pA left the 8 pA D1 sweep 0.7 % off, while an operating point at the same voltages was exact. The model's decks use abstol of 1 fA.
 
 **The model bench stopped on the drawn core.** It printed the core's branch currents from device probes such as M1's ids, and the extraction renames the devices. It now prints only the core's nets beside the model's.
+
+**A law scaled by W/L from one size missed resized cores.** With each PMOS law fitted at its designed size alone, the model lay 1.28 % off the transistors with M4 at 0.75 um and 0.60 % off with M4 at 3 um (`make model-heldout`, tt). The threshold and slope factor change with L. Each law now has length and width terms, fitted at four sizes of each device.
+
+**First-order 1/L terms alone were not enough.** They left M1's current 2.5 % off at its designed size and M4C's 1.3 % off. Terms in 1/L² for the threshold and slope factor bring every device within 0.2 % at its operating current at every fitted size.
+
+**The blocks' deck failed at one value of vcore at fast_cold.** Its operating point failed at vcore 0.415589 V and converged at 0.4151 V and 0.4158 V. The bench retries 0.2 mV and 0.5 mV either side and takes the buffer's offset at the vcore that it used.
