@@ -48,6 +48,8 @@ CASES = [
     Case("ff_hot_low", "ff", "bcs", 85.0, 1.8),
     Case("ss_bcs", "ss", "bcs", -20.0, 1.8),
     Case("ff_wcs", "ff", "wcs", 85.0, 3.3),
+    Case("ss_bcs_high", "ss", "bcs", -20.0, 3.3),
+    Case("ff_wcs_low", "ff", "wcs", 85.0, 1.8),
 ]
 
 UNSETTLED = "unsettled power-up"
