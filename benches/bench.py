@@ -101,10 +101,13 @@ class Macro:
         self.session.command(f"let bench_result = {expression}")
         return self.array("bench_result")
 
-    def power_up(self):
+    def power_up(self, first=0):
         """Ramp the supply, let the macro settle, and keep its node voltages as nodesets."""
         failures = []
-        for ramp_s, source, max_step_s, method, settle_s in POWER_UP_ATTEMPTS:
+        for number, (ramp_s, source, max_step_s, method, settle_s) in enumerate(POWER_UP_ATTEMPTS):
+            if number < first:
+                continue
+            self.attempt = number
             self.method = method
             try:
                 final = self._power_up_once(settle_s, ramp_s, source, max_step_s)

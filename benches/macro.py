@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench import Macro, parameter, show  # noqa: E402
+from bench import POWER_UP_ATTEMPTS, Macro, parameter, show  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 TARGET_V = 1.2
@@ -30,10 +30,21 @@ def keep_curve(macro, name, columns):
 def powered(body, parameters, **changes):
     """Power the macro up, apply the analysis settings, and show its operating point."""
     macro = Macro(body, parameters)
-    macro.power_up()
-    if changes:
-        macro.change(**changes)
-    vout = macro.operating_point(near=macro.powered_vout)["v(vout)"]
+    first = 0
+    while True:
+        macro.power_up(first)
+        if changes:
+            macro.change(**changes)
+
+        # power up again from the next attempt when Newton fails from this state's nodesets
+        try:
+            vout = macro.operating_point(near=macro.powered_vout)["v(vout)"]
+            break
+        except SimulationError as error:
+            first = macro.attempt + 1
+            if first >= len(POWER_UP_ATTEMPTS):
+                raise
+            print(f"# operating point after power-up attempt {first} failed: {error}", flush=True)
     show("vout", vout)
     return macro, vout
 
