@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import statistics
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -14,7 +15,9 @@ import spice  # noqa: E402
 
 FOLDER = ROOT / "build" / "work" / "refcore_vbn"
 DEFAULT_CORE = ROOT / "build" / "netlists" / "yarlo_refcore.spice"
-BIAS = ROOT / "build" / "netlists" / "yarlo_bias.spice"
+DEFAULT_BIAS = ROOT / "build" / "netlists" / "yarlo_bias.spice"
+CORE = DEFAULT_CORE
+BIAS = DEFAULT_BIAS
 PROCESSES = ("tt", "ss", "ff")
 TEMPS = (-20.0, 27.0, 85.0)
 SUPPLIES = (1.8, 3.3)
@@ -30,6 +33,23 @@ BUDGET_CURRENT = 1e-6
 BUDGET_SETTLE = 2.0
 BUDGET_LEAK = 1.0
 BUDGET_UNIQUE = 1e-3
+BUDGET_RSCALE = 1.0
+BUDGET_RATIO = 0.3
+BUDGET_LOOP = 0.2
+
+# Every rhigh of the core and the bias generator scaled together, at 27 C
+RSCALE_FACTORS = (0.75, 1.25)
+RSCALE_PROCESSES = ("tt", "ss", "ff")
+
+# Resistors whose ratio sets the core's drive, as (file, instance); an empty list means no ratio
+RATIO_RESISTORS = (("core", "xr2"),)
+RATIO_STEP = 1.01
+
+# Passive corners against the transistors for the process shift at 27 C
+CROSSED = (("ss", "wcs"), ("ss", "bcs"), ("ff", "wcs"), ("ff", "bcs"))
+
+# Step of the bias generator's reference for the loop gain, around vcore's own value
+LOOP_STEP = 2e-3
 
 # High-impedance nodes whose time constant is printed
 NODES = {"vcore": "vcore", "vbody": "xcore.vbody", "vg": "xcore.vg", "vgc": "xcore.vgc"}
@@ -46,7 +66,7 @@ WELL_MODEL = (".model dwell d tnom=27 level=1 tlev=2 is=4.052e-18 jsw=17.26e-18 
               "cj=70.13e-18 mj=0.3874 vj=0.3357 cjsw=471.3e-18 mjsw=0.3 php=0.51")
 # MC1 sits in the vin well, so n1 has no well of its own.
 WELLS = [("vbody_m1", "xcore.vbody", 13.5, 10.14),
-         ("vbody_m4", "xcore.vbody", 6.0, 5.2),
+         ("vbody_m4", "xcore.vbody", 57.0, 5.2),
          ("vcore", "vcore", 5.8, 7.7),
          ("nd4", "xcore.nd4", 5.0, 4.2),
          ("vg", "xcore.vg", 23.0, 6.0)]
@@ -63,18 +83,31 @@ SLOW_FROM = 1.3
 BUDGET_SLOW_PEAK = 5.0
 
 
-def header(point, core, mismatch=False, seed=None):
+def header(point, core, mismatch=False, seed=None, bias=None):
     seed_line = f".options seed={seed}\n" if seed is not None else ""
     return f"""* refcore sweep {point.label}
 {spice.model_lines(point, mismatch=mismatch)}
 .temp {point.temp:g}
 {OPTIONS}
 {seed_line}.include {core}
-.include {BIAS}
+.include {bias or BIAS}
 """
 
 
-def fixture(supply, point, guess=BODY_GUESSES[0]):
+def scaled_netlist(source, target, factor, instances=None):
+    """Copy a netlist with the length of its rhigh instances (or only the named ones) scaled."""
+    lines = []
+    for line in Path(source).read_text().splitlines():
+        words = line.split()
+        if "rhigh" in words and (instances is None or words[0].lower() in instances):
+            line = re.sub(r"\bl=([0-9.eE+-]+)u", lambda match: f"l={float(match.group(1)) * factor:.6g}u", line)
+        lines.append(line)
+    Path(target).parent.mkdir(parents=True, exist_ok=True)
+    Path(target).write_text("\n".join(lines) + "\n")
+    return Path(target)
+
+
+def fixture(supply, point, guess=BODY_GUESSES[0], reference="vcore"):
     wells = "\n".join(f"Vwell_{name} {node} well_{name} 0\n"
                       f"Dwell_{name} 0 well_{name} dwell area={width * length:.4g} pj={2 * (width + length):.4g}"
                       for name, node, width, length in WELLS)
@@ -83,7 +116,7 @@ def fixture(supply, point, guess=BODY_GUESSES[0]):
 Rsource vsup vin 1
 Vcore_supply vin vin_core 0
 Xcore vin_core 0 vcore vbn yarlo_refcore
-Xbias vin 0 vcore vbp vbpc vbnc vbn og og yarlo_bias
+Xbias vin 0 {reference} vbp vbpc vbnc vbn og og yarlo_bias
 Cload vcore 0 30f
 {wells}
 {WELL_MODEL}
@@ -124,7 +157,11 @@ let i_m3 = {DEVICE.format('xm3', 'ids')}
 let i_supply = i(vcore_supply)
 let i_b = @n.xbias.xmf.nsg13_hv_nmos[ids]
 let leak_body = {leak}
+let i_m1_source = {DEVICE.format('xm1', 'ids')} - {DEVICE.format('xm1', 'isb')}
+let i_m1_bulk = -{DEVICE.format('xm1', 'isb')} - {DEVICE.format('xm1', 'idb')}
+let i_m1_substrate = i(vwell_vbody_m1)
 print vcore vsg_d1 vsb vsd_m1 vsd_m4 v_sink v_sink_gc {" ".join("i_" + name for name in BRANCHES)} i_sb_m1 i_m3 i_supply i_b leak_body
+print i_m1_source i_m1_bulk i_m1_substrate
 alter @vsup[acmag] = 1
 ac lin 1 1k 1k
 let psrr_db = db(v(vcore))
@@ -174,15 +211,62 @@ print vcore
 """
 
 
+def resistor_deck(point, core, bias):
+    return header(point, core, bias=bias) + fixture(f"Vsup vsup 0 dc {point.vdd}", point) + """
+.control
+op
+let vcore = v(vcore)
+print vcore
+.endc
+.end
+"""
+
+
+def loop_deck(point, core, vcore):
+    drive = f"Vref_drive vref_drive 0 dc {vcore:.6f}\n"
+    return header(point, core) + fixture(f"Vsup vsup 0 dc {point.vdd}", point, reference="vref_drive") + drive + f"""
+.control
+op
+let vcore_low = v(vcore)
+alter vref_drive = {vcore + LOOP_STEP:.6f}
+op
+let vcore_high = v(vcore)
+let vcore_low = op1.vcore_low
+let loop_gain = (vcore_high - vcore_low) / {LOOP_STEP:g}
+print vcore_low vcore_high loop_gain
+.endc
+.end
+"""
+
+
+def variant_netlists(variant, folder):
+    """Core and bias netlists for a resistor variant, written into the run folder."""
+    if variant[0] == "rscale":
+        return (scaled_netlist(CORE, folder / "core.spice", variant[1]),
+                scaled_netlist(BIAS, folder / "bias.spice", variant[1]))
+    if variant[0] == "ratio":
+        _, file, instance = variant
+        core = scaled_netlist(CORE, folder / "core.spice", RATIO_STEP, {instance} if file == "core" else set())
+        bias = scaled_netlist(BIAS, folder / "bias.spice", RATIO_STEP, {instance} if file == "bias" else set())
+        return core, bias
+    return CORE, scaled_netlist(BIAS, folder / "bias.spice", RATIO_STEP, {"xrb"})
+
+
 def simulate(task):
-    kind, point, core, seed = task
-    tag = f"{kind}_{point.label}" + (f"_seed{seed}" if seed is not None else "")
+    kind, point, seed, variant = task
+    tag = (f"{kind}_{point.label}" + (f"_seed{seed}" if seed is not None else "")
+           + ("".join(f"_{item}" for item in variant) if kind == "resistor" else ""))
     folder = FOLDER / tag
-    guesses = BODY_GUESSES if kind == "op" else BODY_GUESSES[:1]
+    guesses = BODY_GUESSES if kind in ("op", "resistor") else BODY_GUESSES[:1]
     for number, guess in enumerate(guesses, 1):
-        deck = {"op": lambda: operating_deck(point, core, guess), "ramp": lambda: ramp_deck(point, core),
-                "slow": lambda: slow_ramp_deck(point, core),
-                "mismatch": lambda: mismatch_deck(point, core, seed)}[kind]()
+        if kind == "resistor":
+            core, bias = variant_netlists(variant, folder)
+            deck = resistor_deck(point, core, bias)
+        else:
+            deck = {"op": lambda: operating_deck(point, CORE, guess), "ramp": lambda: ramp_deck(point, CORE),
+                    "slow": lambda: slow_ramp_deck(point, CORE),
+                    "loop": lambda: loop_deck(point, CORE, variant[0]),
+                    "mismatch": lambda: mismatch_deck(point, CORE, seed)}[kind]()
         try:
             values = spice.run(deck, folder, timeout=None)
         except spice.SimulationError:
@@ -204,30 +288,54 @@ def pct(value, reference):
     return (value / reference - 1) * 100
 
 
+def run_all(tasks, jobs):
+    results = {}
+    with ThreadPoolExecutor(jobs) as pool:
+        for done, (task, values) in enumerate(pool.map(simulate, tasks), 1):
+            kind, point, seed, variant = task
+            results[(kind, point.process, point.temp, point.vdd, point.passives, seed, variant)] = values
+            print(f"[{done}/{len(tasks)}] {kind} {point.label}" + (f" seed {seed}" if seed else "")
+                  + (f" {' '.join(str(item) for item in variant)}" if kind == "resistor" else ""), flush=True)
+    return results
+
+
 def main():
+    global CORE, BIAS, FOLDER
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--core", default=str(DEFAULT_CORE), help="SPICE file of yarlo_refcore")
+    parser.add_argument("--bias", default=str(DEFAULT_BIAS), help="SPICE file of yarlo_bias")
+    parser.add_argument("--folder", default=str(FOLDER), help="folder of the run folders")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--skip-mismatch", action="store_true")
     args = parser.parse_args()
-    core = Path(args.core).resolve()
+    CORE, BIAS, FOLDER = Path(args.core).resolve(), Path(args.bias).resolve(), Path(args.folder).resolve()
+    defaults = {process: spice.PASSIVE_SIDE[process][0] for process in PROCESSES}
 
     # list the runs
-    tasks = [("op", spice.Point(p, t, v), core, None) for p in PROCESSES for t in TEMPS for v in SUPPLIES]
-    tasks += [("ramp", spice.Point(p, t, 3.3), core, None) for p in PROCESSES for t in TEMPS]
-    tasks.append(("ramp", spice.Point("ss", -20.0, 1.8), core, None))
-    tasks.append(("slow", spice.Point(*SLOW_POINT), core, None))
+    tasks = [("op", spice.Point(p, t, v), None, ()) for p in PROCESSES for t in TEMPS for v in SUPPLIES]
+    tasks += [("op", spice.Point(p, 27.0, v, passive), None, ()) for p, passive in CROSSED
+              if passive != defaults[p] for v in SUPPLIES]
+    tasks += [("ramp", spice.Point(p, t, 3.3), None, ()) for p in PROCESSES for t in TEMPS]
+    tasks.append(("ramp", spice.Point("ss", -20.0, 1.8), None, ()))
+    tasks.append(("slow", spice.Point(*SLOW_POINT), None, ()))
+    resistor_variants = [("rscale", factor) for factor in RSCALE_FACTORS]
+    resistor_variants += [("ratio", file, instance) for file, instance in RATIO_RESISTORS] or [("rb",)]
+    tasks += [("resistor", spice.Point(p, 27.0, 3.3), None, variant)
+              for p in RSCALE_PROCESSES for variant in resistor_variants]
     if not args.skip_mismatch:
-        tasks += [("mismatch", spice.Point("tt", 27.0, 3.3), core, seed) for seed in SEEDS]
+        tasks += [("mismatch", spice.Point("tt", 27.0, 3.3), seed, ()) for seed in SEEDS]
 
     # run them, two at a time
-    results = {}
-    with ThreadPoolExecutor(args.jobs) as pool:
-        for done, (task, values) in enumerate(pool.map(simulate, tasks), 1):
-            kind, point, _, seed = task
-            results[(kind, point.process, point.temp, point.vdd, seed)] = values
-            print(f"[{done}/{len(tasks)}] {kind} {point.label}" + (f" seed {seed}" if seed else ""), flush=True)
-    op = {key[1:4]: value for key, value in results.items() if key[0] == "op"}
+    results = run_all(tasks, args.jobs)
+    op = {key[1:4]: value for key, value in results.items() if key[0] == "op" and not key[4]}
+    crossed = {(key[1], key[4], key[3]): value for key, value in results.items() if key[0] == "op" and key[4]}
+    for process, passive in CROSSED:
+        for vdd in SUPPLIES:
+            crossed.setdefault((process, passive, vdd), op[(process, 27.0, vdd)])
+
+    # open the loop at the bias generator's reference, driven at vcore's own value
+    loop_tasks = [("loop", spice.Point(p, 27.0, 3.3), None, (op[(p, 27.0, 3.3)]["vcore"],)) for p in RSCALE_PROCESSES]
+    loops = {key[1]: value for key, value in run_all(loop_tasks, args.jobs).items()}
 
     # print the operating points
     print()
@@ -263,6 +371,36 @@ def main():
                     cells.append(f"{tau * 1e3:12.4g} {v[f'r_{name}'] / 1e9:9.4g} {v[f'c_{name}'] * 1e15:8.1f}")
                 print(f"{process} {temp:g}C {vdd:g}V".rjust(16) + " " + " ".join(cells))
 
+    # print M1's terminal currents
+    print()
+    print(f"{'point':>16} {'M1 source':>10} {'M1 bulk':>10} {'substrate':>10}")
+    print(f"{'':>16} {'nA':>10} {'nA':>10} {'pA':>10}")
+    for process in PROCESSES:
+        for temp in TEMPS:
+            for vdd in SUPPLIES:
+                v = op[(process, temp, vdd)]
+                print(f"{process} {temp:g}C {vdd:g}V".rjust(16) + f" {v['i_m1_source'] * 1e9:10.4g}"
+                      f" {v['i_m1_bulk'] * 1e9:10.4g} {v['i_m1_substrate'] * 1e12:10.4g}")
+
+    # print the resistor and loop columns
+    print()
+    ratio_name = ", ".join(f"{instance} +1 %" for _, instance in RATIO_RESISTORS) or "no ratio, R_B alone +1 %"
+    print(f"{'point':>16} {'rhigh x0.75':>12} {'rhigh x1.25':>12} {ratio_name:>26} {'loop gain':>10}")
+    print(f"{'':>16} {'%':>12} {'%':>12} {'%':>26} {'':>10}")
+    resistor_rows = {}
+    for process in RSCALE_PROCESSES:
+        base = op[(process, 27.0, 3.3)]["vcore"]
+        moves = [pct(results[("resistor", process, 27.0, 3.3, "", None, variant)]["vcore"], base)
+                 for variant in resistor_variants]
+        gain = loops[process]["loop_gain"]
+        resistor_rows[process] = (moves, gain)
+        ratio_moves = moves[len(RSCALE_FACTORS):]
+        ratio_cell = " ".join(f"{move:+.3f}" + (flag(abs(move) <= BUDGET_RATIO) if RATIO_RESISTORS else " (printed)")
+                              for move in ratio_moves)
+        print(f"{process} 27C 3.3V".rjust(16) + " " + " ".join(f"{move:+.3f}{flag(abs(move) <= BUDGET_RSCALE):5}".rjust(12)
+                                                              for move in moves[:len(RSCALE_FACTORS)])
+              + f" {ratio_cell:>26} {gain:7.3f}{flag(gain <= BUDGET_LOOP)}")
+
     # summary against the budgets
     print()
     print("Summary")
@@ -275,14 +413,25 @@ def main():
             notes = []
             for temp in (-20.0, 85.0):
                 drift = pct(op[(process, temp, vdd)]["vcore"], base)
-                bound = (process == "tt") or (process, temp) in (("ss", -20.0), ("ff", 85.0))
-                notes.append(f"{temp:g} C {drift:+.2f} %" + (flag(abs(drift) <= BUDGET_DRIFT) if bound else " (printed)"))
+                notes.append(f"{temp:g} C {drift:+.2f} %" + flag(abs(drift) <= BUDGET_DRIFT))
             print(f"drift from 27 C, {process} {vdd:g} V: " + ", ".join(notes))
     for vdd in SUPPLIES:
         base = op[("tt", 27.0, vdd)]["vcore"]
-        notes = [f"{process} {pct(op[(process, 27.0, vdd)]['vcore'], base):+.2f} %"
-                 + flag(abs(pct(op[(process, 27.0, vdd)]["vcore"], base)) <= BUDGET_SHIFT) for process in ("ss", "ff")]
+        notes = []
+        for process, passive in CROSSED:
+            shift = pct(crossed[(process, passive, vdd)]["vcore"], base)
+            notes.append(f"{process} {passive} {shift:+.2f} %{flag(abs(shift) <= BUDGET_SHIFT)}")
         print(f"process shift at 27 C, {vdd:g} V: " + ", ".join(notes))
+    for process in RSCALE_PROCESSES:
+        moves, gain = resistor_rows[process]
+        notes = [f"x{factor:g} {move:+.3f} %{flag(abs(move) <= BUDGET_RSCALE)}" for factor, move in zip(RSCALE_FACTORS, moves)]
+        if RATIO_RESISTORS:
+            notes += [f"{instance} +1 % {move:+.3f} %{flag(abs(move) <= BUDGET_RATIO)}"
+                      for (_, instance), move in zip(RATIO_RESISTORS, moves[len(RSCALE_FACTORS):])]
+        else:
+            notes.append(f"no ratio, R_B alone +1 % {moves[-1]:+.3f} %")
+        notes.append(f"loop gain {gain:.3f}{flag(gain <= BUDGET_LOOP)}")
+        print(f"resistors at {process} 27 C 3.3 V: " + ", ".join(notes))
     lines = {key: (op[(key[0], key[1], 3.3)]["vcore"] - op[(key[0], key[1], 1.8)]["vcore"]) / 1.5 * 1e3
              for key in {(p, t) for p in PROCESSES for t in TEMPS}}
     worst = max(lines.values(), key=abs)
@@ -309,13 +458,13 @@ def main():
             print(f"leakage into vbody at {process} 85 C {vdd:g} V {v['leak_body'] * 1e12:.3g} pA, "
                   f"{share:.3f} % of the left branch{flag(share < BUDGET_LEAK)}")
     if not args.skip_mismatch:
-        samples = [results[("mismatch", "tt", 27.0, 3.3, seed)]["vcore"] for seed in SEEDS]
+        samples = [results[("mismatch", "tt", 27.0, 3.3, "", seed, ())]["vcore"] for seed in SEEDS]
         sigma = statistics.stdev(samples) / statistics.mean(samples) * 100
         print(f"mismatch at tt 27 C 3.3 V, {len(samples)} seeds: mean {statistics.mean(samples):.4f} V, "
               f"sigma/mean {sigma:.3f} %{flag(sigma <= BUDGET_SIGMA)}")
     print("10 us ramp from 0 V (vcore at 1.5 ms and its peak after the ramp, against the operating point):")
     for key, values in sorted(results.items(), key=lambda item: (item[0][1], item[0][2], item[0][3])):
-        kind, process, temp, vdd, _ = key
+        kind, process, temp, vdd = key[:4]
         if kind != "ramp":
             continue
         final = op[(process, temp, vdd)]["vcore"]
@@ -323,7 +472,7 @@ def main():
         peak = pct(values["v_peak"], final)
         print(f"  {process} {temp:g} C {vdd:g} V: at 1.5 ms {values['v_settle']:.4f} V ({settle:+.2f} %"
               f"{flag(abs(settle) <= BUDGET_SETTLE)}), peak {values['v_peak']:.4f} V ({peak:+.2f} %)")
-    values = results[("slow", *SLOW_POINT, None)]
+    values = results[("slow", *SLOW_POINT, "", None, ())]
     final = op[SLOW_POINT]["vcore"]
     settle = pct(values["v_settle"], final)
     peak = pct(values["v_peak"], final)

@@ -20,19 +20,23 @@ N 400 240 800 240 {}
 N 800 240 1140 240 {}
 N 1140 240 1200 240 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} -20 -300 0 0 {name=MB1 w=8u l=32.51u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} -20 -300 0 0 {name=MB1 w=16u l=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 0 -420 0 -330 {}
 N 0 -330 0 -300 {}
 N 0 -270 0 -240 {}
-N 0 -240 0 -200 {}
 N -40 -300 -60 -300 {}
 N -60 -300 -60 -240 {}
 N -60 -240 0 -240 {}
-T {bias diode in weak inversion,
-Vsg moves little as I_B rises} 130 -330 0 0 0.2 0.2 {}
+T {bias diode near weak inversion, so its Vsg
+moves about 50 mV per e-fold of I_B} 130 -330 0 0 0.2 0.2 {}
 
-N 0 -200 0 -130 {}
-N 0 -200 400 -200 {}
+C {sg13g2_pr/rhigh.sym} 0 -210 0 1 {name=R2 w=0.5u l=125u body=vss m=1 b=0 model=rhigh spiceprefix=X}
+T {rhigh of R_B's width, I·R2 = 0.2 vcore
+adds 0.09 V of drive that no rhigh corner moves} 130 -262 0 0 0.2 0.2 {}
+N 0 -180 0 -130 {}
+N 0 -160 60 -160 {}
+N 60 -160 60 -200 {}
+N 60 -200 400 -200 {}
 C {lab_wire.sym} 200 -200 0 0 {name=l1 lab=vg}
 C {sg13g2_pr/sg13_hv_nmos.sym} -20 -100 0 0 {name=MSK w=40u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 0 -100 100 -100 {}
@@ -79,31 +83,31 @@ N 400 -200 720 -200 {}
 N 720 -200 720 -100 {}
 N 720 -100 760 -100 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -300 0 0 {name=M3 w=0.5u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -300 0 0 {name=M3 w=0.5u l=135u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 800 -420 800 -330 {}
 N 800 -330 800 -300 {}
 N 800 -270 800 -240 {}
 N 760 -300 740 -300 {}
 N 740 -300 740 -240 {}
 N 740 -240 800 -240 {}
-T {narrow, long diode so that
-M1's junction takes most} 900 -330 0 0 0.2 0.2 {}
+T {narrow, long diode so that M1's
+junction takes most, also at ff -20 C} 900 -330 0 0 0.2 0.2 {}
 
 N 800 -240 800 -200 {}
 N 800 -200 800 -130 {}
 C {lab_wire.sym} 960 -200 0 0 {name=l4 lab=vbody}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 -100 0 0 {name=M4 w=2.98u l=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 -100 0 0 {name=M4 w=54u l=1.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 800 -130 800 -100 {}
 N 800 -70 800 70 {}
-T {sink, Vsg(MB1) less vin - vbody,
-short so that vbody carries 15 pA at ss -20 C} 900 -130 0 0 0.2 0.2 {}
+T {sink, Vsg(MB1) + I·R2 less vin - vbody,
+wide so that the drive it needs is small} 900 -130 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 780 100 0 0 {name=M4C w=2u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 780 100 0 0 {name=M4C w=8u l=0.5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 800 70 800 100 {}
 N 800 130 800 240 {}
-T {cascode, holds M4 saturated
-while vin moves} 900 80 0 0 0.2 0.2 {}
+T {cascode, wide so that M4 keeps
+0.18 V across it at every corner} 900 80 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -300 0 1 {name=M1 w=10.5u l=1.09u ng=1 m=1 as=60p ad=3.57p ps=32.43u pd=21.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -138,3 +142,4 @@ the PTAT share} 1290 80 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1200 -130 0 1 {name=l90 lab=n1}
 C {lab_pin.sym} 800 70 0 1 {name=l91 lab=nd4}
 C {lab_pin.sym} 0 -30 0 1 {name=l92 lab=nsk}
+C {lab_pin.sym} 0 -240 0 1 {name=l93 lab=vgm}

@@ -116,7 +116,7 @@ A whole `make signoff` took about 17 minutes on 8 cores (976 s for the macro's c
 
 | Target | Bench | What it prints |
 |---|---|---|
-| `make refcore-sweep` | `benches/refcore_sweep.py` | the reference at tt, ss and ff, each at -20 C, 27 C and 85 C |
+| `make refcore-sweep` | `benches/refcore_sweep.py` | the reference at tt, ss and ff, each at -20 C, 27 C and 85 C, with the resistor corner, the resistor ratio and the loop gain through vbuf |
 | `make loop-block` | `benches/loop_block.py` | bias, amplifier and pass device with an ideal reference (not run since the second cut) |
 | `make divider-block` | `benches/divider_block.py` | all 32 codes against the step table, pin pulls and leakage |
 | `make crossings` | `benches/crossings.py` | the shortest benches at five corner crossings (table above) |
@@ -183,28 +183,40 @@ The reference core was run with the bias generator that sinks its bias chain (th
 
 | Point | vcore | vin - vbody | Left branch | Right branch | M1 source-bulk | M3 | I_B (uA) | Line (mV/V) | vin to vcore at 1 kHz (dB) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, -20 C, 1.8 V | 0.4512 | 0.5106 | 0.02282 | 0.02438 | 0.01629 | 0.006537 | 0.809 | 0.144 | -22.7 |
-| tt, -20 C, 3.3 V | 0.4514 | 0.5108 | 0.02307 | 0.02453 | 0.01649 | 0.006591 | 0.810 | 0.144 | -24.2 |
-| tt, 27 C, 1.8 V | 0.4547 | 0.4791 | 0.5775 | 0.3992 | 0.549 | 0.02859 | 0.906 | 0.164 | -45.9 |
-| tt, 27 C, 3.3 V | 0.4550 | 0.4794 | 0.5842 | 0.4016 | 0.5554 | 0.02881 | 0.908 | 0.164 | -47.5 |
-| tt, 85 C, 1.8 V | 0.4509 | 0.4287 | 12.65 | 4.432 | 12.55 | 0.0981 | 1.028 | 0.207 | -65.8 |
-| tt, 85 C, 3.3 V | 0.4512 | 0.4291 | 12.79 | 4.459 | 12.7 | 0.09881 | 1.029 | 0.207 | -66.3 |
-| ss, -20 C, 1.8 V | 0.4639 | 0.5070 | 0.01526 | 0.008394 | 0.01387 | 0.001393 | 0.666 | 0.134 | -24.0 |
-| ss, -20 C, 3.3 V | 0.4641 | 0.5073 | 0.01542 | 0.008444 | 0.01402 | 0.001403 | 0.666 | 0.134 | -25.4 |
-| ss, 27 C, 1.8 V | 0.4633 | 0.4709 | 0.4086 | 0.1484 | 0.4014 | 0.007187 | 0.739 | 0.156 | -41.8 |
-| ss, 27 C, 3.3 V | 0.4635 | 0.4712 | 0.4129 | 0.1493 | 0.4057 | 0.007236 | 0.740 | 0.156 | -43.4 |
-| ss, 85 C, 1.8 V | 0.4553 | 0.4178 | 8.851 | 1.843 | 8.825 | 0.0307 | 0.830 | 0.198 | -62.9 |
-| ss, 85 C, 3.3 V | 0.4556 | 0.4181 | 8.947 | 1.853 | 8.921 | 0.03091 | 0.832 | 0.198 | -64.0 |
-| ff, -20 C, 1.8 V | 0.4375 | 0.5127 | 0.04765 | 0.07043 | 0.01792 | 0.02973 | 1.046 | 0.187 | -26.9 |
-| ff, -20 C, 3.3 V | 0.4378 | 0.5130 | 0.04822 | 0.07096 | 0.01819 | 0.03003 | 1.047 | 0.187 | -28.6 |
-| ff, 27 C, 1.8 V | 0.4496 | 0.4915 | 1.013 | 1.189 | 0.8866 | 0.1263 | 1.195 | 0.184 | -51.1 |
-| ff, 27 C, 3.3 V | 0.4499 | 0.4919 | 1.026 | 1.197 | 0.8983 | 0.1274 | 1.196 | 0.184 | -52.8 |
-| ff, 85 C, 1.8 V | 0.4528 | 0.4459 | 22.16 | 11.95 | 21.82 | 0.3464 | 1.376 | 0.233 | -67.8 |
-| ff, 85 C, 3.3 V | 0.4532 | 0.4462 | 22.45 | 12.02 | 22.1 | 0.349 | 1.378 | 0.233 | -67.2 |
+| tt, -20 C, 1.8 V | 0.4577 | 0.5191 | 0.02516 | 0.02967 | 0.02394 | 0.00122 | 0.821 | 0.172 | -19.2 |
+| tt, -20 C, 3.3 V | 0.4580 | 0.5194 | 0.02552 | 0.0299 | 0.02429 | 0.001232 | 0.821 | 0.172 | -20.7 |
+| tt, 27 C, 1.8 V | 0.4556 | 0.4803 | 0.5795 | 0.4081 | 0.5752 | 0.004274 | 0.908 | 0.188 | -38.7 |
+| tt, 27 C, 3.3 V | 0.4559 | 0.4806 | 0.5872 | 0.411 | 0.5829 | 0.00431 | 0.909 | 0.188 | -40.5 |
+| tt, 85 C, 1.8 V | 0.4464 | 0.4235 | 10.63 | 4.054 | 10.63 | 0.01288 | 1.018 | 0.228 | -60.2 |
+| tt, 85 C, 3.3 V | 0.4468 | 0.4239 | 10.77 | 4.082 | 10.76 | 0.01298 | 1.019 | 0.228 | -61.0 |
+| ss, -20 C, 1.8 V | 0.4727 | 0.5181 | 0.02311 | 0.0109 | 0.02283 | 0.0002809 | 0.678 | 0.175 | -21.4 |
+| ss, -20 C, 3.3 V | 0.4730 | 0.5184 | 0.02344 | 0.01099 | 0.02316 | 0.0002836 | 0.679 | 0.175 | -22.8 |
+| ss, 27 C, 1.8 V | 0.4689 | 0.4778 | 0.5244 | 0.1704 | 0.5231 | 0.001242 | 0.748 | 0.192 | -37.0 |
+| ss, 27 C, 3.3 V | 0.4692 | 0.4782 | 0.5313 | 0.1716 | 0.5301 | 0.001253 | 0.749 | 0.192 | -38.7 |
+| ss, 85 C, 1.8 V | 0.4567 | 0.4196 | 9.345 | 1.896 | 9.357 | 0.004657 | 0.833 | 0.202 | -58.3 |
+| ss, 85 C, 3.3 V | 0.4570 | 0.4200 | 9.46 | 1.908 | 9.468 | 0.004692 | 0.834 | 0.202 | -59.5 |
+| ff, -20 C, 1.8 V | 0.4433 | 0.5204 | 0.03087 | 0.08386 | 0.02548 | 0.005391 | 1.059 | 0.208 | -19.7 |
+| ff, -20 C, 3.3 V | 0.4436 | 0.5208 | 0.03132 | 0.08453 | 0.02589 | 0.005448 | 1.060 | 0.208 | -21.2 |
+| ff, 27 C, 1.8 V | 0.4443 | 0.4847 | 0.6986 | 1.04 | 0.6832 | 0.01542 | 1.181 | 0.196 | -40.8 |
+| ff, 27 C, 3.3 V | 0.4446 | 0.4851 | 0.7082 | 1.048 | 0.6926 | 0.01556 | 1.182 | 0.196 | -42.6 |
+| ff, 85 C, 1.8 V | 0.4395 | 0.4302 | 13.22 | 9.226 | 13.19 | 0.03707 | 1.336 | 0.241 | -62.2 |
+| ff, 85 C, 3.3 V | 0.4399 | 0.4306 | 13.39 | 9.289 | 13.37 | 0.03736 | 1.338 | 0.241 | -62.2 |
 
-The third cut scales the second cut's core down (M1's source area from 750 um² to 60 um², M4 from 18.42 um to 1.5 um long, D1 2.8 um wide, MC1's bulk on vin), so that vbody settles in 0.15 ms at ss and -20 C. It meets the drift budget at every budgeted point (-0.79 % and -0.85 % at tt, +0.13 % at ss and -20 C, +0.74 % at ff and 85 C), the process shift (+1.88 % at ss, -1.13 % at ff), the mismatch (sigma/mean 0.56 % over 30 samples at tt, 27 C, with the bias generator's own mismatch), the line figure (0.23 mV/V at worst), the current at ff and 85 C (370 nA without I_B), the leakage into vbody (0.06 % at worst) and the time constants at ss and -20 C (vcore 0.24 ms, vbody 0.15 ms). It misses the vcore floor at ff and -20 C (0.4375 V against 0.45 V), and on this bench alone, whose vcore load is 30 fF, vcore is still 51 % (1.8 V) and 18 % (3.3 V) low 1.5 ms after a 10 us ramp at ss and -20 C. In the macro the same ramp settles (startup row), because the bias start lifts vcore above its final value and D1 brings it down quickly. The 1 ms ramp at ss and -20 C settles and never overshoots once vin passes 1.3 V. The rejection from vin to vcore at 1 kHz is -23 dB to -68 dB, before the filter. The core's sinks take their current from the bias generator, and the bias generator takes its reference from the core, so the core is not loop-free.
+The fourth cut takes the drive of M4 partly from a resistor ratio. MB1 (16 um by 8 um) runs near weak inversion, so its Vsg moves about 50 mV per e-fold of I_B instead of about 144 mV, and R2 (rhigh, 0.5 um by 125 um, between MB1 and vg) adds I·R2 = vcore·R2/(4·R_B), about 0.09 V, which no rhigh corner moves. M4 is 54 um wide, so the drive it needs is small, M4C is 8 um wide to keep M4 saturated, and M3 is 135 um long, so M1's junction carries most of the left branch at ff and -20 C. M1, MC1 and D1 are unchanged. The table below is from the fourth cut.
 
-The sweep was also run once with the extracted core's netlist copied over the schematic's (before the vcore track was moved clear of vbody, which changes only its coupling). It gave the same drift, process shift and vcore range, a line figure of 0.231 mV/V, time constants of 0.268 ms (vcore) and 0.159 ms (vbody) at ss and -20 C, and a mismatch of 0.449 % against 0.562 %; that difference was not looked into. The sweep's own estimate of the well capacitances is smaller than drawn: with the drawn wells (vbody 114 um², vcore 61 um², nd4 12 um², vg 80 um²) vcore's time constant at ss and -20 C is 0.293 ms, inside the 0.3 ms budget.
+The bench scales every rhigh of the core and the bias generator together by 0.75 and 1.25 (the length of each instance, in copies of the netlists), mismatches R2 by 1 %, and opens the loop through vbuf at the bias generator's reference input, which it drives at vcore's own value and then 2 mV higher:
+
+| Point (27 C, 3.3 V) | Every rhigh x0.75 | Every rhigh x1.25 | R2 +1 % | Loop gain through vbuf |
+|---|---|---|---|---|
+| tt | +1.50 % | -1.06 % | +0.068 % | 0.104 |
+| ss | +1.44 % | -1.03 % | +0.070 % | 0.104 |
+| ff | +1.61 % | -1.13 % | +0.066 % | 0.103 |
+
+The resistor corner still moves vcore by up to 1.6 % against the ±1 % budget (3.4 % in the third cut). The ratio and the loop gain meet their budgets (±0.3 % and 0.2). Without rhigh's temperature coefficient in the drive, the core drifts CTAT when hot: -2.0 % at tt, -2.6 % at ss and -1.1 % at ff from 27 C to 85 C, against ±0.9 %, while the drift to -20 C is within +0.8 % and -0.2 %. The process shift is +2.9 % (ss) and -2.5 % (ff) with the passives on the transistors' side, and +5.6 % (ss with bcs) and -4.9 % (ff with wcs) with them crossed, against ±3 %. vcore spans 0.4395 V (ff, 85 C) to 0.4730 V (ss, -20 C), which misses the 0.45 V floor. The mismatch is 0.51 %, the line figure 0.24 mV/V at worst, the core current at ff and 85 C 349 nA without I_B, and the time constants at ss and -20 C are 0.19 ms (vcore) and 0.24 ms (vbody, with M4's 57 um well). On this bench alone vcore is 2.0 % (1.8 V) and 0.8 % (3.3 V) low 1.5 ms after a 10 us ramp at ss and -20 C. M1's source, bulk and substrate currents are printed at each point. The substrate current is the leakage of vbody's well, because the MOS model carries no vertical PNP.
+
+In the macro (`signoff sim signoff/yarlo.toml regulation --corner tt,fast_cold,slow_hot --schematic`) the untrimmed error at code 16 is 0.31 % at tt, -4.65 % at fast_cold and +4.10 % at slow_hot (third cut: -8.7 % and +7.7 %).
+
+The third cut's sweep was also run once with the extracted core's netlist copied over the schematic's (before the vcore track was moved clear of vbody, which changes only its coupling). It gave the same drift, process shift and vcore range, a line figure of 0.231 mV/V, time constants of 0.268 ms (vcore) and 0.159 ms (vbody) at ss and -20 C, and a mismatch of 0.449 % against 0.562 %; that difference was not looked into. The sweep's own estimate of the well capacitances is smaller than drawn: with the drawn wells (vbody 114 um², vcore 61 um², nd4 12 um², vg 80 um²) vcore's time constant at ss and -20 C is 0.293 ms, inside the 0.3 ms budget.
 
 Four designs of the core were compared on copies of this bench (schematics, second cut). Their full tables and the failures behind them are in `doc/failures.md`:
 
@@ -214,7 +226,8 @@ Four designs of the core were compared on copies of this bench (schematics, seco
 | p+ to n-well junction beside M3, PMOS sinks | 0.393 to 0.533 | -6.10 % | -1.24 %, +0.81 % | 0.72 % | 63 to 89 | -66 % (1.8 V) |
 | Narrow against wide threshold, PMOS-only | about 0.36 at tt | +11.7 % | -4.56 %, +4.25 % | 1.22 % | 4 to 107 | no operating point |
 | M1's junction dominant, hv NMOS sinks on vbn (second cut) | 0.448 to 0.467 | -0.87 % | +1.57 %, -0.76 % | 0.50 % | 0.13 to 0.18 | -69 % (1.8 V), -60 % (3.3 V) |
-| The same, scaled down (third cut, kept) | 0.4375 to 0.4641 | -0.85 % | +1.88 %, -1.13 % | 0.56 % | 0.13 to 0.23 | -51 % (1.8 V), -18 % (3.3 V) |
+| The same, scaled down (third cut) | 0.4375 to 0.4641 | -0.85 % | +1.88 %, -1.13 % | 0.56 % | 0.13 to 0.23 | -51 % (1.8 V), -18 % (3.3 V) |
+| MB1 near weak inversion with R2 in series, wide M4 (fourth cut, kept) | 0.4395 to 0.4730 | -2.60 % | +2.90 %, -2.48 % | 0.51 % | 0.17 to 0.24 | -2.0 % (1.8 V), -0.8 % (3.3 V) |
 
 The core's schematic:
 
