@@ -47,19 +47,24 @@ class Size:
 # Core devices as drawn in xschem/yarlo_refcore.sch, typed here so that a slip in the drawn
 # core moves the transistors and leaves the model where it is
 DESIGN = {
-    "mb1": Size("pmos", 8e-6, 32.51e-6),
+    "mb1": Size("pmos", 16e-6, 8e-6),
     "msk": Size("nmos", 40e-6, 8e-6),
     "mskb": Size("nmos", 3.2e-6, 25.6e-6),
     "mb2": Size("pmos", 40e-6, 0.5e-6, ng=2),
     "msk2": Size("nmos", 0.3e-6, 80e-6),
-    "m3": Size("pmos", 0.5e-6, 20e-6),
-    "m4": Size("pmos", 2.98e-6, 1.5e-6),
-    "m4c": Size("pmos", 2e-6, 0.5e-6),
+    "m3": Size("pmos", 0.5e-6, 135e-6),
+    "m4": Size("pmos", 54e-6, 1.5e-6),
+    "m4c": Size("pmos", 8e-6, 0.5e-6),
     "m1": Size("pmos", 10.5e-6, 1.09e-6, source_area=60e-12, drain_area=3.57e-12,
                source_perimeter=32.43e-6, drain_perimeter=21.68e-6),
     "mc1": Size("pmos", 2e-6, 0.5e-6),
     "d1": Size("pmos", 2.8e-6, 3.3e-6),
 }
+
+# R2 below MB1 against R_B, both rhigh 0.5 um wide
+R2_LENGTH = 125e-6
+RB_LENGTH = 154e-6
+R2_OVER_RB = R2_LENGTH / RB_LENGTH
 
 # PMOS laws the core needs, each fitted on its own sweep
 MOS_DEVICES = ("mb1", "mb2", "m3", "m4", "m4c", "m1", "mc1", "d1")
@@ -231,7 +236,9 @@ def solve(p, temp=None):
         # Bias chain from I_B = vbuf / R_B
         bias = p.bias_per_volt * (vcore + p.buffer_offset)
         sink, sink2 = p.sink_ratio * bias, p.sink2_ratio * bias
-        vg = p.vin - diode_vsg(laws["mb1"], design["mb1"], sink + sink2, p.vin, temp)
+        # R2 carries MB1's current, so its drop is a ratio of vbuf
+        drop = (p.sink_ratio + p.sink2_ratio) * (vcore + p.buffer_offset) * R2_OVER_RB
+        vg = p.vin - diode_vsg(laws["mb1"], design["mb1"], sink + sink2, p.vin, temp) - drop
         vgc = vg - diode_vsg(laws["mb2"], design["mb2"], sink2, vg, temp)
 
         # Left branch, then M1 and D1
