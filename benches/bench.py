@@ -114,13 +114,14 @@ class Macro:
         self.session.command(f"let bench_result = {expression}")
         return self.array("bench_result")
 
-    def power_up(self):
+    def power_up(self, first=0):
         """Ramp the supply, let the macro settle, and keep its node voltages as nodesets."""
         failures = []
         moving_after_s = 0.0
-        for ramp_s, ramp_step_s, hold_s, max_step_s, method, settle_s in POWER_UP_ATTEMPTS:
-            if settle_s <= moving_after_s:
+        for number, (ramp_s, ramp_step_s, hold_s, max_step_s, method, settle_s) in enumerate(POWER_UP_ATTEMPTS):
+            if number < first or settle_s <= moving_after_s:
                 continue
+            self.attempt = number
             self.method = method
             try:
                 final = self._power_up_once(settle_s, ramp_s, ramp_step_s, hold_s, max_step_s)
