@@ -238,7 +238,7 @@ def test_fit_recovers_a_law():
 # Law in W and L
 GEOMETRY_LAW = model.MosLaw(1.2e-7, 0.68, 1.48, dl=0.1e-6, dw=0.05e-6, eta_length=-25e-9, eta_width=-12e-9,
                             nu=-20e-9)
-D1 = model.DESIGN["d1"]
+D1 = model.Size("pmos", 2.8e-6, 3.3e-6)
 FIT_SIZES = (D1, replace(D1, l=D1.l / 2), replace(D1, l=2 * D1.l), replace(D1, w=D1.w / 2))
 
 

@@ -147,13 +147,14 @@ N 1460 110 1500 110 {}
 T {upper diode at D1's density, a quarter
 of its area to keep vcore and vtop fast} 1290 30 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 1180 170 0 0 {name=D1 w=2.8u l=3.3u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1180 170 0 0 {name=D1 w=2.8u l=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1200 140 1200 170 {}
 N 1200 200 1200 240 {}
 N 1160 170 1140 170 {}
 N 1140 170 1140 240 {}
-T {lower diode, vcore is its Vsg, its width
-sets the PTAT share; two 1.4 um fingers
+T {lower diode, vcore is its Vsg; 6 um long
+for the PTAT share that balances the drift
+at 85 C against -20 C; two 1.4 um fingers
 drawn on either side of D2} 1290 140 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1800 -250 0 0 {name=CS w=6u l=6u m=1 model=cap_cmim spiceprefix=X}

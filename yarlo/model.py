@@ -58,7 +58,7 @@ DESIGN = {
     "m1": Size("pmos", 10.5e-6, 1.09e-6, source_area=60e-12, drain_area=3.57e-12,
                source_perimeter=32.43e-6, drain_perimeter=21.68e-6),
     "mc1": Size("pmos", 2e-6, 0.5e-6),
-    "d1": Size("pmos", 2.8e-6, 3.3e-6, ng=2),
+    "d1": Size("pmos", 2.8e-6, 6e-6, ng=2),
     "d2": Size("pmos", 1.4e-6, 1.65e-6),
 }
 
@@ -265,7 +265,7 @@ def bias_chain(p, vcore, temp=None):
     bias = p.bias_per_volt * (vcore + p.buffer_offset)
     sink, sink2 = p.sink_ratio * bias, p.sink2_ratio * bias
     # R2 carries MB1's current, so its drop is a ratio of vbuf
-    drop = (sink + sink2) * R2_OVER_RB / p.bias_per_volt
+    drop = (p.sink_ratio + p.sink2_ratio) * (vcore + p.buffer_offset) * R2_OVER_RB
     vg = p.vin - diode_vsg(p.laws["mb1"], p.design["mb1"], sink + sink2, p.vin, temp) - drop
     vgc = vg - diode_vsg(p.laws["mb2"], p.design["mb2"], sink2, vg, temp)
     return {"bias": bias, "sink": sink, "sink2": sink2, "vg": vg, "vgc": vgc}
