@@ -19,7 +19,6 @@ from yarlo import divider, model  # noqa: E402
 
 LOAD_A = 5e-3
 SOURCE_OHM = 1.0
-VCORE_GUESS = 0.455
 REFITS = 2
 ABSTOL_A = 1e-15
 DIAGNOSIS_LIMIT_PCT = 15.0
@@ -314,7 +313,8 @@ def model_side(header, netlist, folder, vin, temp, nodesets, window=REGULATION_L
     sweeps = simulate_devices(header, folder / "devices", vin)
     laws, junction = fit(sweeps, temp)
     broad = dict(laws)
-    vcore = VCORE_GUESS
+    # Start the blocks' deck at the vref that the divider was typed out for, so that it regulates
+    vcore = divider.read_vref()
     for attempt in range(REFITS + 1):
         blocks, vcore = blocks_near(header, netlist, folder / f"blocks_{attempt}", vin, vcore, nodesets, window)
         blocks["vcore_v"] = vcore

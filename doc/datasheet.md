@@ -66,7 +66,7 @@ Trim each part once, at the tester point:
 4. Run `python3 -m yarlo.trim READING`. It prints the code whose predicted output lies nearest 1.20 V.
 5. Tie the trim pins to that code.
 
-A reading that is missing, not a plain number in volts, or outside 1.130 V to 1.274 V is refused with a non-zero exit and no code, because the part then lies outside the trim window. In that step table each step moves the output by 0.37 % to 0.41 %, and the window runs from -5.9 % (code 0) to +6.2 % (code 31) of the output at code 16 (model). The step table `yarlo/steps.csv` comes from the error model's divider and is written by `python3 -m yarlo.model --vref 0.4569 --write-steps`.
+A reading that is missing, not a plain number in volts, or outside 1.130 V to 1.274 V is refused with a non-zero exit and no code, because the part then lies outside the trim window. In that step table each step moves the output by 0.37 % to 0.41 %, and the window runs from -5.9 % (code 0) to +6.2 % (code 31) of the output at code 16 (model). The step table `yarlo/steps.csv` comes from the error model's divider and is written by `python3 -m yarlo.model --vref 0.4861 --write-steps`.
 
 ## Error budget
 
