@@ -102,6 +102,34 @@ The second cut's core settled in about 20 ms at ss and -20 C. The third cut scal
 
 **In the macro the core starts faster than on the block bench.** The buffer's input and the cascode's charge lift vcore above its final value when the bias starts, and D1 pulls it down quickly from there. In the macro the 10 us ramp at slow_cold settles to 0.0016 % at 2 ms.
 
+## Reference, fourth cut
+
+The third cut's sinks carried I_B = vbuf/R_B, and MB1 ran near strong inversion, so M4's drive followed the rhigh corner: the untrimmed output was 8.71 % low at fast_cold and 7.73 % high at slow_hot (regulation bench, schematics). Three drives were designed side by side, each on its own copy of the reference block bench (`make refcore-sweep`, schematics); only the kept one is committed.
+
+| Candidate | vcore, all points (V) | rhigh ×0.75 / ×1.25 | Ratio +1 % | Loop gain through vbuf | Worst drift to 85 C | Crossed process shift | Floor at ss, -20 C | Line (mV/V) |
+|---|---|---|---|---|---|---|---|---|
+| Third cut, MB1 near strong inversion on I_B | 0.4375 to 0.4641 | +3.37 % / -2.27 % | R_B alone -0.107 % | 0.097 | -1.73 % (ss) | +7.92 %, -6.47 % | vcore 0.24 ms, vbody 0.15 ms | 0.23 |
+| (a) a replica of M1, ×20, into an NMOS diode that gates the sinks | 0.254 to 0.322 | no rhigh | none | none | not reached | not reached | left branch 1.3 fA to 5 fA | about 11 |
+| (b) MB1 replaced by R2 (1330 um of rhigh), drive vbuf·R2/R_B | no closed-loop operating point | 0 by construction | not reached | 0.66 | not reached | not reached | not reached | not reached |
+| (c) MB1 100 um by 1.5 um, in weak inversion | 0.300 to 0.359 | +1.12 % / -0.87 % | R_B alone -0.039 % | 0.037 | -9.0 % | +5.5 %, -6.2 % | vbody 35 ms (66 fA) | 4.23 |
+| (b) and (c): MB1 16 um by 8 um with 0.09 V across R2, M4 54 um wide (kept, D1 3.3 um long) | 0.4395 to 0.4730 | +1.61 % / -1.13 % | R2 +0.07 % | 0.104 | -2.60 % (ss) | +5.65 %, -4.90 % | vcore 0.19 ms, vbody 0.24 ms | 0.241 |
+
+**A PMOS-set current starved.** The self-biased zero-Vsg chain of candidate (a) settled at femtoamperes, and the bench found no operating point at ff, -20 C, 1.8 V.
+
+**A drive proportional to vcore closed a positive loop of gain 0.66.** Candidate (b) moved vcore to 0.466 V when its reference was driven at 0.455 V, and no closed-loop operating point was found at tt, at -20 C or 27 C, from five guesses. The kept drive takes only 0.09 V from R2, which gives 0.10.
+
+**MB1 in weak inversion starved vbody.** With MB1's Vsg in weak inversion, M4's Vsg (MB1's less vin - vbody) sat 0.4 V to 0.5 V under threshold, and vbody carried femtoamperes, four decades under its floor. The kept MB1 runs near weak inversion (about 50 mV per e-fold of I_B), with R2 in series and a wide M4.
+
+**The weaker MB1 made the core CTAT when hot.** The drive lost rhigh's temperature coefficient, which the third cut had used as PTAT, and the drift to 85 C was -2.02 % (tt) and -2.60 % (ss). D1 is now 6 um long instead of 3.3 um, whose n·VT·ln of the density adds the PTAT share, and the drift is -0.23 % (tt), -1.00 % (ss) and +1.09 % (ff) at 85 C and -0.62 %, -0.24 % and -1.32 % at -20 C. The curvature differs between ss and ff, so no length brings all six within ±0.9 %: 7.4 um gave -1.65 % and +1.87 % at ff, and 3.3 um -2.48 % at ss. The line figure rose from 0.235 mV/V to 0.261 mV/V with it.
+
+**M3 took the left branch when fast and cold.** At ff and -20 C M3 carried 30 pA of 48 pA, and the drift there was -2.7 %. M3 is now 135 um long, which gives -0.23 % (D1 3.3 um long).
+
+**M4 left saturation.** A wide M4 over the 2 um M4C had 0.09 V of Vsd. M4C is 8 um wide, which gives M4 at least 0.17 V.
+
+**Newton failed from a good power-up's nodesets at fast_cold, 0 mA, 3.3 V.** The third cut converged there. The macro benches power up again from the next attempt when the operating point fails.
+
+**The crossed process shift overflows the trim window.** The kept core still moves by +1.45 % and -1.03 % (tt) with every rhigh scaled by 0.75 and 1.25, because MB1's Vsg still moves by about 50 mV per e-fold of I_B. At 27 C the output lies 5.4 % above tt at ss with bcs passives and 4.6 % below at ff with wcs, and with mismatch 3 of 30 samples at fast_cold and 3 of 30 at slow_hot read outside the trim window (1.1228 V to 1.2795 V against 1.130 V to 1.274 V; `signoff sim` trim on the schematics). The divider is typed out for a vref 0.24 % above tt's, which centres both corners in the window. This stays open.
+
 ## Filter and start-up
 
 **Mf with its gate on vss spanned four decades.** The second cut holds Mf's gate one Vgs above the buffer output with an NMOS replica carrying I_B/500. With Mf at 1 um by 200 um and the replica current from a 1 um by 250 um PMOS on vbp, its conductance is 6.8e-11 S to 1.13e-10 S, and vref sits within 65 uV of vbuf, at the five of nine points where the filter's own fixture (the filter and the bias generator with an ideal 0.46 V vcore) converged (tt at 85 C, ss at -20 C and 85 C, ff at 27 C and 85 C). At the other four its operating point ended in a failed transient operating point. With Cf of 3 pF the pole lies at 3 Hz to 5 Hz. A first version with a chain of 20 PMOS units for Mf and 10 PMOS for the replica current had no headroom (vgf at 0.04 V above ground) and made the operating point end in NaN.
