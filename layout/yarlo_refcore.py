@@ -6,12 +6,25 @@ LIBRARY = "SG13_dev"
 CELL = "yarlo_refcore"
 output = globals().get("output") or "yarlo_refcore.gds"
 
+# Drive of M4: width and length in um, and fingers
+DRIVE = {
+    "mb1": (8, 32.51, 1),
+    "msk": (40, 8, 1),
+    "mskb": (3.2, 25.6, 1),
+    "mb2": (40, 0.5, 2),
+    "msk2": (0.3, 80, 1),
+    "m3": (0.5, 20, 1),
+    "m4": (2.98, 1.5, 1),
+    "m4c": (2, 0.5, 1),
+}
+
 layout = pya.Layout()
 layout.dbu = 0.001
 top = layout.create_cell(CELL)
 
 LAYERS = {"Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "Metal1": (8, 0), "pSD": (14, 0),
-          "Via1": (19, 0), "Metal2": (10, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+          "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Metal5": (67, 0),
+          "TopMetal1": (126, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
           "Metal1.text": (8, 25), "Metal2.text": (10, 25)}
 layer = {name: layout.layer(*number) for name, number in LAYERS.items()}
 
@@ -80,6 +93,20 @@ def via1(x, y):
     rect("Via1", x + 0.05, y + 0.05, x + 0.24, y + 0.24)
 
 
+def via2(x, y):
+    """Via from Metal2 to Metal3 with its lower left pad corner at (x, y)."""
+    rect("Metal2", x, y, x + 0.29, y + 0.29)
+    rect("Metal3", x, y, x + 0.29, y + 0.29)
+    rect("Via2", x + 0.05, y + 0.05, x + 0.24, y + 0.24)
+
+
+def stack(bottom, top_layer, x, y, columns=2, rows=2):
+    """Place the kit's via stack centred at (x, y)."""
+    cell = layout.create_cell("via_stack", LIBRARY, {"b_layer": bottom, "t_layer": top_layer,
+                                                      "vn_columns": columns, "vn_rows": rows})
+    top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(0, False, um(x), um(y))))
+
+
 def strips(x, length, fingers=1):
     """x positions of the source and drain Metal1 strips of a device at Activ x."""
     if fingers == 1:
@@ -90,65 +117,87 @@ def strips(x, length, fingers=1):
 def mos(w, l, ng=1):
     return {"w": f"{w}u", "l": f"{l}u", "ng": ng}
 
+
+def extent(length, fingers=1):
+    """Activ length of a device along its channel, over every finger."""
+    return fingers * (length + 0.38) + 0.30
+
+# Size each drive device (width, length, fingers) and place it from its own size
+w_msk2, l_msk2, _ = DRIVE["msk2"]
+w_msk, l_msk, _ = DRIVE["msk"]
+w_mskb, l_mskb, _ = DRIVE["mskb"]
+w_mb1, l_mb1, _ = DRIVE["mb1"]
+w_m3, l_m3, _ = DRIVE["m3"]
+w_m4, l_m4, _ = DRIVE["m4"]
+w_m4c, l_m4c, _ = DRIVE["m4c"]
+w_mb2, l_mb2, fingers_mb2 = DRIVE["mb2"]
+x_msk2, y_msk2 = 2.0, 2.4
+y_vbn = y_msk2 + w_msk2 + 0.25
+x_msk, y_msk = 2.0, y_vbn + 1.05
+x_mskb, y_mskb = x_msk + w_msk + 2.0, y_msk
+x_ring = max(x_msk2 + extent(l_msk2), x_mskb + extent(l_mskb)) + 0.62
+y_ring = max(y_msk + extent(l_msk), y_mskb + w_mskb) + 0.72
+y_rail = y_ring + 0.2
+y_vg = y_ring + 1.6
+y_vgc = y_vg + 0.9
+
 # Ring the sinks with substrate ties, open on the right where vgc rises
-place("ptap1", {"w": "84.1u", "l": "0.78u"}, 0.0, 0.5)
-place("ptap1", {"w": "81u", "l": "0.78u"}, 0.0, 13.4)
-place("ptap1", {"w": "0.78u", "l": "12.12u"}, 0.0, 1.28)
-place("ptap1", {"w": "0.78u", "l": "12.12u"}, 83.3, 1.28)
-rect("Metal1", 0.14, 1.0, 0.64, 13.6)
-rect("Metal1", 83.44, 1.0, 83.94, 2.0)
+place("ptap1", {"w": f"{x_ring + 0.8:g}u", "l": "0.78u"}, 0.0, 0.5)
+place("ptap1", {"w": f"{x_ring - 2.3:g}u", "l": "0.78u"}, 0.0, y_ring)
+place("ptap1", {"w": "0.78u", "l": f"{y_ring - 1.28:g}u"}, 0.0, 1.28)
+place("ptap1", {"w": "0.78u", "l": f"{y_ring - 1.28:g}u"}, x_ring, 1.28)
+rect("Metal1", 0.14, 1.0, 0.64, y_rail)
+rect("Metal1", x_ring + 0.14, 1.0, x_ring + 0.64, 2.0)
 label("Metal1.text", "vss", 10.0, 0.9)
 
 # Place MSK2, the second sink, along the bottom
-x_msk2, y_msk2 = 2.0, 2.4
-place("nmosHV", mos(0.3, 80), x_msk2, y_msk2)
-left, right = strips(x_msk2, 80)
-rect("Metal1", left, 1.0, left + 0.16, y_msk2 + 0.3)
-rect("Metal1", right, y_msk2, right + 0.16, 16.2)
-via1(right - 0.065, 15.9)
-gate_pad(3.0, 3.5, y_msk2 + 0.3, 1)
+place("nmosHV", mos(w_msk2, l_msk2), x_msk2, y_msk2)
+left, right = strips(x_msk2, l_msk2)
+rect("Metal1", left, 1.0, left + 0.16, y_msk2 + w_msk2)
+rect("Metal1", right, y_msk2, right + 0.16, y_vgc + 0.3)
+via1(right - 0.065, y_vgc)
+x_vgc = right - 0.065
+gate_pad(x_msk2 + 1.0, x_msk2 + 1.5, y_msk2 + w_msk2, 1)
 
-# Turn MSK, the sink cascode, so that its 40 um run lies along x
-x_msk, y_msk = 2.0, 4.0
-place("nmosHV", mos(40, 8), x_msk, y_msk, rotate=True)
-gate_pad_side(y_msk + 0.34, y_msk + 8.34, x_msk, -1)
-via1(36.0, y_msk + 8.45)
-rect("Metal2", 36.0, y_msk + 8.45, 36.29, 15.3)
+# Turn MSK, the sink cascode, so that its run lies along x
+x_vg = 36.0
+place("nmosHV", mos(w_msk, l_msk), x_msk, y_msk, rotate=True)
+gate_pad_side(y_msk + 0.34, y_msk + 0.34 + l_msk, x_msk, -1)
+via1(x_vg, y_msk + l_msk + 0.45)
+rect("Metal2", x_vg, y_msk + l_msk + 0.45, x_vg + 0.29, y_vg + 0.3)
 
 # Place MSKB, the bias sink, beside MSK
-x_mskb, y_mskb = 44.0, 4.0
-place("nmosHV", mos(3.2, 25.6), x_mskb, y_mskb)
-left, right = strips(x_mskb, 25.6)
-rect("Metal1", x_msk + 40, y_msk + 0.07, left + 0.16, y_msk + 0.23)
-rect("Metal1", right, 1.0, right + 0.16, 13.6)
-gate_pad(50.0, 50.5, y_mskb, -1)
+place("nmosHV", mos(w_mskb, l_mskb), x_mskb, y_mskb)
+left, right = strips(x_mskb, l_mskb)
+rect("Metal1", x_msk + w_msk, y_msk + 0.07, left + 0.16, y_msk + 0.23)
+rect("Metal1", right, 1.0, right + 0.16, y_rail)
+x_gate = x_mskb + 6.0
+gate_pad(x_gate, x_gate + 0.5, y_mskb, -1)
 
 # Run vbn along the gates of the three sinks
-rect("Metal1", 1.49, 2.95, 50.5, 3.21)
-rect("Metal1", 1.49, 2.95, 1.75, y_msk + 2.0)
-rect("Metal1", 50.0, 2.95, 50.5, 3.75)
-label("Metal1.text", "vbn", 20.0, 3.08)
-
-# Carry vg and vgc across the channel
-rect("Metal2", 35.36, 15.0, 60.29, 15.3)
-rect("Metal2", 52.14, 15.9, 82.7, 16.2)
+rect("Metal1", 1.49, y_vbn, x_gate + 0.5, y_vbn + 0.26)
+rect("Metal1", 1.49, y_vbn, 1.75, y_msk + 2.0)
+rect("Metal1", x_gate, y_vbn, x_gate + 0.5, y_mskb - 0.25)
+label("Metal1.text", "vbn", 20.0, y_vbn + 0.13)
 
 # Place MB1, the bias diode, in the vin well
 x_mb1, y_mb1 = 2.5, 20.5
-place("pmosHV", mos(8, 32.51), x_mb1, y_mb1)
-left, right = strips(x_mb1, 32.51)
-gate_pad(34.0, 34.85, y_mb1 + 8, 1)
-rect("Metal1", 34.05, 28.75, right + 0.16, 29.01)
-rect("Metal1", right, 15.0, right + 0.16, 29.01)
-via1(right - 0.065, 15.0)
-rect("Metal1", left, y_mb1 + 8, left + 0.16, 30.0)
+place("pmosHV", mos(w_mb1, l_mb1), x_mb1, y_mb1)
+left, right = strips(x_mb1, l_mb1)
+x_pad = right - 1.46
+gate_pad(x_pad, x_pad + 0.85, y_mb1 + w_mb1, 1)
+rect("Metal1", x_pad + 0.05, y_mb1 + w_mb1 + 0.25, right + 0.16, y_mb1 + w_mb1 + 0.51)
+rect("Metal1", right, y_vg, right + 0.16, y_mb1 + w_mb1 + 0.51)
+via1(right - 0.065, y_vg)
+rect("Metal1", left, y_mb1 + w_mb1, left + 0.16, 30.0)
+x_vg_start = right - 0.1
 
 # Stack MC1, M1's cascode, on MB1's gate
-x_mc1, y_mc1 = 33.66, 29.9
+x_mc1, y_mc1 = x_pad - 0.34, y_mb1 + w_mb1 + 1.4
 place("pmosHV", mos(2, 0.5), x_mc1, y_mc1)
 source, drain = strips(x_mc1, 0.5)
-gate_pad(34.0, 34.5, y_mc1, -1)
-rect("Metal1", 34.12, 28.75, 34.38, 29.65)
+gate_pad(x_mc1 + 0.34, x_mc1 + 0.84, y_mc1, -1)
+rect("Metal1", x_mc1 + 0.46, y_mb1 + w_mb1 + 0.25, x_mc1 + 0.72, y_mc1 - 0.25)
 rect("Metal1", source, y_mc1 + 2, source + 0.16, 32.99)
 via1(source - 0.065, 32.7)
 rect("Metal1", drain, y_mc1 + 2, drain + 0.16, 36.49)
@@ -156,13 +205,14 @@ via1(drain - 0.065, 36.2)
 
 # Place M3, the diode from vin to vbody
 x_m3, y_m3 = 2.5, 30.0
-place("pmosHV", mos(0.5, 20), x_m3, y_m3)
-left, right = strips(x_m3, 20)
-gate_pad(21.8, 22.6, y_m3 + 0.5, 1)
-rect("Metal1", 21.85, 30.75, right + 0.16, 31.01)
-rect("Metal1", right, y_m3 + 0.5, right + 0.16, 34.59)
+place("pmosHV", mos(w_m3, l_m3), x_m3, y_m3)
+left, right = strips(x_m3, l_m3)
+gate_pad(right - 1.15, right - 0.35, y_m3 + w_m3, 1)
+rect("Metal1", right - 1.1, y_m3 + w_m3 + 0.25, right + 0.16, y_m3 + w_m3 + 0.51)
+rect("Metal1", right, y_m3 + w_m3, right + 0.16, 34.59)
 via1(right - 0.065, 34.3)
-rect("Metal1", left, y_m3 + 0.5, left + 0.16, 31.6)
+rect("Metal1", left, y_m3 + w_m3, left + 0.16, 31.6)
+x_vbody = right - 0.065
 
 # Tie the vin well at each end of MB1
 place("ntap1", {"w": "1u", "l": "0.78u"}, 2.5, 31.4)
@@ -173,7 +223,7 @@ rect("Metal1", 27.35, 30.8, 27.64, 33.69)
 via1(27.35, 33.4)
 
 # Draw the vin well wide enough that each tie's buried layer lies inside the one the deck derives
-rect("NWell", 1.26, 19.88, 36.31, 33.42)
+rect("NWell", 1.26, 19.88, x_mc1 + 2.65, 33.42)
 
 # Lengthen the source diffusion of M1 to 5.71 um, in the vbody well
 x_m1, y_m1 = 44.37, 20.5
@@ -196,94 +246,182 @@ via1(drain - 0.065, 32.7)
 
 # Place M4, the left-branch device, beside M1 in the vbody well
 x_m4, y_m4 = 46.44, 21.3
-place("pmosHV", mos(2.98, 1.5), x_m4, y_m4)
-left, right = strips(x_m4, 1.5)
-gate_pad(x_m4 + 0.34, x_m4 + 1.84, y_m4, -1)
-rect("Metal1", 47.4, 15.0, 47.66, 21.0)
-via1(47.385, 15.0)
-place("ntap1", {"w": "1u", "l": "0.78u"}, 47.0, 25.1)
-rect("NWell", 45.76, 23.86, 49.24, 27.12)
-rect("Metal1", left, y_m4 + 2.98, left + 0.16, 25.79)
-rect("Metal1", left, 25.19, 47.92, 25.79)
-rect("Metal1", 47.3, 25.79, 47.59, 34.59)
+place("pmosHV", mos(w_m4, l_m4), x_m4, y_m4)
+left, right = strips(x_m4, l_m4)
+gate_pad(x_m4 + 0.34, x_m4 + 0.34 + l_m4, y_m4, -1)
+rect("Metal1", 47.4, y_vg, 47.66, y_m4 - 0.3)
+via1(47.385, y_vg)
+y_tap = y_m4 + w_m4 + 0.82
+place("ntap1", {"w": "1u", "l": "0.78u"}, 47.0, y_tap)
+rect("NWell", 45.76, y_tap - 1.24, 49.24, y_tap + 2.02)
+rect("Metal1", left, y_m4 + w_m4, left + 0.16, y_tap + 0.69)
+rect("Metal1", left, y_tap + 0.09, 47.92, y_tap + 0.69)
+rect("Metal1", 47.3, y_tap + 0.69, 47.59, 34.59)
 via1(47.3, 34.3)
-rect("Metal1", right, 22.0, 51.93, 22.26)
+x_m4c = x_m4 + extent(l_m4) + 3.08
+rect("Metal1", right, 22.0, x_m4c + 0.23, 22.26)
 
 # Place M4C, the cascode on M4, in the nd4 well
-x_m4c, y_m4c = 51.7, 21.3
-place("pmosHV", mos(2, 0.5), x_m4c, y_m4c)
-left, right = strips(x_m4c, 0.5)
-gate_pad(x_m4c + 0.34, x_m4c + 0.84, y_m4c, -1)
-rect("Metal1", 52.16, 15.9, 52.42, 21.0)
-via1(52.145, 15.9)
-place("ntap1", {"w": "1u", "l": "0.78u"}, 51.7, 24.2)
-rect("NWell", 51.08, 23.58, 53.32, 25.6)
-rect("Metal1", left, y_m4c + 2, left + 0.16, 24.89)
-rect("Metal1", right, 20.2, right + 0.16, y_m4c)
-rect("Metal1", right, 20.2, 53.86, 20.46)
-rect("Metal1", 53.6, 13.6, 53.86, 20.46)
+y_m4c = 21.3
+place("pmosHV", mos(w_m4c, l_m4c), x_m4c, y_m4c)
+left, right = strips(x_m4c, l_m4c)
+gate_pad(x_m4c + 0.34, x_m4c + 0.34 + l_m4c, y_m4c, -1)
+rect("Metal1", x_m4c + 0.46, y_vgc, x_m4c + 0.72, y_m4c - 0.3)
+via1(x_m4c + 0.445, y_vgc)
+y_tap = y_m4c + w_m4c + 0.9
+place("ntap1", {"w": "1u", "l": "0.78u"}, x_m4c, y_tap)
+rect("NWell", x_m4c - 0.62, y_tap - 0.62, x_m4c + 1.62, y_tap + 1.4)
+rect("Metal1", left, y_m4c + w_m4c, left + 0.16, y_tap + 0.69)
+rect("Metal1", right, y_m4c - 1.1, right + 0.16, y_m4c)
+rect("Metal1", right, y_m4c - 1.1, right + 1.21, y_m4c - 0.84)
+rect("Metal1", right + 0.95, y_rail, right + 1.21, y_m4c - 0.84)
 
 # Turn MB2, the second diode, in the vg well
-x_mb2, y_mb2 = 56.02, 21.3
-place("pmosHV", mos(40, 0.5, 2), x_mb2, y_mb2, rotate=True)
-outer_low, middle, outer_high = [y_mb2 + offset for offset in (0.07, 0.95, 1.83)]
-for y_gate in (y_mb2 + 0.34, y_mb2 + 1.22):
-    gate_pad_side(y_gate, y_gate + 0.5, x_mb2 + 20, 1)
-rect("Metal1", x_mb2 + 20, middle, 76.53, middle + 0.16)
-rect("Metal1", 76.27, y_mb2 + 0.46, 76.53, y_mb2 + 1.60)
-rect("Metal1", 76.27, 15.9, 76.53, y_mb2 + 0.6)
-via1(76.255, 15.9)
-place("ntap1", {"w": "1u", "l": "0.78u"}, 56.1, 24.8)
-rect("NWell", 55.48, 23.9, 57.72, 26.2)
-place("ntap1", {"w": "1u", "l": "0.78u"}, 74.5, 24.8)
-rect("NWell", 73.88, 23.9, 76.12, 26.2)
-rect("Metal1", 74.8, outer_high, 75.06, 24.89)
-rect("Metal1", 55.5, outer_low, 55.76, 25.49)
-rect("Metal1", 55.5, 24.89, 56.18, 25.49)
+x_mb2, y_mb2 = x_m4c + 4.32, 21.3
+run = w_mb2 / fingers_mb2
+place("pmosHV", mos(w_mb2, l_mb2, fingers_mb2), x_mb2, y_mb2, rotate=True)
+outer_low, middle, outer_high = strips(y_mb2, l_mb2, fingers_mb2)
+for y_gate in (y_mb2 + 0.34, y_mb2 + 0.72 + l_mb2):
+    gate_pad_side(y_gate, y_gate + l_mb2, x_mb2 + run, 1)
+rect("Metal1", x_mb2 + run, middle, x_mb2 + run + 0.51, middle + 0.16)
+rect("Metal1", x_mb2 + run + 0.25, y_mb2 + 0.46, x_mb2 + run + 0.51, y_mb2 + 1.60)
+rect("Metal1", x_mb2 + run + 0.25, y_vgc, x_mb2 + run + 0.51, y_mb2 + 0.6)
+via1(x_mb2 + run + 0.235, y_vgc)
+y_tap = y_mb2 + extent(l_mb2, fingers_mb2) + 1.44
+place("ntap1", {"w": "1u", "l": "0.78u"}, x_mb2 + 0.08, y_tap)
+rect("NWell", x_mb2 - 0.54, y_tap - 0.9, x_mb2 + 1.7, y_tap + 1.4)
+place("ntap1", {"w": "1u", "l": "0.78u"}, x_mb2 + run - 1.52, y_tap)
+rect("NWell", x_mb2 + run - 2.14, y_tap - 0.9, x_mb2 + run + 0.1, y_tap + 1.4)
+rect("Metal1", x_mb2 + run - 1.22, outer_high, x_mb2 + run - 0.96, y_tap + 0.09)
+rect("Metal1", x_mb2 - 0.52, outer_low, x_mb2 - 0.26, y_tap + 0.69)
+rect("Metal1", x_mb2 - 0.52, y_tap + 0.09, x_mb2 + 0.16, y_tap + 0.69)
 for y_strip in (outer_low, outer_high):
-    rect("Metal1", 55.5, y_strip, x_mb2 + 0.1, y_strip + 0.16)
-rect("Metal1", 60.0, 15.0, 60.26, outer_low + 0.16)
-via1(59.985, 15.0)
+    rect("Metal1", x_mb2 - 0.52, y_strip, x_mb2 + 0.1, y_strip + 0.16)
+rect("Metal1", x_mb2 + 3.98, y_vg, x_mb2 + 4.24, outer_low + 0.16)
+via1(x_mb2 + 3.965, y_vg)
 
-# D1 as one 2.8 um finger between dummies of its size, each on its own Activ, in the vcore well.
-# Two 1.4 um fingers would read 0.7 % low on vcore (narrow-width shift in PSP), and a dummy that
-# shares D1's vss drain would have to sit wholly on vss, where Magic gives it the substrate's area.
-x_d1, y_d1 = 56.1, 28.7
-pitch = 3.98 + 0.3
-for index in range(3):
-    place("pmosHV", mos(2.8, 3.3), x_d1 + index * pitch, y_d1)
-top_d1 = y_d1 + 2.8
-dummy_left, dummy_right = strips(x_d1, 3.3)
-drain, source = strips(x_d1 + pitch, 3.3)
-dummy_far_left, dummy_far_right = strips(x_d1 + 2 * pitch, 3.3)
+# Carry vg and vgc across the channel
+rect("Metal2", x_vg_start, y_vg, x_mb2 + 4.27, y_vg + 0.3)
+rect("Metal2", x_m4c + 0.44, y_vgc, x_vgc + 0.315, y_vgc + 0.3)
 
-# Tie D1's gate and drain to vss above the device
-gate_pad(x_d1 + pitch + 0.34, x_d1 + pitch + 3.64, top_d1, 1)
-rect("Metal1", drain, top_d1 + 0.25, 79.76, top_d1 + 0.51)
-rect("Metal1", drain, top_d1, drain + 0.16, top_d1 + 0.51)
-rect("Metal1", 79.5, 13.6, 79.76, top_d1 + 0.51)
+# Draw the output stack as one row of five devices, each in a well of its own: a dummy, D1's
+# first finger, D2, D1's second finger and a dummy. The dummies and their wells sit wholly on
+# vss, so that Magic hands them none of the diffusion that vcore and vtop carry.
+y_row = 31.2
+well_gap = 3.06
+row = [("dummy", 3.3), ("d1", 3.3), ("d2", 1.65), ("d1", 3.3), ("dummy", 3.3)]
+x_row = []
+x_next = 48.3
+for name, length in row:
+    x_row.append(x_next)
+    place("pmosHV", mos(1.4, length), x_next, y_row)
+    x_next += length + 0.68 + well_gap
+top_row = y_row + 1.4
+y_tie = y_row - 1.6
+y_vss = top_row + 0.9
+y_vcore = y_row - 2.7
 
-# Tie the dummies wholly to vcore below, so that LVS drops them as shorted
-for index in (0, 2):
-    gate_pad(x_d1 + index * pitch + 0.34, x_d1 + index * pitch + 3.64, y_d1, -1)
-rect("Metal1", dummy_left, y_d1 - 0.51, 70.59, y_d1 - 0.25)
-for x_strip in (dummy_left, dummy_right, source, dummy_far_left, dummy_far_right):
-    rect("Metal1", x_strip, y_d1 - 0.51, x_strip + 0.16, y_d1)
+# Tie each well below its device, in a tongue too narrow for a derived buried layer
+for (name, length), x in zip(row, x_row):
+    x_tap = x + (length + 0.68) / 2 - 0.5
+    place("ntap1", {"w": "1u", "l": "0.78u"}, x_tap, y_tie)
+    rect("NWell", x_tap - 0.62, y_tie - 0.62, x_tap + 1.62, y_row - 0.3)
 
-# Tie the vcore well 1.5 um clear of the buried layer the deck derives under D1, and the riser
-place("ntap1", {"w": "1u", "l": "0.78u"}, 70.1, y_d1)
-rect("NWell", 68.9, y_d1 - 0.62, 71.72, y_d1 + 1.4)
-rect("Metal1", 70.3, y_d1 - 0.51, 70.59, y_d1 + 0.2)
-via1(70.3, y_d1 + 0.2)
-rect("Metal2", 70.3, y_d1 + 0.2, 70.6, 36.5)
+# Join each source to its well tie, and the dummies wholly to vss above
+for index, ((name, length), x) in enumerate(zip(row, x_row)):
+    left, right = strips(x, length)
+    x_tap = x + (length + 0.68) / 2 - 0.5
+    gate_pad(x + 0.34, x + 0.34 + length, top_row, 1)
+    pad_top = top_row + 0.51
+    if name == "dummy":
+        rect("Metal1", left, y_tie + 0.16, left + 0.16, y_vss)
+        rect("Metal1", right, y_row, right + 0.16, y_vss)
+        rect("Metal1", left, y_tie + 0.16, x_tap + 0.5, y_tie + 0.42)
+        rect("Metal1", x + 1.86, pad_top, x + 2.12, y_vss)
+    elif name == "d1":
+        drain, source = (left, right) if index < 2 else (right, left)
+        rect("Metal1", drain, y_row, drain + 0.16, y_vss)
+        rect("Metal1", x + 1.86, pad_top, x + 2.12, y_vss)
+        rect("Metal1", source, y_vcore, source + 0.16, y_row)
+        rect("Metal1", min(source, x_tap + 0.5), y_tie + 0.16, max(source + 0.16, x_tap + 0.5), y_tie + 0.42)
+    else:
+        source, drain = left, right
+        rect("Metal1", source, y_tie + 0.16, source + 0.16, y_row)
+        rect("Metal1", source, y_tie + 0.16, x_tap + 0.5, y_tie + 0.42)
+        rect("Metal1", drain, y_vcore, drain + 0.16, pad_top)
+        rect("Metal1", x + length + 0.15, top_row + 0.25, drain + 0.16, pad_top)
+        via1(source - 0.065, top_row)
+        x_vtop = source - 0.065
 
-# Route the top tracks on Metal2, with vcore 1.6 um clear of vbody, which follows vin
+# Run vss above the row to the riser, and vcore below it between D1's sources
+rect("Metal1", x_row[0] + 0.07, y_vss, 79.76, y_vss + 0.26)
+rect("Metal1", strips(x_row[1], 3.3)[1], y_vcore, strips(x_row[3], 3.3)[0] + 0.16, y_vcore + 0.26)
+rect("Metal1", 79.5, y_ring + 0.2, 79.76, 40.26)
+
+# Lift vcore on Metal2 between D1's first finger and D2, and bridge it over vtop on Metal3
+x_lift = x_row[1] + 5.2
+via1(x_lift, y_vcore - 0.015)
+rect("Metal2", x_lift, y_vcore - 0.015, x_lift + 0.29, 35.69)
+label("Metal2.text", "vcore", x_lift + 0.145, 30.0)
+via2(x_lift, 35.4)
+y_bridge = 37.2
+rect("Metal3", x_lift, 35.4, x_lift + 0.29, y_bridge + 0.29)
+
+# Place MS2, the follower, with its source on the vtop track
+x_ms2, y_ms2 = 35.5, 38.0
+place("nmosHV", mos(0.6, 1), x_ms2, y_ms2)
+source, drain = strips(x_ms2, 1)
+rect("Metal1", source, 36.2, source + 0.16, y_ms2)
+via1(source - 0.065, 36.2)
+gate_pad(x_ms2 + 0.34, x_ms2 + 1.34, y_ms2 + 0.6, 1)
+via1(drain - 0.065, y_ms2 + 0.155)
+y_vin = 46.6
+rect("Metal2", drain - 0.065, y_ms2 + 0.155, drain + 0.225, y_vin + 0.3)
+
+# Place MS1, the cut-off, with its gate on the vcore bridge and a substrate tie beside it
+x_ms1, y_ms1 = 40.0, 38.0
+place("nmosHV", mos(1, 2), x_ms1, y_ms1)
+ks_drain, vss_source = strips(x_ms1, 2)
+gate_pad(x_ms1 + 0.34, x_ms1 + 2.34, y_ms1, -1)
+x_ms1_gate = x_ms1 + 1.2
+via1(x_ms1_gate, y_ms1 - 0.54)
+via2(x_ms1_gate, y_bridge)
+rect("Metal2", x_ms1_gate, y_bridge, x_ms1_gate + 0.29, y_ms1 - 0.25)
+rect("Metal3", x_ms1_gate, y_bridge, x_lift + 0.29, y_bridge + 0.29)
+place("ptap1", {"w": "0.78u", "l": "2u"}, 44.0, 37.8)
+rect("Metal1", vss_source, y_ms1 + 0.3, 44.3, y_ms1 + 0.56)
+rect("Metal1", 44.08, 39.5, 44.7, 40.26)
+
+# Return the tie to the vss riser above the stack
+rect("Metal1", 44.08, 40.0, 79.76, 40.26)
+
+# Join ks from CS's lower plate to MS2's gate and MS1's drain
+y_ks = 41.0
+rect("Metal1", ks_drain, y_ms1 + 1, ks_drain + 0.16, y_ks + 0.26)
+rect("Metal1", x_ms2 + 0.71, y_ms2 + 0.85, x_ms2 + 0.97, y_ks + 0.26)
+rect("Metal1", 29.65, y_ks, ks_drain + 0.16, y_ks + 0.26)
+rect("Metal1", 29.65, y_ks, 29.95, 42.5)
+
+# Place CS, the injecting capacitor, with vin on its upper plate
+x_cs, y_cs = 22.0, 39.5
+cell = layout.create_cell("cmim", LIBRARY, {"w": "6u", "l": "6u"})
+top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(0, False, um(x_cs), um(y_cs))))
+stack("Metal1", "Metal5", 29.8, 42.5)
+rect("Metal5", x_cs + 6.4, 42.19, 30.15, 42.81)
+stack("Metal2", "TopMetal1", 20.145, 42.5)
+rect("TopMetal1", 20.145, 41.68, x_cs + 1.0, 43.32)
+
+# Bring vin up from its track to the capacitor and MS2's drain
+rect("Metal2", 20.0, 33.4, 20.29, y_vin + 0.3)
+rect("Metal2", 20.0, y_vin, drain + 0.225, y_vin + 0.3)
+
+# Route the top tracks on Metal2, with vtop 1.6 um clear of vbody, which follows vin
 rect("Metal2", 33.665, 32.7, 46.14, 33.0)
 rect("Metal2", 2.6, 33.4, x_source + 0.3, 33.7)
 rect("Metal2", 22.85, 34.3, 47.59, 34.6)
-rect("Metal2", 34.5, 36.2, 70.6, 36.5)
+rect("Metal2", 34.5, 36.2, x_vtop + 0.29, 36.5)
+rect("Metal2", x_vtop, top_row, x_vtop + 0.29, 36.5)
 label("Metal2.text", "vin", 10.0, 33.55)
-label("Metal2.text", "vcore", 60.0, 36.35)
 
 # Cover every device with thick gate oxide, kept off the substrate ties
 rect("ThickGateOx", 1.05, 1.6, 82.95, 13.1)
