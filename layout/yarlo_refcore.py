@@ -375,7 +375,7 @@ rect("Metal1", source, 36.2, source + 0.16, y_ms2)
 via1(source - 0.065, 36.2)
 gate_pad(x_ms2 + 0.34, x_ms2 + 1.34, y_ms2 + 0.6, 1)
 via1(drain - 0.065, y_ms2 + 0.155)
-y_vin = 46.6
+y_vin = 39.5
 rect("Metal2", drain - 0.065, y_ms2 + 0.155, drain + 0.225, y_vin + 0.3)
 
 # Place MS1, the cut-off, with its gate on the vcore bridge and a substrate tie beside it
@@ -399,19 +399,19 @@ rect("Metal1", 44.08, 40.0, 79.76, 40.26)
 y_ks = 41.0
 rect("Metal1", ks_drain, y_ms1 + 1, ks_drain + 0.16, y_ks + 0.26)
 rect("Metal1", x_ms2 + 0.71, y_ms2 + 0.85, x_ms2 + 0.97, y_ks + 0.26)
-rect("Metal1", 29.65, y_ks, ks_drain + 0.16, y_ks + 0.26)
-rect("Metal1", 29.65, y_ks, 29.95, 42.5)
+rect("Metal1", 10.35, y_ks, ks_drain + 0.16, y_ks + 0.26)
+rect("Metal1", 10.35, 40.0, 10.65, y_ks + 0.26)
 
-# Place CS, the injecting capacitor, with vin on its upper plate
-x_cs, y_cs = 22.0, 39.5
+# Place CS, the injecting capacitor, over the vin track, with vin on its upper plate
+x_cs, y_cs = 2.5, 34.4
 cell = layout.create_cell("cmim", LIBRARY, {"w": "6u", "l": "6u"})
 top.insert(pya.CellInstArray(cell.cell_index(), pya.Trans(0, False, um(x_cs), um(y_cs))))
-stack("Metal1", "Metal5", 29.8, 42.5)
-rect("Metal5", x_cs + 6.4, 42.19, 30.15, 42.81)
-stack("Metal2", "TopMetal1", 20.145, 42.5)
-rect("TopMetal1", 20.145, 41.68, x_cs + 1.0, 43.32)
+stack("Metal1", "Metal5", 10.5, 40.0)
+rect("Metal5", x_cs + 6.4, 39.69, 10.85, 40.31)
+stack("Metal2", "TopMetal1", 11.0, 33.55)
+rect("TopMetal1", x_cs + 0.48, 33.6, 11.82, 35.24)
 
-# Bring vin up from its track to the capacitor and MS2's drain
+# Bring vin up from its track to MS2's drain
 rect("Metal2", 20.0, 33.4, 20.29, y_vin + 0.3)
 rect("Metal2", 20.0, y_vin, drain + 0.225, y_vin + 0.3)
 
