@@ -195,7 +195,8 @@ def block_nodesets(macro_nodesets):
 def sink_chain(design):
     """The core's bias chain as single devices, with ammeters on the two sinks into vg and vgc."""
     return [
-        device_line("mb1", design["mb1"], "vg", "vg", "vin", "vin"),
+        device_line("mb1", design["mb1"], "vgm", "vgm", "vin", "vin"),
+        f"xr2 vgm vg 0 rhigh w=0.5u l={model.R2_LENGTH * 1e6:g}u m=1 b=0",
         "vmsk vg nskd 0",
         device_line("msk", design["msk"], "nskd", "vbn", "nsk", "0"),
         device_line("mskb", design["mskb"], "nsk", "vbn", "0", "0"),
