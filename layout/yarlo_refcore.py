@@ -6,17 +6,20 @@ LIBRARY = "SG13_dev"
 CELL = "yarlo_refcore"
 output = globals().get("output") or "yarlo_refcore.gds"
 
-# Drive of M4: width and length in um, and fingers
+# Drive of M4: width and length in um, and fingers drawn
 DRIVE = {
-    "mb1": (8, 32.51, 1),
+    "mb1": (16, 8, 1),
     "msk": (40, 8, 1),
     "mskb": (3.2, 25.6, 1),
     "mb2": (40, 0.5, 2),
     "msk2": (0.3, 80, 1),
-    "m3": (0.5, 20, 1),
-    "m4": (2.98, 1.5, 1),
-    "m4c": (2, 0.5, 1),
+    "m3": (0.5, 135, 1),
+    "m4": (54, 1.5, 2),
+    "m4c": (8, 0.5, 1),
 }
+
+# R2 from vgm to vg: width, length and series segments, in rhigh
+R2 = (0.5, 125, 5)
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -128,7 +131,7 @@ w_msk, l_msk, _ = DRIVE["msk"]
 w_mskb, l_mskb, _ = DRIVE["mskb"]
 w_mb1, l_mb1, _ = DRIVE["mb1"]
 w_m3, l_m3, _ = DRIVE["m3"]
-w_m4, l_m4, _ = DRIVE["m4"]
+w_m4, l_m4, fingers_m4 = DRIVE["m4"]
 w_m4c, l_m4c, _ = DRIVE["m4c"]
 w_mb2, l_mb2, fingers_mb2 = DRIVE["mb2"]
 x_msk2, y_msk2 = 2.0, 2.4
@@ -180,50 +183,75 @@ rect("Metal1", 1.49, y_vbn, 1.75, y_msk + 2.0)
 rect("Metal1", x_gate, y_vbn, x_gate + 0.5, y_mskb - 0.25)
 label("Metal1.text", "vbn", 20.0, y_vbn + 0.13)
 
-# Place MB1, the bias diode, in the vin well
-x_mb1, y_mb1 = 2.5, 20.5
-place("pmosHV", mos(w_mb1, l_mb1), x_mb1, y_mb1)
-left, right = strips(x_mb1, l_mb1)
-x_pad = right - 1.46
-gate_pad(x_pad, x_pad + 0.85, y_mb1 + w_mb1, 1)
-rect("Metal1", x_pad + 0.05, y_mb1 + w_mb1 + 0.25, right + 0.16, y_mb1 + w_mb1 + 0.51)
-rect("Metal1", right, y_vg, right + 0.16, y_mb1 + w_mb1 + 0.51)
-via1(right - 0.065, y_vg)
-rect("Metal1", left, y_mb1 + w_mb1, left + 0.16, 30.0)
-x_vg_start = right - 0.1
+# Fold M4, the left-branch device, under M1's vbody well, its gates on the right end
+x_m4, y_m4 = 9.0, 21.8
+run_m4 = w_m4 / fingers_m4
+place("pmosHV", mos(w_m4, l_m4, fingers_m4), x_m4, y_m4, rotate=True)
+m4_low, m4_middle, m4_high = strips(y_m4, l_m4, fingers_m4)
+gates_m4 = [y_m4 + 0.34 + k * (l_m4 + 0.38) for k in range(fingers_m4)]
+for y_gate in gates_m4:
+    gate_pad_side(y_gate, y_gate + l_m4, x_m4 + run_m4, 1)
+x_m4_gate = x_m4 + run_m4 + 0.25
+rect("Metal1", x_m4_gate, y_vg, x_m4_gate + 0.26, gates_m4[-1] + l_m4 - 0.1)
+via1(x_m4_gate - 0.015, y_vg)
+for y_strip in (m4_low, m4_high):
+    rect("Metal1", x_m4 - 0.52, y_strip, x_m4 + 0.1, y_strip + 0.16)
+rect("Metal1", x_m4 - 0.52, m4_low, x_m4 - 0.26, m4_high + 0.16)
 
-# Stack MC1, M1's cascode, on MB1's gate
-x_mc1, y_mc1 = x_pad - 0.34, y_mb1 + w_mb1 + 1.4
+# Tie M4's well at its left end, with 1.24 um of well around the tie
+x_tap, y_tap = x_m4 - 3.4, m4_middle - 0.31
+place("ntap1", {"w": "1u", "l": "0.78u"}, x_tap, y_tap)
+rect("NWell", x_tap - 1.24, y_tap - 1.24, x_m4, y_tap + 2.02)
+rect("Metal1", x_tap + 0.08, y_tap + 0.09, x_m4 - 0.26, y_tap + 0.35)
+rect("Metal1", x_tap + 0.3, y_tap + 0.6, x_tap + 0.59, 34.59)
+via1(x_tap + 0.3, 34.3)
+x_vbody = x_tap + 0.3
+
+# Tie M4's well again above its middle, clear of the layer the deck derives under M4
+place("ntap1", {"w": "1u", "l": "0.78u"}, 20.0, 27.3)
+rect("NWell", 19.38, y_m4 + extent(l_m4, fingers_m4), 21.62, 28.7)
+rect("Metal1", 20.35, m4_high, 20.65, 27.7)
+
+# Join M4's well to M1's
+rect("NWell", x_m4 + run_m4, y_m4 - 0.62, 38.5, y_m4 + extent(l_m4, fingers_m4) + 0.62)
+
+# Place M4C, the cascode on M4, below it in the nd4 well
+x_m4c, y_m4c = 11.0, 17.5
+place("pmosHV", mos(w_m4c, l_m4c), x_m4c, y_m4c, rotate=True)
+m4c_drain, m4c_source = strips(y_m4c, l_m4c)
+gate_pad_side(y_m4c + 0.34, y_m4c + 0.34 + l_m4c, x_m4c + w_m4c, 1)
+via1(x_m4c + w_m4c + 0.235, y_m4c + 0.45)
+rect("Metal1", x_m4c + w_m4c + 0.2, y_m4c + 0.42, x_m4c + w_m4c + 0.53, y_m4c + 0.76)
+rect("Metal2", x_m4c + w_m4c + 0.235, y_vgc, x_m4c + w_m4c + 0.525, y_m4c + 0.74)
+rect("Metal1", x_m4c + w_m4c - 0.1, m4c_drain, x_m4c + w_m4c + 1.01, m4c_drain + 0.16)
+rect("Metal1", x_m4c + w_m4c + 0.75, y_rail, x_m4c + w_m4c + 1.01, m4c_drain + 0.16)
+place("ntap1", {"w": "1u", "l": "0.78u"}, x_m4c - 1.9, y_m4c + 0.2)
+rect("NWell", x_m4c - 2.52, y_m4c - 0.42, x_m4c, y_m4c + 1.6)
+rect("Metal1", x_m4 + 0.3, m4c_source - 0.15, x_m4c + 0.1, m4c_source + 0.16)
+via1(x_m4 + 0.3, m4c_source - 0.065)
+via1(x_m4 + 0.3, m4_middle - 0.065)
+rect("Metal2", x_m4 + 0.3, m4c_source - 0.065, x_m4 + 0.59, m4_middle + 0.225)
+
+# Stack MC1, M1's cascode, in a vin well of its own, its gate on M4's
+x_mc1, y_mc1 = 33.66, 29.9
 place("pmosHV", mos(2, 0.5), x_mc1, y_mc1)
 source, drain = strips(x_mc1, 0.5)
 gate_pad(x_mc1 + 0.34, x_mc1 + 0.84, y_mc1, -1)
-rect("Metal1", x_mc1 + 0.46, y_mb1 + w_mb1 + 0.25, x_mc1 + 0.72, y_mc1 - 0.25)
+via1(x_mc1 + 0.445, y_mc1 - 0.54)
+rect("Metal1", x_mc1 + 0.4, y_mc1 - 0.6, x_mc1 + 0.78, y_mc1 - 0.25)
+rect("Metal2", x_mc1 + 0.445, 27.2, x_mc1 + 0.735, y_mc1 - 0.25)
+rect("Metal2", x_mc1 + 0.445, 27.2, x_m4_gate + 0.275, 27.49)
+rect("Metal2", x_m4_gate - 0.015, gates_m4[-1] + 0.6, x_m4_gate + 0.275, 27.49)
+via1(x_m4_gate - 0.015, gates_m4[-1] + 0.6)
 rect("Metal1", source, y_mc1 + 2, source + 0.16, 32.99)
 via1(source - 0.065, 32.7)
 rect("Metal1", drain, y_mc1 + 2, drain + 0.16, 36.49)
 via1(drain - 0.065, 36.2)
-
-# Place M3, the diode from vin to vbody
-x_m3, y_m3 = 2.5, 30.0
-place("pmosHV", mos(w_m3, l_m3), x_m3, y_m3)
-left, right = strips(x_m3, l_m3)
-gate_pad(right - 1.15, right - 0.35, y_m3 + w_m3, 1)
-rect("Metal1", right - 1.1, y_m3 + w_m3 + 0.25, right + 0.16, y_m3 + w_m3 + 0.51)
-rect("Metal1", right, y_m3 + w_m3, right + 0.16, 34.59)
-via1(right - 0.065, 34.3)
-rect("Metal1", left, y_m3 + w_m3, left + 0.16, 31.6)
-x_vbody = right - 0.065
-
-# Tie the vin well at each end of MB1
-place("ntap1", {"w": "1u", "l": "0.78u"}, 2.5, 31.4)
-rect("Metal1", 2.6, 32.0, 2.89, 33.69)
-via1(2.6, 33.4)
-place("ntap1", {"w": "1u", "l": "0.78u"}, 27.0, 30.3)
-rect("Metal1", 27.35, 30.8, 27.64, 33.69)
-via1(27.35, 33.4)
-
-# Draw the vin well wide enough that each tie's buried layer lies inside the one the deck derives
-rect("NWell", 1.26, 19.88, x_mc1 + 2.65, 33.42)
+x_tap, y_tap = x_mc1 - 2.04, y_mc1 + 0.6
+place("ntap1", {"w": "1u", "l": "0.78u"}, x_tap, y_tap)
+rect("NWell", x_tap - 0.62, y_tap - 0.62, x_mc1, y_tap + 1.4)
+rect("Metal1", x_tap + 0.28, y_tap + 0.6, x_tap + 0.57, 33.69)
+via1(x_tap + 0.28, 33.4)
 
 # Lengthen the source diffusion of M1 to 5.71 um, in the vbody well
 x_m1, y_m1 = 44.37, 20.5
@@ -244,40 +272,14 @@ via1(x_source + 0.005, 33.4)
 rect("Metal1", drain, y_m1 + 10.5, drain + 0.16, 32.99)
 via1(drain - 0.065, 32.7)
 
-# Place M4, the left-branch device, beside M1 in the vbody well
-x_m4, y_m4 = 46.44, 21.3
-place("pmosHV", mos(w_m4, l_m4), x_m4, y_m4)
-left, right = strips(x_m4, l_m4)
-gate_pad(x_m4 + 0.34, x_m4 + 0.34 + l_m4, y_m4, -1)
-rect("Metal1", 47.4, y_vg, 47.66, y_m4 - 0.3)
-via1(47.385, y_vg)
-y_tap = y_m4 + w_m4 + 0.82
-place("ntap1", {"w": "1u", "l": "0.78u"}, 47.0, y_tap)
-rect("NWell", 45.76, y_tap - 1.24, 49.24, y_tap + 2.02)
-rect("Metal1", left, y_m4 + w_m4, left + 0.16, y_tap + 0.69)
-rect("Metal1", left, y_tap + 0.09, 47.92, y_tap + 0.69)
-rect("Metal1", 47.3, y_tap + 0.69, 47.59, 34.59)
+# Tie the vbody well beside M1
+place("ntap1", {"w": "1u", "l": "0.78u"}, 47.0, 25.1)
+rect("NWell", 45.76, 23.86, 49.24, 27.12)
+rect("Metal1", 47.3, 25.19, 47.59, 34.59)
 via1(47.3, 34.3)
-x_m4c = x_m4 + extent(l_m4) + 3.08
-rect("Metal1", right, 22.0, x_m4c + 0.23, 22.26)
-
-# Place M4C, the cascode on M4, in the nd4 well
-y_m4c = 21.3
-place("pmosHV", mos(w_m4c, l_m4c), x_m4c, y_m4c)
-left, right = strips(x_m4c, l_m4c)
-gate_pad(x_m4c + 0.34, x_m4c + 0.34 + l_m4c, y_m4c, -1)
-rect("Metal1", x_m4c + 0.46, y_vgc, x_m4c + 0.72, y_m4c - 0.3)
-via1(x_m4c + 0.445, y_vgc)
-y_tap = y_m4c + w_m4c + 0.9
-place("ntap1", {"w": "1u", "l": "0.78u"}, x_m4c, y_tap)
-rect("NWell", x_m4c - 0.62, y_tap - 0.62, x_m4c + 1.62, y_tap + 1.4)
-rect("Metal1", left, y_m4c + w_m4c, left + 0.16, y_tap + 0.69)
-rect("Metal1", right, y_m4c - 1.1, right + 0.16, y_m4c)
-rect("Metal1", right, y_m4c - 1.1, right + 1.21, y_m4c - 0.84)
-rect("Metal1", right + 0.95, y_rail, right + 1.21, y_m4c - 0.84)
 
 # Turn MB2, the second diode, in the vg well
-x_mb2, y_mb2 = x_m4c + 4.32, 21.3
+x_mb2, y_mb2 = 98.0, 21.3
 run = w_mb2 / fingers_mb2
 place("pmosHV", mos(w_mb2, l_mb2, fingers_mb2), x_mb2, y_mb2, rotate=True)
 outer_low, middle, outer_high = strips(y_mb2, l_mb2, fingers_mb2)
@@ -300,9 +302,52 @@ for y_strip in (outer_low, outer_high):
 rect("Metal1", x_mb2 + 3.98, y_vg, x_mb2 + 4.24, outer_low + 0.16)
 via1(x_mb2 + 3.965, y_vg)
 
+# Draw R2 as series segments of rhigh beside MB2, vg at the first segment's foot
+w_r2, l_r2, segments_r2 = R2
+x_r2, y_r2 = 86.0, 16.8
+length = l_r2 / segments_r2
+for index in range(segments_r2):
+    place("rhigh", {"w": f"{w_r2}u", "l": f"{length:g}u", "b": 0}, x_r2 + 2.0 * index, y_r2)
+for index in range(segments_r2 - 1):
+    y_join = y_r2 + length + 0.15 if index % 2 == 0 else y_r2 - 0.41
+    rect("Metal1", x_r2 + 2.0 * index + 0.02, y_join, x_r2 + 2.0 * index + 2.48, y_join + 0.26)
+rect("Metal1", x_r2 + 0.02, y_vg, x_r2 + 0.31, y_r2 - 0.15)
+via1(x_r2 + 0.02, y_vg)
+
+# Turn MB1, the bias diode, in a vin well, with vgm from R2's last segment
+x_mb1, y_mb1 = 121.0, 21.0
+place("pmosHV", mos(w_mb1, l_mb1), x_mb1, y_mb1, rotate=True)
+gate_pad_side(y_mb1 + 0.34, y_mb1 + 0.34 + l_mb1, x_mb1, -1)
+y_vgm = y_r2 + length + 0.15
+rect("Metal1", x_r2 + 2.0 * (segments_r2 - 1) + 0.02, y_vgm, x_mb1 - 0.25, y_vgm + 0.26)
+rect("Metal1", x_mb1 - 0.51, y_mb1 + 4.0, x_mb1 - 0.25, y_vgm + 0.26)
+rect("Metal1", x_mb1 - 0.51, y_mb1 + l_mb1 + 0.45, x_mb1 + 0.5, y_mb1 + l_mb1 + 0.61)
+x_vin = x_mb1 + w_mb1 + 0.7
+rect("Metal1", x_mb1 + w_mb1 - 0.1, y_mb1 + 0.07, x_vin + 0.3, y_mb1 + 0.23)
+x_tap = x_mb1 + w_mb1 - 8.6
+place("ntap1", {"w": "1u", "l": "0.78u"}, x_tap, y_mb1 - 2.5)
+rect("NWell", x_tap - 0.62, y_mb1 - 3.12, x_tap + 1.62, y_mb1)
+rect("Metal1", x_tap + 0.35, y_mb1 - 1.9, x_tap + 0.65, y_mb1 + 0.23)
+
 # Carry vg and vgc across the channel
-rect("Metal2", x_vg_start, y_vg, x_mb2 + 4.27, y_vg + 0.3)
-rect("Metal2", x_m4c + 0.44, y_vgc, x_vgc + 0.315, y_vgc + 0.3)
+rect("Metal2", x_vg - 0.1, y_vg, x_mb2 + 4.27, y_vg + 0.3)
+rect("Metal2", x_m4c + w_m4c + 0.235, y_vgc, x_mb2 + run + 0.525, y_vgc + 0.3)
+
+# Place M3, the long diode from vin to vbody, along the top, with vin ties above it
+x_m3, y_m3 = 2.5, 45.0
+place("pmosHV", mos(w_m3, l_m3), x_m3, y_m3)
+left, right = strips(x_m3, l_m3)
+gate_pad(x_m3 + 0.5, x_m3 + 1.3, y_m3 + w_m3, 1)
+rect("Metal1", left, y_m3 + w_m3 + 0.25, x_m3 + 0.7, y_m3 + w_m3 + 0.51)
+rect("Metal1", left, 34.3, left + 0.16, y_m3 + w_m3 + 0.51)
+left_m3 = left
+y_line = y_m3 + w_m3 + 1.1
+for x_tap in [x_m3 + 6.0 + 32.0 * k for k in range(5)]:
+    place("ntap1", {"w": "1u", "l": "0.78u"}, x_tap, y_m3 + w_m3 + 0.84)
+    rect("NWell", x_tap - 0.62, y_m3 + w_m3 + 0.3, x_tap + 1.62, y_m3 + w_m3 + 2.24)
+rect("Metal1", x_m3 + 6.0, y_line, right + 0.16, y_line + 0.26)
+rect("Metal1", right, y_m3 + w_m3, right + 0.16, y_line + 0.26)
+rect("Metal1", x_vin, y_mb1 + 0.07, x_vin + 0.3, y_line + 0.26)
 
 # Draw the output stack as one row of five devices, each in a well of its own: a dummy, D1's
 # first finger, D2, D1's second finger and a dummy. The dummies and their wells sit wholly on
@@ -411,21 +456,27 @@ rect("Metal5", x_cs + 6.4, 39.69, 10.85, 40.31)
 stack("Metal2", "TopMetal1", 11.0, 33.55)
 rect("TopMetal1", x_cs + 0.48, 33.6, 11.82, 35.24)
 
-# Bring vin up from its track to MS2's drain
-rect("Metal2", 20.0, 33.4, 20.29, y_vin + 0.3)
-rect("Metal2", 20.0, y_vin, drain + 0.225, y_vin + 0.3)
+# Bring vin from CS's upper plate to MS2's drain and up to M3's ties
+stack("Metal2", "TopMetal1", 12.0, 39.65)
+rect("TopMetal1", x_cs + 0.48, 38.28, 12.82, 39.92)
+rect("Metal2", 11.65, y_vin, drain + 0.225, y_vin + 0.3)
+rect("Metal2", 30.0, y_vin, 30.29, y_line + 0.26)
+via1(30.0, y_line - 0.03)
 
 # Route the top tracks on Metal2, with vtop 1.6 um clear of vbody, which follows vin
 rect("Metal2", 33.665, 32.7, 46.14, 33.0)
-rect("Metal2", 2.6, 33.4, x_source + 0.3, 33.7)
-rect("Metal2", 22.85, 34.3, 47.59, 34.6)
+rect("Metal2", 10.6, 33.4, x_source + 0.3, 33.7)
+rect("Metal2", left_m3 - 0.065, 34.3, 47.59, 34.6)
+via1(left_m3 - 0.065, 34.3)
 rect("Metal2", 34.5, 36.2, x_vtop + 0.29, 36.5)
 rect("Metal2", x_vtop, top_row, x_vtop + 0.29, 36.5)
-label("Metal2.text", "vin", 10.0, 33.55)
+label("Metal2.text", "vin", 20.0, 33.55)
 
 # Cover every device with thick gate oxide, kept off the substrate ties
 rect("ThickGateOx", 1.05, 1.6, 82.95, 13.1)
 rect("ThickGateOx", 0.5, 14.5, 84.3, 36.0)
+rect("ThickGateOx", 96.5, 14.5, 139.3, 36.0)
+rect("ThickGateOx", 1.5, 43.9, 139.3, 48.3)
 
 layout.write(output)
 print(f"wrote {output}")
