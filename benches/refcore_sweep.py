@@ -59,18 +59,17 @@ NODES = {"vcore": "vcore", "vtop": "xcore.vtop", "vbody": "xcore.vbody", "vg": "
 DEVICE = "@n.xcore.{}.nsg13_hv_pmos[{}]"
 BRANCHES = {"left": "xm4", "right": "xm1", "bias": "xmb1", "bias_gc": "xmb2"}
 
-# Wells on the core's nodes as area in um2 and perimeter in um. vcore's, vtop's, nd4's and vg's
-# are measured on the third cut's drawn core, with D2's well taken as D1's; vbody's adds M4's
-# wider well to the drawn one. The kit has no n-well to substrate diode. Its deep n-well diode
+# Wells on the core's nodes as area in um2 and perimeter in um, measured on the drawn fourth
+# core. vcore's is D1's two wells. The kit has no n-well to substrate diode. Its deep n-well diode
 # (ddnwpsub) stands in for the leakage and the capacitance, reduced to one plain diode because its
 # edge breakdown terms stop the ramp with a timestep too small.
 WELL_MODEL = (".model dwell d tnom=27 level=1 tlev=2 is=4.052e-18 jsw=17.26e-18 n=1.01 xti=2.112 "
               "cj=70.13e-18 mj=0.3874 vj=0.3357 cjsw=471.3e-18 mjsw=0.3 php=0.51")
-# MC1 sits in the vin well, so vtop has only D2's well.
-WELLS = [("vbody", "xcore.vbody", 380.0, 147.0),
-         ("vcore", "vcore", 60.64, 40.56),
-         ("vtop", "xcore.vtop", 60.64, 40.56),
-         ("nd4", "xcore.nd4", 11.6, 14.68),
+# MC1 sits in a vin well of its own, so vtop has only D2's well
+WELLS = [("vbody", "xcore.vbody", 283.54, 117.68),
+         ("vcore", "vcore", 34.73, 37.84),
+         ("vtop", "xcore.vtop", 13.01, 15.62),
+         ("nd4", "xcore.nd4", 26.2, 27.12),
          ("vg", "xcore.vg", 80.04, 57.96)]
 
 # Speed-up branch, removed from a copy of the core for the ramps without it
