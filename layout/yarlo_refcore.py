@@ -203,9 +203,7 @@ x_tap, y_tap = x_m4 - 3.4, m4_middle - 0.31
 place("ntap1", {"w": "1u", "l": "0.78u"}, x_tap, y_tap)
 rect("NWell", x_tap - 1.24, y_tap - 1.24, x_m4, y_tap + 2.02)
 rect("Metal1", x_tap + 0.08, y_tap + 0.09, x_m4 - 0.26, y_tap + 0.35)
-rect("Metal1", x_tap + 0.3, y_tap + 0.6, x_tap + 0.59, 34.59)
-via1(x_tap + 0.3, 34.3)
-x_vbody = x_tap + 0.3
+x_m4_tie, y_m4_tie = x_tap, y_tap
 
 # Tie M4's well again above its middle, clear of the layer the deck derives under M4
 place("ntap1", {"w": "1u", "l": "0.78u"}, 20.0, 27.3)
@@ -275,8 +273,6 @@ via1(drain - 0.065, 32.7)
 # Tie the vbody well beside M1
 place("ntap1", {"w": "1u", "l": "0.78u"}, 47.0, 25.1)
 rect("NWell", 45.76, 23.86, 49.24, 27.12)
-rect("Metal1", 47.3, 25.19, 47.59, 34.59)
-via1(47.3, 34.3)
 
 # Turn MB2, the second diode, in the vg well
 x_mb2, y_mb2 = 98.0, 21.3
@@ -339,8 +335,8 @@ place("pmosHV", mos(w_m3, l_m3), x_m3, y_m3)
 left, right = strips(x_m3, l_m3)
 gate_pad(x_m3 + 0.5, x_m3 + 1.3, y_m3 + w_m3, 1)
 rect("Metal1", left, y_m3 + w_m3 + 0.25, x_m3 + 0.7, y_m3 + w_m3 + 0.51)
-rect("Metal1", left, 34.3, left + 0.16, y_m3 + w_m3 + 0.51)
-left_m3 = left
+rect("Metal1", left, y_m4_tie + 0.09, left + 0.16, y_m3 + w_m3 + 0.51)
+rect("Metal1", left, y_m4_tie + 0.09, x_m4_tie + 0.3, y_m4_tie + 0.35)
 y_line = y_m3 + w_m3 + 1.1
 for x_tap in [x_m3 + 6.0 + 32.0 * k for k in range(5)]:
     place("ntap1", {"w": "1u", "l": "0.78u"}, x_tap, y_m3 + w_m3 + 0.84)
@@ -463,11 +459,9 @@ rect("Metal2", 11.65, y_vin, drain + 0.225, y_vin + 0.3)
 rect("Metal2", 30.0, y_vin, 30.29, y_line + 0.26)
 via1(30.0, y_line - 0.03)
 
-# Route the top tracks on Metal2, with vtop 1.6 um clear of vbody, which follows vin
+# Route the top tracks on Metal2, with vtop clear of vin
 rect("Metal2", 33.665, 32.7, 46.14, 33.0)
 rect("Metal2", 10.6, 33.4, x_source + 0.3, 33.7)
-rect("Metal2", left_m3 - 0.065, 34.3, 47.59, 34.6)
-via1(left_m3 - 0.065, 34.3)
 rect("Metal2", 34.5, 36.2, x_vtop + 0.29, 36.5)
 rect("Metal2", x_vtop, top_row, x_vtop + 0.29, 36.5)
 label("Metal2.text", "vin", 20.0, 33.55)
