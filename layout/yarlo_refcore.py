@@ -298,32 +298,42 @@ for y_strip in (outer_low, outer_high):
 rect("Metal1", x_mb2 + 3.98, y_vg, x_mb2 + 4.24, outer_low + 0.16)
 via1(x_mb2 + 3.965, y_vg)
 
-# Draw R2 as series segments of rhigh beside MB2, vg at the first segment's foot
-w_r2, l_r2, segments_r2 = R2
-x_r2, y_r2 = 86.0, 16.8
-length = l_r2 / segments_r2
-for index in range(segments_r2):
-    place("rhigh", {"w": f"{w_r2}u", "l": f"{length:g}u", "b": 0}, x_r2 + 2.0 * index, y_r2)
-for index in range(segments_r2 - 1):
-    y_join = y_r2 + length + 0.15 if index % 2 == 0 else y_r2 - 0.41
-    rect("Metal1", x_r2 + 2.0 * index + 0.02, y_join, x_r2 + 2.0 * index + 2.48, y_join + 0.26)
-rect("Metal1", x_r2 + 0.02, y_vg, x_r2 + 0.31, y_r2 - 0.15)
-via1(x_r2 + 0.02, y_vg)
-
-# Turn MB1, the bias diode, in a vin well, with vgm from R2's last segment
+# Turn MB1, the bias diode, in a vin well
 x_mb1, y_mb1 = 121.0, 21.0
 place("pmosHV", mos(w_mb1, l_mb1), x_mb1, y_mb1, rotate=True)
 gate_pad_side(y_mb1 + 0.34, y_mb1 + 0.34 + l_mb1, x_mb1, -1)
-y_vgm = y_r2 + length + 0.15
-rect("Metal1", x_r2 + 2.0 * (segments_r2 - 1) + 0.02, y_vgm, x_mb1 - 0.25, y_vgm + 0.26)
-rect("Metal1", x_mb1 - 0.51, y_mb1 + 4.0, x_mb1 - 0.25, y_vgm + 0.26)
-rect("Metal1", x_mb1 - 0.51, y_mb1 + l_mb1 + 0.45, x_mb1 + 0.5, y_mb1 + l_mb1 + 0.61)
+y_vgm = y_mb1 + l_mb1 + 0.45
+rect("Metal1", x_mb1 - 0.51, y_mb1 + 4.0, x_mb1 - 0.25, y_vgm + 0.16)
+rect("Metal1", x_mb1 - 0.51, y_vgm, x_mb1 + 0.5, y_vgm + 0.16)
 x_vin = x_mb1 + w_mb1 + 0.7
 rect("Metal1", x_mb1 + w_mb1 - 0.1, y_mb1 + 0.07, x_vin + 0.3, y_mb1 + 0.23)
 x_tap = x_mb1 + w_mb1 - 8.6
 place("ntap1", {"w": "1u", "l": "0.78u"}, x_tap, y_mb1 - 2.5)
 rect("NWell", x_tap - 0.62, y_mb1 - 3.12, x_tap + 1.62, y_mb1)
 rect("Metal1", x_tap + 0.35, y_mb1 - 1.9, x_tap + 0.65, y_mb1 + 0.23)
+
+# Lay R2 as series segments of rhigh across x above MB2 and MB1
+w_r2, l_r2, segments_r2 = R2
+x_r2, y_r2 = 100.0, 32.0
+length = l_r2 / segments_r2
+for index in range(segments_r2):
+    cell = layout.create_cell("rhigh", LIBRARY, {"w": f"{w_r2}u", "l": f"{length:g}u", "b": 0})
+    trans = pya.Trans(1, False, um(x_r2 + length), um(y_r2 + 2.0 * index))
+    top.insert(pya.CellInstArray(cell.cell_index(), trans))
+for index in range(segments_r2 - 1):
+    x_join = x_r2 + length + 0.15 if index % 2 == 0 else x_r2 - 0.41
+    y_join = y_r2 + 2.0 * index
+    rect("Metal1", x_join, y_join + 0.02, x_join + 0.26, y_join + 2.48)
+
+# Join R2's first segment to MB2's source, and its last to MB1's drain
+via1(x_r2 - 0.425, y_r2 + 0.1)
+rect("Metal2", x_r2 - 0.425, 19.5, x_r2 - 0.135, y_r2 + 0.39)
+rect("Metal2", x_r2 - 0.425, 19.5, x_mb2 + 4.255, 19.79)
+via1(x_mb2 + 3.965, 19.5)
+y_last = y_r2 + 2.0 * (segments_r2 - 1)
+x_vgm = x_r2 + length + 0.6
+rect("Metal1", x_r2 + length + 0.15, y_last + 0.02, x_vgm + 0.26, y_last + 0.48)
+rect("Metal1", x_vgm, y_vgm, x_vgm + 0.26, y_last + 0.48)
 
 # Carry vg and vgc across the channel
 rect("Metal2", x_vg - 0.1, y_vg, x_mb2 + 4.27, y_vg + 0.3)
@@ -350,7 +360,8 @@ rect("Metal1", x_vin, y_mb1 + 0.07, x_vin + 0.3, y_line + 0.26)
 # vss, so that Magic hands them none of the diffusion that vcore and vtop carry.
 y_row = 31.2
 well_gap = 3.06
-row = [("dummy", 3.3), ("d1", 3.3), ("d2", 1.65), ("d1", 3.3), ("dummy", 3.3)]
+l_d1, l_d2 = 6, 1.65
+row = [("dummy", l_d1), ("d1", l_d1), ("d2", l_d2), ("d1", l_d1), ("dummy", l_d1)]
 x_row = []
 x_next = 48.3
 for name, length in row:
@@ -395,12 +406,19 @@ for index, ((name, length), x) in enumerate(zip(row, x_row)):
         x_vtop = source - 0.065
 
 # Run vss above the row to the riser, and vcore below it between D1's sources
-rect("Metal1", x_row[0] + 0.07, y_vss, 79.76, y_vss + 0.26)
-rect("Metal1", strips(x_row[1], 3.3)[1], y_vcore, strips(x_row[3], 3.3)[0] + 0.16, y_vcore + 0.26)
-rect("Metal1", 79.5, y_ring + 0.2, 79.76, 40.26)
+rect("Metal1", x_row[0] + 0.07, y_vss, x_row[4] + l_d1 + 0.61, y_vss + 0.26)
+rect("Metal1", strips(x_row[1], l_d1)[1], y_vcore, strips(x_row[3], l_d1)[0] + 0.16, y_vcore + 0.26)
+
+# Bring vss up from the ring between D1's second finger and the last dummy, over the vcore line on Metal2
+x_riser = x_row[4] - 2.5
+rect("Metal1", x_riser, y_rail, x_riser + 0.26, y_vcore - 0.6)
+via1(x_riser - 0.015, y_vcore - 0.89)
+rect("Metal2", x_riser - 0.015, y_vcore - 0.89, x_riser + 0.275, y_vss + 0.29)
+via1(x_riser - 0.015, y_vss)
+rect("Metal1", x_riser, y_vss, x_riser + 0.26, 40.26)
 
 # Lift vcore on Metal2 between D1's first finger and D2, and bridge it over vtop on Metal3
-x_lift = x_row[1] + 5.2
+x_lift = x_row[2] - 1.76
 via1(x_lift, y_vcore - 0.015)
 rect("Metal2", x_lift, y_vcore - 0.015, x_lift + 0.29, 35.69)
 label("Metal2.text", "vcore", x_lift + 0.145, 30.0)
@@ -434,7 +452,7 @@ rect("Metal1", vss_source, y_ms1 + 0.3, 44.3, y_ms1 + 0.56)
 rect("Metal1", 44.08, 39.5, 44.7, 40.26)
 
 # Return the tie to the vss riser above the stack
-rect("Metal1", 44.08, 40.0, 79.76, 40.26)
+rect("Metal1", 44.08, 40.0, x_riser + 0.26, 40.26)
 
 # Join ks from CS's lower plate to MS2's gate and MS1's drain
 y_ks = 41.0
@@ -468,7 +486,7 @@ label("Metal2.text", "vin", 20.0, 33.55)
 
 # Cover every device with thick gate oxide, kept off the substrate ties
 rect("ThickGateOx", 1.05, 1.6, 82.95, 13.1)
-rect("ThickGateOx", 0.5, 14.5, 84.3, 36.0)
+rect("ThickGateOx", 0.5, 14.5, 91.0, 36.0)
 rect("ThickGateOx", 96.5, 14.5, 139.3, 36.0)
 rect("ThickGateOx", 1.5, 43.9, 139.3, 48.3)
 
