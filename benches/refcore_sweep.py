@@ -67,7 +67,7 @@ WELL_MODEL = (".model dwell d tnom=27 level=1 tlev=2 is=4.052e-18 jsw=17.26e-18 
               "cj=70.13e-18 mj=0.3874 vj=0.3357 cjsw=471.3e-18 mjsw=0.3 php=0.51")
 # MC1 sits in a vin well of its own, so vtop has only D2's well
 WELLS = [("vbody", "xcore.vbody", 283.54, 117.68),
-         ("vcore", "vcore", 34.73, 37.84),
+         ("vcore", "vcore", 48.99, 48.64),
          ("vtop", "xcore.vtop", 13.01, 15.62),
          ("nd4", "xcore.nd4", 26.2, 27.12),
          ("vg", "xcore.vg", 80.04, 57.96)]
