@@ -340,7 +340,7 @@ rect("Metal2", x_vg - 0.1, y_vg, x_mb2 + 4.27, y_vg + 0.3)
 rect("Metal2", x_m4c + w_m4c + 0.235, y_vgc, x_mb2 + run + 0.525, y_vgc + 0.3)
 
 # Place M3, the long diode from vin to vbody, along the top, with vin ties above it
-x_m3, y_m3 = 2.5, 45.0
+x_m3, y_m3 = 2.5, 43.0
 place("pmosHV", mos(w_m3, l_m3), x_m3, y_m3)
 left, right = strips(x_m3, l_m3)
 gate_pad(x_m3 + 0.5, x_m3 + 1.3, y_m3 + w_m3, 1)
@@ -487,8 +487,8 @@ label("Metal2.text", "vin", 20.0, 33.55)
 # Cover every device with thick gate oxide, kept off the substrate ties
 rect("ThickGateOx", 1.05, 1.6, 82.95, 13.1)
 rect("ThickGateOx", 0.5, 14.5, 91.0, 36.0)
-rect("ThickGateOx", 96.5, 14.5, 139.3, 36.0)
-rect("ThickGateOx", 1.5, 43.9, 139.3, 48.3)
+rect("ThickGateOx", 96.5, 14.5, 138.8, 36.0)
+rect("ThickGateOx", 1.5, y_m3 - 1.1, 138.8, y_m3 + 3.3)
 
 layout.write(output)
 print(f"wrote {output}")
