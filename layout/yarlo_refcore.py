@@ -6,7 +6,7 @@ LIBRARY = "SG13_dev"
 CELL = "yarlo_refcore"
 output = globals().get("output") or "yarlo_refcore.gds"
 
-# Drive of M4: width and length in um, and fingers drawn
+# Drive of M4: width and length in um, and the fingers drawn
 DRIVE = {
     "mb1": (16, 8, 1),
     "msk": (40, 8, 1),
@@ -183,7 +183,8 @@ rect("Metal1", 1.49, y_vbn, 1.75, y_msk + 2.0)
 rect("Metal1", x_gate, y_vbn, x_gate + 0.5, y_mskb - 0.25)
 label("Metal1.text", "vbn", 20.0, y_vbn + 0.13)
 
-# Fold M4, the left-branch device, under M1's vbody well, its gates on the right end
+# Fold M4, the left-branch device, into fingers beside M1 in the vbody well, its gates on the
+# right end. LVS merges the fingers into the schematic's single device.
 x_m4, y_m4 = 9.0, 21.8
 run_m4 = w_m4 / fingers_m4
 place("pmosHV", mos(w_m4, l_m4, fingers_m4), x_m4, y_m4, rotate=True)
@@ -312,7 +313,7 @@ place("ntap1", {"w": "1u", "l": "0.78u"}, x_tap, y_mb1 - 2.5)
 rect("NWell", x_tap - 0.62, y_mb1 - 3.12, x_tap + 1.62, y_mb1)
 rect("Metal1", x_tap + 0.35, y_mb1 - 1.9, x_tap + 0.65, y_mb1 + 0.23)
 
-# Lay R2 as series segments of rhigh across x above MB2 and MB1
+# Lay R2 as segments of rhigh across x above MB2 and MB1, which LVS merges in series
 w_r2, l_r2, segments_r2 = R2
 x_r2, y_r2 = 100.0, 32.0
 length = l_r2 / segments_r2
@@ -348,7 +349,7 @@ rect("Metal1", left, y_m3 + w_m3 + 0.25, x_m3 + 0.7, y_m3 + w_m3 + 0.51)
 rect("Metal1", left, y_m4_tie + 0.09, left + 0.16, y_m3 + w_m3 + 0.51)
 rect("Metal1", left, y_m4_tie + 0.09, x_m4_tie + 0.3, y_m4_tie + 0.35)
 y_line = y_m3 + w_m3 + 1.1
-for x_tap in [x_m3 + 6.0 + 32.0 * k for k in range(5)]:
+for x_tap in [x_m3 + 6.0 + 32.0 * k for k in range(int(l_m3 // 32) + 1)]:
     place("ntap1", {"w": "1u", "l": "0.78u"}, x_tap, y_m3 + w_m3 + 0.84)
     rect("NWell", x_tap - 0.62, y_m3 + w_m3 + 0.3, x_tap + 1.62, y_m3 + w_m3 + 2.24)
 rect("Metal1", x_m3 + 6.0, y_line, right + 0.16, y_line + 0.26)
