@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the regulator was read before any circuit was drawn, by readers who had only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and the published reference paper, and reported only faults that they could show with a failing case. A second reading of the plan, also by hand, added case S1. No circuit was simulated in either reading. Cases R17 to R30 came from a review of the first cut's circuits, which did simulate them, and of the plan revised after it. Cases R31 to R33 were met while closing the rows on the second and third cuts, and R34 to R39 while drawing the core and building the error model. The table keeps each case, its severity (blocker, major or minor), the fix in the plan or the reason for none, and the bench or run that covers it. A run named here as not yet run has no result behind it.
+The plan of the regulator was read before any circuit was drawn, by readers who had only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and the published reference paper, and reported only faults that they could show with a failing case. A second reading of the plan, also by hand, added case S1. No circuit was simulated in either reading. Cases R17 to R30 came from a review of the first cut's circuits, which did simulate them, and of the plan revised after it. Cases R31 to R33 were met while closing the rows on the second and third cuts, and R34 to R39 while drawing the core and building the error model. Cases R40 to R53 came from a review of the drawn core, the model and the datasheet, which simulated the landed design beyond its rows (the reference with its resistors scaled, two corners with the passives against the transistors, slow ramps, supply steps, brown-outs and full-range load steps), and from a reading of the plan revised after it. R42 to R46, R48 and R52 concern the sequencer and the transients and are not mended yet. The table keeps each case, its severity (blocker, major or minor), the fix in the plan or the reason for none, and the bench or run that covers it. A run named here as not yet run has no result behind it.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
      - An error model fitted on the very transistors that it is compared with agrees by construction: a slip in the drawn core would move both sides, and model_agreement could never fail.
      - major
      - The model keeps its own table of the core's designed sizes, M1's junction included, fits single kit devices at those sizes, and takes only the bias, buffer and amplifier figures from the other blocks on an ideal vcore. The planted fault draws M1's source 1.71 um long instead of 5.71 um, and the row then fails (2.57 % at slow_cold, ``signoff sim`` on a patched copy).
-     - model bench at every corner; fault ``tests/faults/m1_source_length.patch``.
+     - model bench at every corner; fault ``tests/faults/r2_length.patch``, which replaced the M1 source fault on the fourth core, where a smaller M1 junction stops every power-up from settling (``doc/failures.md``). R2 drawn 140 um long instead of 125 um moves model_agreement to 0.75 % to 0.93 % at the five corners (``signoff sim`` on a patched copy).
    * - R35
      - A row whose deck uses a listed cell without a layout is judged on the schematic, so the drawn blocks' own rows cannot use the real bias generator.
      - minor
@@ -212,4 +212,38 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
      - major
      - Not mended. The block bench gives the same drift (vcore -2.68 % at ff, -20 C). Listed as trim_ff_cold with the model's figure.
      - ``make model-spread`` outside CI; ``make crossings`` (ff_cold_high).
-
+   * - R40
+     - The reference followed rhigh. MB1 ran near strong inversion on I_B = vbuf/R_B, so vcore moved about 10 % per e-fold of I_B, and the untrimmed output was 8.71 % low at fast_cold (ff, wcs, -20 C) and 7.73 % high at slow_hot (ss, bcs, 85 C), outside the trim window.
+     - blocker
+     - Partly mended. Three drives were compared on the block bench (a PMOS-set current, a ratio of two rhigh resistors, MB1 in weak inversion; ``doc/failures.md``), and a mix of the last two was kept: MB1 16 um by 8 um near weak inversion and 0.09 V across R2, a ratio of rhigh. With every rhigh scaled by 0.75 and 1.25 vcore now moves +1.45 % and -1.03 % at tt (against +3.37 % and -2.27 %), still over the ±1 % budget, and 3 of 30 samples at fast_cold and at slow_hot read outside the trim window. Listed as reference_budgets and under trimmed_accuracy.
+     - Resistor-corner column of ``make refcore-sweep``; regulation, trimmed_accuracy and model_agreement at five corners.
+   * - R41
+     - The diode stack and the charge-injecting speed-up branch were not built, and vcore was 51 % low 1.5 ms after a 10 us ramp at ss and -20 C on the block bench.
+     - major
+     - Mended. D1 is the lower diode of a two-diode stack (D2 over it at D1's density, a quarter of its area), vcore is the tap, and the stack is drawn interdigitated between dummies. CS couples the ramp onto MS2, which injects into the stack's top until MS1, gated by vcore, discharges its gate. Off, the branch passes under 2.4 fA into vtop at every point against 34 fA.
+     - Settle columns with and without the branch in ``make refcore-sweep``; startup rows at five corners; ``signoff/yarlo_refcore.toml``.
+   * - R47
+     - The error model scaled each PMOS law by W/L from its designed size, and missed by 0.6 % a core with M4 twice as long.
+     - major
+     - Mended. Each law has length and width terms (squares from W - dW and L - dL, threshold and slope factor in 1/L and 1/L², threshold in 1/W, barrier lowering in 1/L²), fitted at four sizes of each device. At 15 resized cores the model follows the transistors within 0.089 % at tt, ss and ff.
+     - ``make model-heldout``; model bench at five corners.
+   * - R49
+     - M1's forward-biased source is the emitter of a vertical PNP, and the MOS model's junction current goes wholly into vbody.
+     - minor
+     - Not mended, and the sensitivity is known. With the kit's pnpMPA (60 um² of emitter) in parallel with M1's source junction, vcore moves -2.64 % (tt), -2.94 % (ss) and -2.43 % (ff) at 27 C and -1.69 % at ff and -20 C (scratch deck on the fourth core with D1 3.3 um long, outside CI). The block bench prints M1's source, bulk and substrate currents; the substrate figure is the well's leakage alone.
+     - ``make refcore-sweep`` (M1's currents); one scratch run with the PNP, recorded here.
+   * - R50
+     - Two wide diodes of 0.25 V each are too slow at ss and -20 C whatever their current, because a diode's own C/g depends only on its V_SG.
+     - major
+     - Mended. vcore is a tap of a stack run at D1's density, so each diode keeps D1's V_SG; vcore's time constant at ss and -20 C is 0.23 ms and vtop's 0.15 ms.
+     - Time-constant columns of ``make refcore-sweep``.
+   * - R51
+     - A drive made wholly as a ratio of rhigh resistors is proportional to vcore and closes a positive loop through vbuf of gain 0.14 to 0.63.
+     - major
+     - Mended. Only 0.09 V of M4's drive is a ratio (R2 against R_B), and the loop gain through vbuf is 0.10 at tt, ss and ff; R2 alone 1 % long moves vcore by +0.07 %.
+     - Loop-gain and ratio columns of ``make refcore-sweep``.
+   * - R53
+     - Five corners would raise the whole run from about 145 to about 240 CPU minutes, past CI's 120 minutes on two cores.
+     - major
+     - Mended. The power-ups write their ramp point by point and step coarsely after it, a still moving output is given a longer settling time with the same ramp, and the start-up and load-step benches hold short steps only where the output moves. No row lost samples or corners. ``.ci/run`` prints the CPU time of ``make check``.
+     - Every CI run.

@@ -75,7 +75,7 @@ Three faults are planted, each a patch that signoff applies to a copy:
 | Patch | Slip | Caught by |
 |---|---|---|
 | `tests/faults/filter_cap_on_vin.patch` | Cf returned to vin instead of vss | psrr_1k |
-| `tests/faults/m1_source_length.patch` | M1's source diffusion drawn 1.71 um long instead of 5.71 um, so its junction is 18 um² | model_agreement (the model keeps the designed junction) |
+| `tests/faults/r2_length.patch` | R2 drawn 140 um long instead of 125 um, so its share of M4's drive grows by 12 % | model_agreement (the model keeps the designed R2) |
 | `tests/faults/pair_well_margin.patch` | the input pair's well 0.4 um around its tie instead of 0.7 um | DRC of `signoff/yarlo_ea.toml` |
 
 ## Crossings

@@ -130,6 +130,8 @@ The third cut's sinks carried I_B = vbuf/R_B, and MB1 ran near strong inversion,
 
 **The crossed process shift overflows the trim window.** The kept core still moves by +1.45 % and -1.03 % (tt) with every rhigh scaled by 0.75 and 1.25, because MB1's Vsg still moves by about 50 mV per e-fold of I_B. At 27 C the output lies 5.4 % above tt at ss with bcs passives and 4.6 % below at ff with wcs, and with mismatch 3 of 30 samples at fast_cold and 3 of 30 at slow_hot read outside the trim window (1.1228 V to 1.2795 V against 1.130 V to 1.274 V; `signoff sim` trim on the schematics). The divider is typed out for a vref 0.24 % above tt's, which centres both corners in the window. This stays open.
 
+**A smaller M1 junction stopped every power-up from settling.** The planted fault that drew M1's source 1.71 um long (18 um² instead of 60 um²) was caught by model_agreement on the third cut, but on the fourth core the macro's output still moved by 0.6 mV to 17.8 mV at the end of 4 ms, 12 ms and 25 ms power-ups at every corner, also with the source 3.21 um long (34 um²), so the model bench gave no figure. The cause was not found and is listed (junction_margin). The planted model fault now draws R2 140 um long instead of 125 um, which leaves the macro regulating and moves model_agreement to 0.75 % to 0.93 % (`signoff sim` model at five corners on a patched copy).
+
 ## Filter and start-up
 
 **Mf with its gate on vss spanned four decades.** The second cut holds Mf's gate one Vgs above the buffer output with an NMOS replica carrying I_B/500. With Mf at 1 um by 200 um and the replica current from a 1 um by 250 um PMOS on vbp, its conductance is 6.8e-11 S to 1.13e-10 S, and vref sits within 65 uV of vbuf, at the five of nine points where the filter's own fixture (the filter and the bias generator with an ideal 0.46 V vcore) converged (tt at 85 C, ss at -20 C and 85 C, ff at 27 C and 85 C). At the other four its operating point ended in a failed transient operating point. With Cf of 3 pF the pole lies at 3 Hz to 5 Hz. A first version with a chain of 20 PMOS units for Mf and 10 PMOS for the replica current had no headroom (vgf at 0.04 V above ground) and made the operating point end in NaN.
