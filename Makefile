@@ -89,9 +89,10 @@ model-heldout: netlists layouts
 	$(PYTHON) benches/model_heldout.py --process ss
 	$(PYTHON) benches/model_heldout.py --process ff
 
-# Block and macro benches between the locked corners
+# Block and macro benches between the locked corners, the macro runs on the drawn blocks of the
+# last whole signoff run
 crossings: netlists
-	$(PYTHON) benches/crossings.py --jobs $(JOBS)
+	$(PYTHON) benches/crossings.py --jobs $(JOBS) --extracted build/signoff/yarlo/netlists
 
 # Datasheet curves: a temperature sweep, then plots from it and from the last whole signoff run.
 # The sweep reaches temperatures that no row is written for, so its exit status is not a verdict;

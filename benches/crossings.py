@@ -95,8 +95,13 @@ def header_text(case, parameters, options):
     return "\n".join(lines) + "\n"
 
 
+# Extracted netlists of the drawn blocks, which the macro runs use in place of their schematics
+EXTRACTED = {}
+
+
 def cells_text(cells):
-    return "* Yarlo leaf cells\n" + "".join(f".include {spice.netlist(cell)}\n" for cell in cells)
+    return "* Yarlo leaf cells\n" + "".join(f".include {EXTRACTED.get(cell, spice.netlist(cell))}\n"
+                                            for cell in cells)
 
 
 def execute(command, folder, environment=None):
@@ -357,11 +362,22 @@ def main():
     parser.add_argument("--case", action="append", choices=[case.name for case in CASES],
                         help="run only this case (repeatable)")
     parser.add_argument("--jobs", type=int, default=2, help="ngspice runs at once")
+    parser.add_argument("--extracted", type=Path,
+                        help="folder of a signoff run's netlists, whose extracted blocks the macro runs use")
     arguments = parser.parse_args()
     cases = [case for case in CASES if not arguments.case or case.name in arguments.case]
     cells, options, specs = load_config()
     for cell in cells:
         spice.netlist(cell)
+
+    # Take each drawn block's extraction from a whole signoff run, and refuse a run without any
+    if arguments.extracted:
+        EXTRACTED.update({cell: arguments.extracted / f"{cell}.spice" for cell in cells
+                          if (arguments.extracted / f"{cell}.spice").is_file()})
+        if not EXTRACTED:
+            sys.exit(f"no extracted netlist in {arguments.extracted}: run make signoff first")
+        print("extracted: " + ", ".join(sorted(EXTRACTED)) + "; the reference fixture stays on the schematic",
+              flush=True)
 
     # Run every bench, two at a time
     start = time.monotonic()

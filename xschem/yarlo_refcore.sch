@@ -186,7 +186,7 @@ N 1920 -100 1960 -100 {}
 N 1960 -100 1960 240 {}
 T {follower, charges the stack in the ramp,
 off at Vgs = -vtop afterwards, narrow
-to couple little of ks's fall into vtop} 1990 -130 0 0 0.2 0.2 {}
+to couple little of ks's fall into vtop} 1700 -75 0 0 0.2 0.2 {}
 
 C {lab_pin.sym} 1200 -130 0 1 {name=l90 lab=n1}
 C {lab_pin.sym} 800 70 0 1 {name=l91 lab=nd4}

@@ -200,55 +200,73 @@ Every macro bench prints its figures only when its operating point lies within 6
 
 ## Reference block
 
-The reference core was run with the bias generator that sinks its bias chain (the filter has no DC path, so vcore equals vref at DC) by `make refcore-sweep` on the schematics. Currents are in nA, voltages in V. The line figure is the change of vcore from 1.8 V to 3.3 V.
+The reference core is run with the bias generator that sinks its bias chain (the filter has no DC path, so vcore equals vref at DC) by `make refcore-sweep`, on the schematics with the wells of the drawn core counted. Currents are in nA, voltages in V. vcore is the tap of the two-diode stack and vtop its top. The line figure is the change of vcore from 1.8 V to 3.3 V.
 
-| Point | vcore | vin - vbody | Left branch | Right branch | M1 source-bulk | M3 | I_B (uA) | Line (mV/V) | vin to vcore at 1 kHz (dB) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt, -20 C, 1.8 V | 0.4577 | 0.5191 | 0.02516 | 0.02967 | 0.02394 | 0.00122 | 0.821 | 0.172 | -19.2 |
-| tt, -20 C, 3.3 V | 0.4580 | 0.5194 | 0.02552 | 0.0299 | 0.02429 | 0.001232 | 0.821 | 0.172 | -20.7 |
-| tt, 27 C, 1.8 V | 0.4556 | 0.4803 | 0.5795 | 0.4081 | 0.5752 | 0.004274 | 0.908 | 0.188 | -38.7 |
-| tt, 27 C, 3.3 V | 0.4559 | 0.4806 | 0.5872 | 0.411 | 0.5829 | 0.00431 | 0.909 | 0.188 | -40.5 |
-| tt, 85 C, 1.8 V | 0.4464 | 0.4235 | 10.63 | 4.054 | 10.63 | 0.01288 | 1.018 | 0.228 | -60.2 |
-| tt, 85 C, 3.3 V | 0.4468 | 0.4239 | 10.77 | 4.082 | 10.76 | 0.01298 | 1.019 | 0.228 | -61.0 |
-| ss, -20 C, 1.8 V | 0.4727 | 0.5181 | 0.02311 | 0.0109 | 0.02283 | 0.0002809 | 0.678 | 0.175 | -21.4 |
-| ss, -20 C, 3.3 V | 0.4730 | 0.5184 | 0.02344 | 0.01099 | 0.02316 | 0.0002836 | 0.679 | 0.175 | -22.8 |
-| ss, 27 C, 1.8 V | 0.4689 | 0.4778 | 0.5244 | 0.1704 | 0.5231 | 0.001242 | 0.748 | 0.192 | -37.0 |
-| ss, 27 C, 3.3 V | 0.4692 | 0.4782 | 0.5313 | 0.1716 | 0.5301 | 0.001253 | 0.749 | 0.192 | -38.7 |
-| ss, 85 C, 1.8 V | 0.4567 | 0.4196 | 9.345 | 1.896 | 9.357 | 0.004657 | 0.833 | 0.202 | -58.3 |
-| ss, 85 C, 3.3 V | 0.4570 | 0.4200 | 9.46 | 1.908 | 9.468 | 0.004692 | 0.834 | 0.202 | -59.5 |
-| ff, -20 C, 1.8 V | 0.4433 | 0.5204 | 0.03087 | 0.08386 | 0.02548 | 0.005391 | 1.059 | 0.208 | -19.7 |
-| ff, -20 C, 3.3 V | 0.4436 | 0.5208 | 0.03132 | 0.08453 | 0.02589 | 0.005448 | 1.060 | 0.208 | -21.2 |
-| ff, 27 C, 1.8 V | 0.4443 | 0.4847 | 0.6986 | 1.04 | 0.6832 | 0.01542 | 1.181 | 0.196 | -40.8 |
-| ff, 27 C, 3.3 V | 0.4446 | 0.4851 | 0.7082 | 1.048 | 0.6926 | 0.01556 | 1.182 | 0.196 | -42.6 |
-| ff, 85 C, 1.8 V | 0.4395 | 0.4302 | 13.22 | 9.226 | 13.19 | 0.03707 | 1.336 | 0.241 | -62.2 |
-| ff, 85 C, 3.3 V | 0.4399 | 0.4306 | 13.39 | 9.289 | 13.37 | 0.03736 | 1.338 | 0.241 | -62.2 |
+| Point | vcore | vtop | vin - vbody | Left branch | Right branch | M1 source-bulk | M3 | I_B (uA) | Line (mV/V) | vin to vcore at 1 kHz (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, -20 C, 1.8 V | 0.4795 | 0.9282 | 0.5218 | 0.02838 | 0.0316 | 0.02705 | 0.001323 | 0.859 | 0.178 | -23.2 |
+| tt, -20 C, 3.3 V | 0.4798 | 0.9287 | 0.5221 | 0.0288 | 0.03186 | 0.02747 | 0.001336 | 0.860 | 0.178 | -24.7 |
+| tt, 27 C, 1.8 V | 0.4825 | 0.9309 | 0.4838 | 0.6624 | 0.4374 | 0.6578 | 0.00466 | 0.961 | 0.196 | -42.8 |
+| tt, 27 C, 3.3 V | 0.4828 | 0.9315 | 0.4841 | 0.6716 | 0.4406 | 0.6669 | 0.004702 | 0.963 | 0.196 | -44.6 |
+| tt, 85 C, 1.8 V | 0.4813 | 0.9231 | 0.4284 | 12.45 | 4.399 | 12.44 | 0.0142 | 1.097 | 0.245 | -62.9 |
+| tt, 85 C, 3.3 V | 0.4817 | 0.9238 | 0.4288 | 12.61 | 4.43 | 12.61 | 0.01432 | 1.098 | 0.245 | -63.3 |
+| ss, -20 C, 1.8 V | 0.4945 | 0.9595 | 0.5207 | 0.02597 | 0.0116 | 0.02567 | 0.0003033 | 0.709 | 0.185 | -26.6 |
+| ss, -20 C, 3.3 V | 0.4948 | 0.9601 | 0.5210 | 0.02637 | 0.01169 | 0.02606 | 0.0003063 | 0.710 | 0.185 | -28.0 |
+| ss, 27 C, 1.8 V | 0.4957 | 0.9586 | 0.4812 | 0.5968 | 0.1825 | 0.5954 | 0.001349 | 0.790 | 0.201 | -40.9 |
+| ss, 27 C, 3.3 V | 0.4960 | 0.9592 | 0.4816 | 0.6051 | 0.1839 | 0.6037 | 0.001361 | 0.791 | 0.201 | -42.6 |
+| ss, 85 C, 1.8 V | 0.4907 | 0.9439 | 0.4242 | 10.84 | 2.05 | 10.85 | 0.005106 | 0.894 | 0.245 | -61.0 |
+| ss, 85 C, 3.3 V | 0.4911 | 0.9446 | 0.4246 | 10.99 | 2.065 | 10.99 | 0.005148 | 0.896 | 0.245 | -62.0 |
+| ff, -20 C, 1.8 V | 0.4653 | 0.8984 | 0.5234 | 0.03498 | 0.08963 | 0.02909 | 0.005888 | 1.112 | 0.179 | -23.3 |
+| ff, -20 C, 3.3 V | 0.4656 | 0.8990 | 0.5237 | 0.0355 | 0.09035 | 0.02955 | 0.00595 | 1.113 | 0.179 | -24.8 |
+| ff, 27 C, 1.8 V | 0.4715 | 0.9074 | 0.4884 | 0.8048 | 1.118 | 0.7879 | 0.01689 | 1.252 | 0.195 | -45.1 |
+| ff, 27 C, 3.3 V | 0.4718 | 0.9080 | 0.4888 | 0.8162 | 1.126 | 0.7991 | 0.01705 | 1.254 | 0.195 | -46.9 |
+| ff, 85 C, 1.8 V | 0.4765 | 0.9105 | 0.4356 | 15.74 | 10.08 | 15.71 | 0.0412 | 1.447 | 0.261 | -64.5 |
+| ff, 85 C, 3.3 V | 0.4769 | 0.9112 | 0.4361 | 15.96 | 10.15 | 15.93 | 0.04155 | 1.450 | 0.261 | -64.0 |
 
-The fourth cut takes the drive of M4 partly from a resistor ratio. MB1 (16 um by 8 um) runs near weak inversion, so its Vsg moves about 50 mV per e-fold of I_B instead of about 144 mV, and R2 (rhigh, 0.5 um by 125 um, between MB1 and vg) adds I·R2 = vcore·R2/(4·R_B), about 0.09 V, which no rhigh corner moves. M4 is 54 um wide, so the drive it needs is small, M4C is 8 um wide to keep M4 saturated, and M3 is 135 um long, so M1's junction carries most of the left branch at ff and -20 C. M1, MC1 and D1 are unchanged. The table below is from the fourth cut.
+This is the fourth cut. MB1 (16 um by 8 um) runs near weak inversion, so its Vsg moves about 50 mV per e-fold of I_B instead of about 144 mV, and R2 (rhigh, 0.5 um by 125 um, between MB1 and vg) adds I·R2, about 0.09 V, a ratio of rhigh that no resistor corner moves. M4 is 54 um wide, so the drive it needs is small, M4C is 8 um wide to keep M4 saturated, and M3 is 135 um long, so M1's junction carries the left branch at ff and -20 C. The output diode is a stack: D2 (1.4 um by 1.65 um, at D1's density with a quarter of its area) over D1 (two 1.4 um fingers, 6 um long), each in its own well with its bulk on its source, and vcore is the tap between them. D1's length sets the PTAT share that balances the drift at 85 C against -20 C. The speed-up branch couples the supply ramp through CS (54 fF) onto MS2's gate, so that MS2 charges vtop, and MS1, gated by vcore, discharges that gate once vcore nears its value and then holds it at vss.
 
-The bench scales every rhigh of the core and the bias generator together by 0.75 and 1.25 (the length of each instance, in copies of the netlists), mismatches R2 by 1 %, and opens the loop through vbuf at the bias generator's reference input, which it drives at vcore's own value and then 2 mV higher:
+The bench also scales every rhigh of the core and the bias generator together by 0.75 and 1.25 (the length of each instance, in copies of the netlists), makes R2 1 % longer, and opens the loop through vbuf at the bias generator's reference input, which it drives at vcore's own value and then 2 mV higher:
 
-| Point (27 C, 3.3 V) | Every rhigh x0.75 | Every rhigh x1.25 | R2 +1 % | Loop gain through vbuf |
+| Point (27 C, 3.3 V) | Every rhigh ×0.75 | Every rhigh ×1.25 | R2 +1 % | Loop gain through vbuf |
 |---|---|---|---|---|
-| tt | +1.50 % | -1.06 % | +0.068 % | 0.104 |
-| ss | +1.44 % | -1.03 % | +0.070 % | 0.104 |
-| ff | +1.61 % | -1.13 % | +0.066 % | 0.103 |
+| tt | +1.45 % | -1.03 % | +0.068 % | 0.103 |
+| ss | +1.39 % | -0.99 % | +0.070 % | 0.103 |
+| ff | +1.56 % | -1.10 % | +0.067 % | 0.105 |
 
-The resistor corner still moves vcore by up to 1.6 % against the ±1 % budget (3.4 % in the third cut). The ratio and the loop gain meet their budgets (±0.3 % and 0.2). Without rhigh's temperature coefficient in the drive, the core drifts CTAT when hot: -2.0 % at tt, -2.6 % at ss and -1.1 % at ff from 27 C to 85 C, against ±0.9 %, while the drift to -20 C is within +0.8 % and -0.2 %. The process shift is +2.9 % (ss) and -2.5 % (ff) with the passives on the transistors' side, and +5.6 % (ss with bcs) and -4.9 % (ff with wcs) with them crossed, against ±3 %. vcore spans 0.4395 V (ff, 85 C) to 0.4730 V (ss, -20 C), which misses the 0.45 V floor. The mismatch is 0.51 %, the line figure 0.24 mV/V at worst, the core current at ff and 85 C 349 nA without I_B, and the time constants at ss and -20 C are 0.19 ms (vcore) and 0.24 ms (vbody, with M4's 57 um well). On this bench alone vcore is 2.0 % (1.8 V) and 0.8 % (3.3 V) low 1.5 ms after a 10 us ramp at ss and -20 C. M1's source, bulk and substrate currents are printed at each point. The substrate current is the leakage of vbody's well, because the MOS model carries no vertical PNP.
+Against the architecture's budgets:
 
-In the macro (`signoff sim signoff/yarlo.toml regulation --corner tt,fast_cold,slow_hot --schematic`) the untrimmed error at code 16 is 0.31 % at tt, -4.65 % at fast_cold and +4.10 % at slow_hot (third cut: -8.7 % and +7.7 %).
+| Quantity | Budget | Fourth cut | Third cut |
+|---|---|---|---|
+| vcore, every point | 0.45 V to 0.55 V | 0.4653 V to 0.4960 V (met) | 0.4375 V to 0.4641 V |
+| Drift from 27 C to -20 C and 85 C, tt | ±0.9 % | -0.62 %, -0.24 % (met) | -0.79 %, -0.85 % |
+| The same, ss | ±0.9 % | -0.24 %, -1.01 % (missed) | +0.13 %, -1.73 % |
+| The same, ff | ±0.9 % | -1.32 %, +1.09 % (missed) | -2.68 %, +0.74 % |
+| Process shift at 27 C, passives on the transistors' side | ±3 % | +2.74 % (ss, wcs), -2.27 % (ff, bcs) (met) | +1.88 %, -1.13 % |
+| Process shift at 27 C, passives crossed | ±3 % | +5.38 % (ss, bcs), -4.61 % (ff, wcs) (missed) | +7.92 %, -6.47 % |
+| Every rhigh scaled by 0.75 and 1.25 | ±1 % | up to +1.56 % (missed) | up to +3.37 % |
+| R2 1 % longer | ±0.3 % | +0.070 % (met) | no ratio |
+| Loop gain through vbuf | 0.2 | 0.105 (met) | 0.097 |
+| Mismatch, 30 samples at tt | 0.8 % | 0.490 % (met) | 0.56 % |
+| Line | 0.25 mV/V | 0.261 mV/V (missed) | 0.23 mV/V |
+| Time constants at ss and -20 C | 0.3 ms | vcore 0.258 ms, vtop 0.071 ms, vbody 0.205 ms (met) | vcore 0.293 ms, vbody 0.15 ms |
+| Core current at ff and 85 C, I_B excluded | 1 uA | 379 nA (met) | 370 nA |
+| vcore 1.5 ms after a 10 us ramp at ss and -20 C | 2 % | +0.04 % (1.8 V), -0.17 % (3.3 V) (met); without the branch -61.8 % and -47.5 % | -51 %, -18 % |
+| Speed-up branch off, into vtop | 34 fA | 2.4 fA at worst (met) | not built |
 
-The third cut's sweep was also run once with the extracted core's netlist copied over the schematic's (before the vcore track was moved clear of vbody, which changes only its coupling). It gave the same drift, process shift and vcore range, a line figure of 0.231 mV/V, time constants of 0.268 ms (vcore) and 0.159 ms (vbody) at ss and -20 C, and a mismatch of 0.449 % against 0.562 %; that difference was not looked into. The sweep's own estimate of the well capacitances is smaller than drawn: with the drawn wells (vbody 114 um², vcore 61 um², nd4 12 um², vg 80 um²) vcore's time constant at ss and -20 C is 0.293 ms, inside the 0.3 ms budget.
+The resistor corner, the crossed process shift, the drift at ss and 85 C and at ff and -20 C, and the line figure miss their budgets and are listed in `signoff/pending` (reference_budgets). The crossed shift is what limits the trim: at 27 C with mismatch, 1 of 30 samples at fast_cold and 3 of 30 at slow_hot read outside the trim window in the whole run. The 1 ms ramp at ss and -20 C settles and overshoots vcore by 0.70 % once vin passes 1.3 V. M1's source, bulk and substrate currents are printed at every point; the substrate current is the leakage of vbody's well, because the MOS model carries no vertical PNP. Once, outside CI, the kit's pnpMPA with M1's 60 um² of emitter was put in parallel with M1's source junction (a scratch deck on the fourth core with D1 3.3 um long): vcore moved -2.64 % (tt), -2.94 % (ss) and -2.43 % (ff) at 27 C and -1.69 % at ff and -20 C, so a substrate share of M1's junction current would shift the reference by up to about 3 % and the trim would take it up.
 
-Four designs of the core were compared on copies of this bench (schematics, second cut). Their full tables and the failures behind them are in `doc/failures.md`:
+Six designs of the core's drive and branches were compared on copies of this bench. Their tables and the failures behind them are in `doc/failures.md` (sections Reference, second, third and fourth cut):
 
 | Candidate | vcore, all points (V) | Worst budgeted drift | Process shift at 27 C | Mismatch | Line (mV/V) | 1.5 ms after a 10 us ramp at ss, -20 C |
 |---|---|---|---|---|---|---|
 | M1's junction dominant, PMOS sinks with gates on vss | 0.412 to 0.550 | -1.30 % | +1.50 %, -1.41 % | 0.31 % | 73 to 78 | -91 % |
 | p+ to n-well junction beside M3, PMOS sinks | 0.393 to 0.533 | -6.10 % | -1.24 %, +0.81 % | 0.72 % | 63 to 89 | -66 % (1.8 V) |
 | Narrow against wide threshold, PMOS-only | about 0.36 at tt | +11.7 % | -4.56 %, +4.25 % | 1.22 % | 4 to 107 | no operating point |
-| M1's junction dominant, hv NMOS sinks on vbn (second cut) | 0.448 to 0.467 | -0.87 % | +1.57 %, -0.76 % | 0.50 % | 0.13 to 0.18 | -69 % (1.8 V), -60 % (3.3 V) |
-| The same, scaled down (third cut) | 0.4375 to 0.4641 | -0.85 % | +1.88 %, -1.13 % | 0.56 % | 0.13 to 0.23 | -51 % (1.8 V), -18 % (3.3 V) |
-| MB1 near weak inversion with R2 in series, wide M4 (fourth cut, kept) | 0.4395 to 0.4730 | -2.60 % | +2.90 %, -2.48 % | 0.51 % | 0.17 to 0.24 | -2.0 % (1.8 V), -0.8 % (3.3 V) |
+| M1's junction dominant, hv NMOS sinks on vbn carrying I_B (second and third cuts) | 0.4375 to 0.4641 | -0.85 % | +1.88 %, -1.13 % (+7.92 %, -6.47 % crossed) | 0.56 % | 0.13 to 0.23 | -51 % (1.8 V), -18 % (3.3 V) |
+| A PMOS-set current mirrored into the sinks | 0.254 to 0.322 | not reached | not reached | not run | about 11 | no operating point at ff, -20 C |
+| M4's drive as a ratio of rhigh alone | no closed-loop operating point (loop gain 0.66) | | | | | |
+| MB1 in weak inversion | 0.300 to 0.359 | -9.0 % | +5.5 %, -6.2 % (crossed) | not run | 4.23 | vbody 35 ms |
+| MB1 near weak inversion with R2, two-diode stack and speed-up branch (fourth cut, kept) | 0.4653 to 0.4960 | -1.32 % | +2.74 %, -2.27 % (+5.38 %, -4.61 % crossed) | 0.49 % | 0.18 to 0.26 | +0.04 % (1.8 V), -0.17 % (3.3 V) |
 
 The core's schematic:
 
