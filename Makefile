@@ -98,7 +98,7 @@ crossings: netlists
 # The sweep reaches temperatures that no row is written for, so its exit status is not a verdict;
 # the plot script refuses any point that gave no output.
 datasheet-temps: netlists layouts
-	-signoff sim signoff/yarlo.toml regulation --corner tt,slow_cold,fast_hot \
+	-signoff sim signoff/yarlo.toml regulation --corner tt,slow_cold,fast_hot,fast_cold,slow_hot \
 	  --at temp=-20,0,27,55,85 --at vdd=2.5 --at iload=0.005 -j $(JOBS) --out build/datasheet/temps
 
 plots: layouts

@@ -13,7 +13,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "slow_cold", "fast_hot"]
+CORNERS = ["tt", "slow_cold", "fast_hot", "fast_cold", "slow_hot"]
 LAYOUTS = ["yarlo_refcore", "yarlo_ea"]
 LAYER_PROPERTIES = "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 SIZE = (5.0, 3.0)
@@ -94,7 +94,7 @@ def temperature_plot(temps, out):
 
 def psrr_plot(run, out):
     figure, axis = plt.subplots(figsize=SIZE)
-    for corner, vdd in [("tt", 3.3), ("slow_cold", 1.8), ("fast_hot", 3.3)]:
+    for corner, vdd in [("tt", 3.3), ("slow_cold", 1.8), ("fast_hot", 3.3), ("fast_cold", 3.3), ("slow_hot", 1.8)]:
         curve = read_curve(run_folder(run, "psrr", corner, vdd=vdd) / "psrr_curve.csv")
         axis.semilogx(curve["frequency_hz"], curve["psrr_db"], label=f"{corner}, {vdd} V")
     axis.axhline(45, color="grey", linestyle="--", linewidth=0.8)
@@ -152,8 +152,16 @@ def histogram_plot(run, out):
     left.set_ylabel("Samples")
     left.set_title("Code 16, tt, tester point", fontsize=9)
     for corner in CORNERS:
-        worst = [max(printed(folder / "command.log", "error_pct")) for folder in samples(run, "trim", corner)]
-        right.hist(worst, bins=12, alpha=0.6, label=corner)
+        worst, refused = [], 0
+        for folder in samples(run, "trim", corner):
+            log = folder / "command.log"
+            # A reading outside the trim window gives no trimmed error, and is counted in the legend
+            if log.is_file() and "outside the trim window" in log.read_text():
+                refused += 1
+                continue
+            worst.append(max(printed(log, "error_pct")))
+        label = corner + (f", {refused} refused" if refused else "")
+        right.hist(worst, bins=12, alpha=0.6, label=label)
     right.axvline(2.5, color="grey", linestyle="--", linewidth=0.8)
     right.set_xlabel("Worst trimmed error (%)")
     right.set_title("After trim, each sample", fontsize=9)

@@ -2,7 +2,7 @@
 
 Yarlo is a trimmed 1.20 V, 10 mA low-dropout regulator hard macro for IHP SG13G2. It runs from a raw input of 1.8 V to 3.3 V, needs no external capacitor (100 pF of cap_cmim sits on the output), and is built only from sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors. Its reference is a nanoampere core in which the forward-biased bulk of the current-setting transistor M1 lowers its threshold. A 5-bit tap on the feedback divider is set once in production from a single reading of the output.
 
-The reference core (yarlo_refcore) and the error amplifier (yarlo_ea) are drawn, one short KLayout script each, and every bench simulates them from their extracted layouts. The other leaves are still schematics. The reference is a PMOS body-effect core whose bias chain is sunk by hv NMOS devices from the bias generator, followed by a buffered Mf-Cf filter whose pseudo-resistor is held by a replica, a bypass that a power-on delay opens, and a pass-gate clamp held by a supply detector. A Python error model predicts the untrimmed output from device laws fitted in ngspice, and gives the trim procedure its step table. Every locked row is met at tt, slow_cold and fast_hot, and the macro's whole sign-off run ends in SIGNOFF PASS. What is still open is listed in `signoff/pending` and below. The [datasheet](doc/datasheet.md) is written for users of the macro.
+The reference core (yarlo_refcore) and the error amplifier (yarlo_ea) are drawn, one short KLayout script each, and every bench simulates them from their extracted layouts. The other leaves are still schematics. The reference is a PMOS body-effect core that ends in a stack of two diode-connected PMOS, drawn interdigitated between dummies, with vcore at its tap and a charge-injecting speed-up branch on its top. M4's drive comes from a bias diode near weak inversion and a ratio of rhigh resistors, so that the resistor corner moves vcore by about 1.5 % instead of 5 %. A buffered Mf-Cf filter whose pseudo-resistor is held by a replica follows, with a bypass that a power-on delay opens and a pass-gate clamp held by a supply detector. A Python error model predicts the untrimmed output from device laws in W and L fitted in ngspice, and gives the trim procedure its step table. Every locked row is met at five corners except trimmed_accuracy, where 1 of 30 samples at fast_cold and 3 of 30 at slow_hot read outside the trim window, so the macro's whole sign-off run does not end in SIGNOFF PASS. What is still open is listed in `signoff/pending` and below. The [datasheet](doc/datasheet.md) is written for users of the macro.
 
 ## Block diagram
 
@@ -32,43 +32,45 @@ The pass stage inverts, so fb drives the amplifier's non-inverting input and vre
 
 ## Results
 
-Figures come from one whole `make signoff` on the final circuits (`signoff run` on each configuration in `signoff/`; the macro's run took 976 s on 8 cores and ended in SIGNOFF PASS, with 15 of 15 items of the specification and both planted faults caught). In that run yarlo_refcore and yarlo_ea are their extracted layouts (capacitance only) and the other leaves are xschem schematics with estimated wire loads in `spice/yarlo.spice`; signoff labels such a run "on the schematic" because not every leaf is drawn. The model_agreement row compares the error model with that netlist. The typical column is tt, 27 C, and the last column gives the other locked corners, slow_cold (ss, 1.8 V, -20 C) and fast_hot (ff, 3.3 V, 85 C). A figure over several samples or conditions is the worst of them.
+Figures come from one whole `make signoff` on the fourth cut (`signoff run` on each configuration in `signoff/`, commit 457878e; 1152 s and 145 CPU minutes on 8 cores). The macro's run ended in SIGNOFF FAIL: 14 of 15 items of the specification passed, trimmed_accuracy gave no figure for 4 of its 150 samples and is listed in `signoff/pending`, and the planted model fault of that commit (M1's source drawn short) was not caught, because its macro never settled. That fault was replaced by R2 drawn long, which `signoff sim` on a patched copy catches at all five corners (`doc/failures.md`). In the run yarlo_refcore and yarlo_ea are their extracted layouts (capacitance only) and the other leaves are xschem schematics with estimated wire loads in `spice/yarlo.spice`; signoff labels such a run "on the schematic" because not every leaf is drawn. The model_agreement row compares the error model with that netlist. The corners are tt (3.3 V, 27 C), slow_cold (ss, 1.8 V, -20 C, wcs passives), fast_hot (ff, 3.3 V, 85 C, bcs), fast_cold (ff, 3.3 V, -20 C, wcs) and slow_hot (ss, 1.8 V, 85 C, bcs). A figure over several samples or conditions is the worst of them.
 
-| Row | Limit | Typical (tt) | Other corners |
-|---|---|---|---|
-| regulation_tt, untrimmed error at code 16, tt | 2.5 % | 0.110 % (met) | (tt only) |
-| regulation, untrimmed error at code 16 | 6 % | 0.110 % (met) | fast_hot 0.26 %, slow_cold 2.03 % |
-| untrimmed_spread, sigma/mean over 30 samples | 1.5 % | 0.589 % (met) | (tt only) |
-| trimmed_accuracy, error after trim, 30 samples | 2.5 % | 0.22 % (met) | fast_hot 1.08 %, slow_cold 0.27 % |
-| dropout_accuracy, 1.8 V and 10 mA against the trimmed value | 1 % | 0.029 % (met) | fast_hot 0.044 %, slow_cold 0.018 % |
-| phase_margin, 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 67.0 deg (met) | fast_hot 59.0 deg, slow_cold 73.3 deg |
-| bias_loop_pm | 45 deg | 68.6 deg (met) | fast_hot 70.0 deg, slow_cold 68.1 deg |
-| psrr_1k, 10 mA, 1.8 V and 3.3 V | 45 dB | 51.2 dB (met) | fast_hot 52.8 dB, slow_cold 46.2 dB |
-| startup, 2 ms after a 10 us ramp to 3.3 V | 2 % | 0.054 % (met) | fast_hot 0.052 %, slow_cold 0.0090 % |
-| startup_slow_ramp, 20 ms after a 1 ms ramp | 2 % | 0.037 % (met) | fast_hot 0.025 %, slow_cold 0.036 % |
-| quiescent, zero load, 3.3 V | 70 uA | 35.9 uA (met) | (tt only) |
-| model_agreement, the error model against the transistors at code 16 | 0.5 % | 0.0002 % (met) | fast_hot 0.023 %, slow_cold 0.013 % |
-| noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | 300 uVrms | 94.9 uVrms | fast_hot 100.5 uVrms, slow_cold 87.3 uVrms |
-| load_step_undershoot, 0.1 to 5 mA in 1 us (stretch) | 300 mV | 237.5 mV | fast_hot 254.0 mV, slow_cold 230.6 mV |
+| Row | Limit | tt | slow_cold | fast_hot | fast_cold | slow_hot |
+|---|---|---|---|---|---|---|
+| regulation_tt, untrimmed error at code 16, tt | 2.5 % | 0.229 % (met) | | | | |
+| regulation, untrimmed error at code 16 | 6 % | 0.229 % | 2.24 % | 1.34 % | 5.86 % | 5.03 % (met) |
+| untrimmed_spread, sigma/mean over 30 samples | 1.5 % | 0.735 % (met) | | | | |
+| trimmed_accuracy, error after trim, 30 samples | 2.5 % | 0.22 % | 0.50 % | 1.42 % | 1.25 %, 1 sample refused | 0.49 %, 3 samples refused (unmet) |
+| dropout_accuracy, 1.8 V and 10 mA against the trimmed value | 1 % | 0.032 % | 0.029 % | 0.040 % | 0.026 % | 0.043 % (met) |
+| phase_margin, 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 64.5 deg | 71.2 deg | 56.1 deg | 70.6 deg | 56.3 deg (met) |
+| bias_loop_pm | 45 deg | 68.5 deg | 68.2 deg | 69.8 deg | 66.8 deg | 71.4 deg (met) |
+| psrr_1k, 10 mA, 1.8 V and 3.3 V | 45 dB | 51.9 dB | 49.8 dB | 53.6 dB | 48.9 dB | 52.6 dB (met) |
+| startup, 2 ms after a 10 us ramp to 3.3 V | 2 % | 0.070 % | 0.011 % | 0.068 % | 0.017 % | 0.068 % (met) |
+| startup_slow_ramp, 20 ms after a 1 ms ramp | 2 % | 0.042 % | 0.036 % | 0.024 % | 0.050 % | 0.015 % (met) |
+| quiescent, zero load, 3.3 V | 70 uA | 36.8 uA (met) | | | | |
+| model_agreement, the error model against the transistors at code 16 | 0.5 % | 0.038 % | 0.044 % | 0.032 % | 0.026 % | 0.012 % (met) |
+| noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | 300 uVrms | 84.2 uVrms | 76.3 uVrms | 95.1 uVrms | 70.8 uVrms | 102.9 uVrms |
+| load_step_undershoot, 0.1 to 5 mA in 1 us (stretch) | 300 mV | 234.6 mV | 228.1 mV | 250.5 mV | 224.7 mV | 259.9 mV |
+
+The samples that trimmed_accuracy refuses read outside the trim window at 27 C (1.125 V at fast_cold; 1.2749 V, 1.2806 V and 1.2867 V at slow_hot, against 1.130 V to 1.274 V), because the crossed corners' process shift of the reference (-4.6 % and +5.4 %) and the mismatch (0.73 % sigma) together exceed the window. The 146 samples that were read stay within 1.42 %.
 
 The project adds three rows of its own in `signoff/yarlo.toml`:
 
-| Row | Limit | Typical (tt) | Other corners |
-|---|---|---|---|
-| startup_overshoot, peak output in the 10 us start-up, no load and 120 Ohm | 1.32 V | 1.277 V (met) | fast_hot 1.240 V, slow_cold 1.262 V |
-| startup_slow_overshoot, peak output in the 1 ms start-up | 1.32 V | 1.241 V (met) | fast_hot 1.212 V, slow_cold 1.305 V |
-| load_step_settle, settling into 1 mV after a load step at 10 uA, 1 mA and 10 mA | 100 us | 2.4 us (met) | fast_hot 2.1 us, slow_cold 2.7 us |
+| Row | Limit | tt | slow_cold | fast_hot | fast_cold | slow_hot |
+|---|---|---|---|---|---|---|
+| startup_overshoot, peak output in the 10 us start-up, no load and 120 Ohm | 1.32 V | 1.268 V | 1.307 V | 1.229 V | 1.130 V | 1.313 V (met) |
+| startup_slow_overshoot, peak output in the 1 ms start-up | 1.32 V | 1.230 V | 1.264 V | 1.190 V | 1.155 V | 1.269 V (met) |
+| load_step_settle, settling into 1 mV after a load step at 10 uA, 1 mA and 10 mA | 100 us | 2.3 us | 2.5 us | 2.0 us | 2.5 us | 2.0 us (met) |
 
-Each drawn block has a configuration of its own, of kind analog, in which signoff runs the kit's DRC, LVS (Magic and netgen) and capacitance extraction and judges one row on the extracted block. Both ended in SIGNOFF PASS in the same `make signoff`:
+Each drawn block has a configuration of its own, of kind analog, in which signoff runs the kit's DRC, LVS (Magic and netgen) and capacitance extraction and judges one row on the extracted block at the same five corners. Both ended in SIGNOFF PASS in the same `make signoff`:
 
-| Block | Row | Limit | tt | slow_cold | fast_hot | Area | Extracted wiring |
-|---|---|---|---|---|---|---|---|
-| yarlo_ea (`signoff/yarlo_ea.toml`) | ea_gain, open-loop DC gain with out at its 5 mA level | 72 dB | 89.0 dB | 86.6 dB | 86.5 dB | 13,663 um² | 807 fF |
-| yarlo_refcore (`signoff/yarlo_refcore.toml`) | vcore_window, vcore with its sinks at vcore/R_B | 0.45 V to 0.55 V | 0.4552 V | 0.4641 V | 0.4533 V | 3,038 um² | 126 fF |
+| Block | Row | Limit | tt | slow_cold | fast_hot | fast_cold | slow_hot | Area | Extracted wiring |
+|---|---|---|---|---|---|---|---|---|---|
+| yarlo_ea (`signoff/yarlo_ea.toml`) | ea_gain, open-loop DC gain with out at its 5 mA level | 72 dB | 89.0 dB | 86.6 dB | 86.5 dB | 88.4 dB | 76.3 dB | 13,663 um² | 807 fF |
+| yarlo_refcore (`signoff/yarlo_refcore.toml`) | vcore_window, vcore with its sinks at vcore/R_B | 0.45 V to 0.55 V | 0.4832 V | 0.4948 V | 0.4772 V | 0.4563 V | 0.5075 V | 6,363 um² | 200 fF |
 
 Their block benches cannot list the bias generator, because a row whose deck uses a cell without a layout is not judged on the extracted netlist. They copy its output branches instead, with its own rhigh R_B and diodes and ideal 1:1 mirrors, and those copies must follow `xschem/yarlo_bias.sch`.
 
-`make check` also runs the project's own rules script, `layout/rules.py`, on both layouts. It measures what the kit's deck that signoff runs does not: every part of an N+ area outside a well within 20 um of a contacted substrate tie (LU.b), and the wide-metal spacings (0.22 um on Metal1 beside lines wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside lines wider than 0.39 um, each over a run above 1 um; 0.6 um where width and run pass 10 um; 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um). In `make rules` on the final layouts both pass, with the farthest N+ point 1.6 um (yarlo_ea) and 5.9 um (yarlo_refcore) from a tie. Its tests run on small layouts in `tests/cases/rules/`, typed out by `tests/cases/rules/generate.py`.
+`make check` also runs the project's own rules script, `layout/rules.py`, on both layouts. It measures what the kit's deck that signoff runs does not: every part of an N+ area outside a well within 20 um of a contacted substrate tie (LU.b), and the wide-metal spacings (0.22 um on Metal1 beside lines wider than 0.3 um, 0.24 um on Metal2 to Metal5 beside lines wider than 0.39 um, each over a run above 1 um; 0.6 um where width and run pass 10 um; 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um). In `make rules` on the final layouts both pass, with the farthest N+ point 1.6 um (yarlo_ea) and 8.5 um (yarlo_refcore, at MS2) from a tie. Its tests run on small layouts in `tests/cases/rules/`, typed out by `tests/cases/rules/generate.py`.
 
 Three faults are planted, each a patch that signoff applies to a copy:
 

@@ -1,8 +1,8 @@
 # Yarlo 1.20 V, 10 mA LDO macro for IHP SG13G2
 
-Yarlo is a low-dropout regulator hard macro that gives 1.20 V at up to 10 mA from an input of 1.8 V to 3.3 V, from -20 C to 85 C. It needs no external capacitor, because 100 pF of cap_cmim sits on the output, and it is built only from sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors, so it runs from the raw input. A 5-bit code on static pins sets the feedback divider's tap once in production, from a single reading of the output. After that trim the output stays within 2.5 % of 1.20 V over input and load at each of the three sign-off corners, which span -20 C to 85 C. A fast part below about 0 C is the exception (see Limitations).
+Yarlo is a low-dropout regulator hard macro that gives 1.20 V at up to 10 mA from an input of 1.8 V to 3.3 V, from -20 C to 85 C. It needs no external capacitor, because 100 pF of cap_cmim sits on the output, and it is built only from sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors, so it runs from the raw input. A 5-bit code on static pins sets the feedback divider's tap once in production, from a single reading of the output. After that trim the output stays within 2.5 % of 1.20 V over input and load at each of the five sign-off corners, which span -20 C to 85 C, for every part whose reading lies inside the trim window. Parts whose resistors sit at the opposite corner to their transistors can read outside it (see Limitations).
 
-The reference is a nanoampere PMOS core in which the forward-biased source-bulk junction of the current-setting transistor M1 lowers its threshold. A unity-gain buffer and an Mf-Cf filter follow it, and a folded-cascode amplifier drives an hv PMOS pass device with Miller compensation. The reference core (yarlo_refcore) and the error amplifier (yarlo_ea) are drawn; the other blocks are still schematics.
+The reference is a nanoampere PMOS core in which the forward-biased source-bulk junction of the current-setting transistor M1 lowers its threshold. It ends in a stack of two diode-connected PMOS, with the reference at the tap, and a charge-injecting branch speeds its start. A unity-gain buffer and an Mf-Cf filter follow it, and a folded-cascode amplifier drives an hv PMOS pass device with Miller compensation. The reference core (yarlo_refcore) and the error amplifier (yarlo_ea) are drawn; the other blocks are still schematics.
 
 ## Pins
 
@@ -27,34 +27,33 @@ The macro has no enable pin and no current limit. Do not drive vout from outside
 
 ## Electrical characteristics
 
-Every figure below comes from one whole `make signoff` run on the circuits of commit bda0b56, unless its source says otherwise. In that run the reference core and the error amplifier are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads (source "extracted core"). "Model" marks a figure of the error model. The typical column is tt, 27 C, and the worst column is the worst over the three sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 1.8 V, -20 C, resistors and capacitors at their high corner) and fast_hot (ff, 3.3 V, 85 C, resistors and capacitors at their low corner). Rows marked stretch are estimates that gate nothing.
+Every figure below comes from one whole `make signoff` run on the circuits of commit 457878e, unless its source says otherwise. In that run the reference core and the error amplifier are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads (source "extracted core"). "Model" marks a figure of the error model. The typical column is tt, 27 C, and the worst column is the worst over the five sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 1.8 V, -20 C, resistors and capacitors at their high corner), fast_hot (ff, 3.3 V, 85 C, resistors and capacitors at their low corner), fast_cold (ff, 3.3 V, -20 C, high corner) and slow_hot (ss, 1.8 V, 85 C, low corner). Rows marked stretch are estimates that gate nothing.
 
 | Parameter | Conditions | Limit | Typical | Worst (corner) | Source |
 |---|---|---|---|---|---|
-| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA, tt | 2.5 % | 0.110 % | | extracted core |
-| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA | 6 % | 0.110 % | 2.03 % (slow_cold) | extracted core |
-| Untrimmed spread, sigma/mean | 30 mismatch samples, 2.5 V, 5 mA, code 16, tt | 1.5 % | 0.589 % | | extracted core |
-| Output error after trim | each of 30 samples, 1.8 V and 3.3 V, 0 and 10 mA | 2.5 % | 0.22 % | 1.08 % (fast_hot) | extracted core |
-| Output at 1.8 V and 10 mA against the trimmed value | each corner | 1 % | 0.029 % | 0.044 % (fast_hot) | extracted core |
-| Phase margin | 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 67.0 deg | 59.0 deg (fast_hot, 10 uA, 1.8 V) | extracted core |
-| Bias loop phase margin | 1 mA | 45 deg | 68.6 deg | 68.1 deg (slow_cold) | extracted core |
-| PSRR at 1 kHz | 10 mA, 1.8 V and 3.3 V | 45 dB | 51.2 dB | 46.2 dB (slow_cold, 1.8 V) | extracted core |
-| Settling after a 10 us ramp to 3.3 V | 2 ms after the ramp, no load and 120 Ohm | 2 % | 0.054 % | 0.054 % (tt) | extracted core |
-| Settling after a 1 ms ramp to the supply | 20 ms after the start of the ramp, no load | 2 % | 0.037 % | 0.037 % (tt) | extracted core |
-| Peak output, 10 us ramp (project row) | no load and 120 Ohm | 1.32 V | 1.277 V | 1.277 V (tt, 120 Ohm) | extracted core |
-| Peak output, 1 ms ramp (project row) | no load | 1.32 V | 1.241 V | 1.305 V (slow_cold) | extracted core |
-| Settling after a load step (project row) | a tenth of 10 uA, 1 mA and 10 mA, into 1 mV | 100 us | 2.4 us | 2.7 us (slow_cold) | extracted core |
-| Quiescent current | zero load, 3.3 V, tt | 70 uA | 35.9 uA | | extracted core |
-| Model against transistors | untrimmed output at code 16, each corner | 0.5 % | 0.0002 % | 0.023 % (fast_hot) | model and extracted core |
-| Output noise (stretch) | 10 Hz to 100 kHz, 10 mA, estimate from .noise | 300 uVrms | 94.9 uVrms | 100.5 uVrms (fast_hot) | extracted core |
-| Undershoot (stretch) | 0.1 mA to 5 mA in 1 us | 300 mV | 237.5 mV | 254.0 mV (fast_hot) | extracted core |
+| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA, tt | 2.5 % | 0.229 % | | extracted core |
+| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA | 6 % | 0.229 % | 5.86 % (fast_cold) | extracted core |
+| Untrimmed spread, sigma/mean | 30 mismatch samples, 2.5 V, 5 mA, code 16, tt | 1.5 % | 0.735 % | | extracted core |
+| Output error after trim | each of 30 samples, 1.8 V and 3.3 V, 0 and 10 mA | 2.5 % | 0.22 % | 1.42 % (fast_hot); 1 sample at fast_cold and 3 at slow_hot refused | extracted core |
+| Output at 1.8 V and 10 mA against the trimmed value | each corner | 1 % | 0.032 % | 0.043 % (slow_hot) | extracted core |
+| Phase margin | 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 64.5 deg | 56.1 deg (fast_hot) | extracted core |
+| Bias loop phase margin | 1 mA | 45 deg | 68.5 deg | 66.8 deg (fast_cold) | extracted core |
+| PSRR at 1 kHz | 10 mA, 1.8 V and 3.3 V | 45 dB | 51.9 dB | 48.9 dB (fast_cold) | extracted core |
+| Settling after a 10 us ramp to 3.3 V | 2 ms after the ramp, no load and 120 Ohm | 2 % | 0.070 % | 0.070 % (tt) | extracted core |
+| Settling after a 1 ms ramp to the supply | 20 ms after the start of the ramp, no load | 2 % | 0.042 % | 0.050 % (fast_cold) | extracted core |
+| Peak output, 10 us ramp (project row) | no load and 120 Ohm | 1.32 V | 1.268 V | 1.313 V (slow_hot, 120 Ohm) | extracted core |
+| Peak output, 1 ms ramp (project row) | no load | 1.32 V | 1.230 V | 1.269 V (slow_hot) | extracted core |
+| Settling after a load step (project row) | a tenth of 10 uA, 1 mA and 10 mA, into 1 mV | 100 us | 2.3 us | 2.5 us (fast_cold) | extracted core |
+| Quiescent current | zero load, 3.3 V, tt | 70 uA | 36.8 uA | | extracted core |
+| Model against transistors | untrimmed output at code 16, each corner | 0.5 % | 0.038 % | 0.044 % (slow_cold) | model and extracted core |
+| Output noise (stretch) | 10 Hz to 100 kHz, 10 mA, estimate from .noise | 300 uVrms | 84.2 uVrms | 102.9 uVrms (slow_hot) | extracted core |
+| Undershoot (stretch) | 0.1 mA to 5 mA in 1 us | 300 mV | 234.6 mV | 259.9 mV (slow_hot) | extracted core |
 
-The drawn blocks are also judged alone in their own configurations, from their extracted layouts: the amplifier's open-loop DC gain is 89.0 dB at tt and 86.5 dB at worst (fast_hot) against 72 dB, and the core's vcore lies at 0.4552 V (tt), 0.4641 V (slow_cold) and 0.4533 V (fast_hot) against 0.45 V to 0.55 V. The amplifier occupies 13,663 um² and the core 3,038 um².
-
+The drawn blocks are also judged alone in their own configurations, from their extracted layouts: the amplifier's open-loop DC gain is 89.0 dB at tt and 76.3 dB at worst (slow_hot) against 72 dB, and the core's vcore lies between 0.4563 V (fast_cold) and 0.5075 V (slow_hot) against 0.45 V to 0.55 V. The amplifier occupies 13,663 um² and the core 6,363 um².
 
 ## Start-up
 
-The output follows the input from power-up. While the bias generator starts, a clamp holds the pass gate at vin, and a supply detector keeps that clamp on until vin passes about 1.41 V (ss, -20 C), 1.23 V (tt) or 1.0 V (ff, 85 C), as read from 1 ms supply ramps of the macro on the schematics, before the core was drawn. A delay then opens the bypass across the reference filter. After a 10 us input ramp to 3.3 V the output passes half its value between 88 us (fast_hot) and 158 us (slow_cold) with 120 Ohm of load, and lies within 0.06 % of its final value 2 ms after the ramp at every corner (startup curve below). The peak output during start-up is held to 1.32 V by a project row. A 100 us ramp to 1.8 V at slow_cold with a 120 Ohm load is not covered by a row and peaks at 1.381 V (schematics, before the core was drawn).
+The output follows the input from power-up. While the bias generator starts, a clamp holds the pass gate at vin, and a supply detector keeps that clamp on until vin passes about 1.41 V (ss, -20 C), 1.23 V (tt) or 1.0 V (ff, 85 C), as read from 1 ms supply ramps of the macro on the schematics, before the core was drawn. A delay then opens the bypass across the reference filter. After a 10 us input ramp to 3.3 V the output passes half its value between 68 us (slow_hot) and 190 us (fast_cold) with 120 Ohm of load, and lies within 0.07 % of its final value 2 ms after the ramp at every corner (startup curve below). The peak output during start-up is held to 1.32 V by a project row. A 100 us ramp to 1.8 V at slow_cold with a 120 Ohm load is not covered by a row and peaks at 1.381 V (schematics, before the core was drawn).
 
 ## Trim procedure
 
@@ -114,7 +113,7 @@ The untrimmed error at the tester point over 30 mismatch samples at tt, and the 
 
 ## Layout
 
-The reference core (84 um by 36 um, 3,038 um²) and the error amplifier (144 um by 95 um, 13,663 um²), as measured by signoff's LVS in the same whole run, are drawn with the kit's PCells by `layout/yarlo_refcore.py` and `layout/yarlo_ea.py`. Both pass the kit's DRC, match their schematics in LVS, and pass the project's own check of substrate-tie distance and wide-metal spacing (`layout/rules.py`). The core's M1 has its source drawn 5.71 um long, which sets its source-bulk junction (60 um²), and D1 sits between two dummies in its own well. The amplifier's input pair is drawn in common centroid (dummy, M1, M2, M2, M1, dummy) in its own well.
+The reference core (138.8 um by 45.8 um, 6,363 um²) and the error amplifier (144 um by 95 um, 13,663 um²), as measured by signoff's LVS in the same whole run, are drawn with the kit's PCells by `layout/yarlo_refcore.py` and `layout/yarlo_ea.py`. Both pass the kit's DRC, match their schematics in LVS, and pass the project's own check of substrate-tie distance and wide-metal spacing (`layout/rules.py`). The core's M1 has its source drawn 5.71 um long, which sets its source-bulk junction (60 um²). The diode stack is one row of dummy, D1's first finger, D2, D1's second finger and dummy, each in its own well. The amplifier's input pair is drawn in common centroid (dummy, M1, M2, M2, M1, dummy) in its own well.
 
 ![yarlo_refcore](yarlo_refcore_layout.png)
 
@@ -125,7 +124,8 @@ The reference core (84 um by 36 um, 3,038 um²) and the error amplifier (144 um 
 
 These points are open and listed in `signoff/pending`:
 
-- Where the resistors sit at the opposite corner to the transistors, the untrimmed output can lie outside the trim window (7.14 % high at ss with bcs resistors, 6.96 % low at ff with wcs, schematics, `make crossings`), and such a part cannot be trimmed.
-- The error model predicts that fast parts can miss 2.5 % after trim at -20 C, a point that the sign-off corners do not judge.
-- A 100 us ramp to 1.8 V at slow_cold with 120 Ohm peaks at 1.381 V.
-- The reference's bias chain is sunk from the bias generator, so the reference is not loop-free, and the charge-injecting speed-up branch is not built.
+- Where the resistors sit at the opposite corner to the transistors, the reference's process shift at 27 C is -4.6 % (ff with wcs resistors) and +5.4 % (ss with bcs), and with mismatch some parts read outside the trim window and cannot be trimmed: 1 of 30 samples at fast_cold and 3 of 30 at slow_hot in the whole run.
+- The reference moves by up to 1.56 % when every rhigh resistor moves by 25 %, and drifts by up to -1.32 % (ff, -20 C) from 27 C, against budgets of 1 % and 0.9 %.
+- A 100 us ramp to 1.8 V at slow_cold with 120 Ohm peaks at 1.381 V (third cut, schematics).
+- The reference's bias chain is sunk from the bias generator, so the reference is not loop-free (loop gain 0.105 through the buffer).
+- The settling of the reference depends on M1's junction area: a junction a third or half its drawn size did not settle within 25 ms in simulation.
