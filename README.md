@@ -82,17 +82,19 @@ Three faults are planted, each a patch that signoff applies to a copy:
 
 ## Crossings
 
-`make crossings` runs each block's shortest bench once at five combinations between the locked corners, outside CI: the reference core's fixture, the divider block bench, and the macro benches for regulation, loop, psrr, bias loop and the 10 us start-up at no load. The table below is from one run on the schematics, before the core and the amplifier were drawn (50 runs in 223 s on 6 cores). The start-up bench ramps to 3.3 V in every case.
+`make crossings` runs each block's shortest bench once at seven combinations that the locked corners do not cover, outside CI: the reference core's fixture (schematics), the divider block bench, and the macro benches for regulation, loop, psrr, bias loop and the 10 us start-up at no load, with the drawn core and amplifier taken from the last whole `make signoff` (extracted, capacitance only). The table below is from one run on the fourth cut (70 runs in 578 s on 4 cores). The start-up bench ramps to 3.3 V in every case.
 
 | Case | vcore (V) | vcore from 27 C | Left branch (nA) | vin - vbody (V) | Divider bench | Regulation, 0 mA | Regulation, 10 mA | Phase margin, 10 uA | Phase margin, 10 mA | PSRR, 1 kHz, 10 mA | Bias loop | Start-up settling | Start-up peak |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ss_hot_low (ss, wcs, 85 C, 1.8 V) | 0.4553 | -1.73 % | 8.851 | 0.4178 | PASS, -0.00030 step, open code 16 | 0.25 % (met) | 0.24 % (met) | 67.9 deg (met) | 91.2 deg (met) | 48.6 dB (met) | 71.7 deg (met) | 0.014 % (met) | 1.213 V (met) |
-| ff_cold_high (ff, bcs, -20 C, 3.3 V) | 0.4378 | -2.68 % | 0.04822 | 0.5130 | PASS, -0.00030 step, open code 16 | 3.70 % (met) | 3.70 % (met) | 64.7 deg (met) | 91.0 deg (met) | 53.7 dB (met) | 67.0 deg (met) | 0.067 % (met) | 1.179 V (met) |
-| ff_hot_low (ff, bcs, 85 C, 1.8 V) | 0.4528 | +0.72 % | 22.16 | 0.4459 | PASS, -0.00030 step, open code 16 | 0.25 % (met) | 0.27 % (met) | 58.7 deg (met) | 88.2 deg (met) | 53.0 dB (met) | 70.9 deg (met) | 0.049 % (met) | 1.212 V (met) |
-| ss_bcs (ss, bcs, -20 C, 1.8 V) | 0.4871 | -0.74 % | 0.05416 | 0.5357 | PASS, -0.00030 step, open code 16 | 7.14 % (missed) | 7.14 % (missed) | 64.1 deg (met) | 89.4 deg (met) | 49.8 dB (met) | 68.2 deg (met) | no figure (final value 1.2863 V is off regulation, start-up not judged) | no figure (final value 1.2863 V is off regulation, start-up not judged) |
-| ff_wcs (ff, wcs, 85 C, 3.3 V) | 0.4226 | -0.69 % | 6.916 | 0.4094 | PASS, -0.00030 step, open code 16 | 6.96 % (missed) | 6.96 % (missed) | 68.0 deg (met) | 92.3 deg (met) | 49.2 dB (met) | 70.1 deg (met) | no figure (final value 1.1165 V is off regulation, start-up not judged) | no figure (final value 1.1165 V is off regulation, start-up not judged) |
+| ss_hot_low (ss, wcs, 85 C, 1.8 V) | 0.4907 | -1.01 % | 10.84 | 0.4242 | PASS, -0.00029 step, open code 16 | 1.55 % (met) | 1.55 % (met) | 65.9 deg (met) | 91.2 deg (met) | 49.6 dB (met) | 72.0 deg (met) | 0.003 % (met) | 1.235 V (met) |
+| ff_cold_high (ff, bcs, -20 C, 3.3 V) | 0.4656 | -1.32 % | 0.0355 | 0.5237 | PASS, -0.00028 step, open code 16 | 3.75 % (met) | 3.75 % (met) | 62.4 deg (met) | 91.1 deg (met) | 50.7 dB (met) | 66.9 deg (met) | 0.077 % (met) | 1.155 V (met) |
+| ff_hot_low (ff, bcs, 85 C, 1.8 V) | 0.4765 | +1.07 % | 15.74 | 0.4356 | PASS, -0.00029 step, open code 16 | 1.33 % (met) | 1.34 % (met) | 56.1 deg (met) | 88.0 deg (met) | 53.6 dB (met) | 70.9 deg (met) | 0.067 % (met) | 1.202 V (met) |
+| ss_bcs (ss, bcs, -20 C, 1.8 V) | 0.5052 | -0.63 % | 0.04716 | 0.5338 | PASS, -0.00028 step, open code 16 | 4.46 % (met) | 4.46 % (met) | 61.5 deg (met) | 89.2 deg (met) | 50.3 dB (met) | 68.2 deg (met) | 0.077 % (met) | 1.392 V (missed) |
+| ff_wcs (ff, wcs, 85 C, 3.3 V) | 0.4615 | +0.22 % | 9.02 | 0.4183 | PASS, -0.00029 step, open code 16 | 4.52 % (met) | 4.53 % (met) | 66.3 deg (met) | 92.8 deg (met) | 50.4 dB (met) | 70.2 deg (met) | 0.003 % (met) | 1.157 V (met) |
+| ss_bcs_high (ss, bcs, -20 C, 3.3 V) | 0.5055 | -0.63 % | 0.04791 | 0.5342 | PASS, -0.00028 step, open code 16 | 4.52 % (met) | 4.52 % (met) | 63.6 deg (met) | 91.7 deg (met) | 51.9 dB (met) | 67.3 deg (met) | 0.077 % (met) | 1.392 V (missed) |
+| ff_wcs_low (ff, wcs, 85 C, 1.8 V) | 0.4611 | +0.20 % | 8.894 | 0.4179 | PASS, -0.00029 step, open code 16 | 4.60 % (met) | 4.61 % (met) | 65.4 deg (met) | 91.5 deg (met) | 49.8 dB (met) | 71.7 deg (met) | 0.003 % (met) | 1.157 V (met) |
 
-The macro misses the regulation window where the passives sit at the opposite corner to the transistors: 7.14 % high at ss with bcs resistors and 6.96 % low at ff with wcs. The core's sinks carry I_B = vbuf/R_B, so the rhigh corner moves M4's drive, and vcore moves by +5.0 % (ss, 0.4871 V against 0.4639 V with wcs) and -6.8 % (ff, 0.4226 V against 0.4532 V with bcs) when the resistors swap corners. The start-up figures there are not judged, because the final value is off regulation. Both cases are listed in `signoff/pending` (crossing_passives).
+Every figure is met except the start-up peak at ss with bcs passives and -20 C: 1.392 V against the 1.32 V of the project's startup_overshoot row, with no load and a 10 us ramp to 3.3 V (the 1.8 V and 3.3 V cases run the same start-up). It is listed in `signoff/pending` (crossing_passives). The third cut missed the regulation window in the two passive crossings (7.14 % and 6.96 %); the fourth cut gives 4.46 % and 4.53 %.
 
 ## Pins
 
@@ -152,16 +154,16 @@ The model solves:
 | Step | Equation |
 |---|---|
 | Bias chain | I_B = g_B (vcore + V_buf), I_MB1 = (k_1 + k_2) I_B, I_MB2 = k_2 I_B |
-| Gates | vg = vin - V_SG,MB1(I_MB1), vgc = vg - V_SG,MB2(I_MB2) |
+| Gates | vg = vin - V_SG,MB1(I_MB1) - I_MB1 R_2, with I_MB1 R_2 = (k_1 + k_2)(vcore + V_buf) R_2/R_B from the drawn lengths; vgc = vg - V_SG,MB2(I_MB2) |
 | Left branch | I_M3(vin - vbody) + I_j,M1(vin - vbody) = I_M4(vbody - vg), solved for vbody by Newton-Raphson, with nd4 where I_M4 = I_M4C |
-| Right branch | I_M1(V_SG = 0, vin - vbody) = I_MC1, solved for n1 |
-| Core and output | vcore = V_SG,D1(I_M1), vref = vcore + V_buf, vout = (vref + V_os) G_16 |
+| Right branch | I_M1(V_SG = 0, vin - vbody) = I_MC1 with MC1's drain on vtop, solved for n1 |
+| Core and output | vcore = V_SG,D1(I_M1), vtop = vcore + V_SG,D2(I_M1), vref = vcore + V_buf, vout = (vref + V_os) G_16 |
 
 The bias chain closes through vcore, so the set is iterated until vcore moves by less than 0.1 nV. The model keeps its own table of the core's designed sizes (`DESIGN`), M1's junction included, so a slip in the drawn core moves the transistors and leaves the model where it is. The output stack is a list of diode-connected PMOS from vss up (`OUTPUT_STACK`), each with its bulk on its source and carrying the right branch, with vcore taken at the tap `VCORE_TAP`, and the bias chain is the one function `bias_chain`.
 
 The model bench (`benches/model.py`) fits each PMOS law from DC sweeps of single kit devices at four sizes: the designed one, half and twice its length, and half its width. Where half the length would fall under 0.5 um (MB2, M4C and MC1), 1.5 times the length is swept instead, and where half the width would leave a finger under 0.3 um (M3), twice the width is swept. A first fit over the whole sweeps gives every term. Each law is then fitted again within half a decade of its operating current, with V_T0,0, ΔL and ΔW held, because a short stretch of weak inversion cannot tell them from I_spec and the threshold's geometry terms. The junction comes from M1's bulk current at its drawn junction and at twice its source area, and g_B, k_1, k_2, V_buf and V_os from one deck of the bias generator, the filter, the amplifier, the pass device and the divider on an ideal vcore. G_16 comes from the divider model. The bench then simulates the whole macro at code 16, the corner's supply and 5 mA, and prints model_agreement (table above). Where the output lies outside the 6 % regulation window, it prints no figure and fails, and gives the model's output beside the transistors' only as a comment. Each run takes 42 s to 57 s, of which the 33 device sweeps take about 12 s.
 
-At core sizings that it was not fitted on (`make model-heldout`, the core with the bias generator on vcore, 27 C, 3.3 V; the resized cores are schematic netlists), the model follows the transistors within 0.09 % at tt, ss (wcs passives) and ff (bcs passives). The errors of vcore, in %, with the law in W and L and, for comparison, with each law fitted at its designed size alone and scaled by W/L (`--single-size`, tt):
+At core sizings that it was not fitted on (`make model-heldout`, the core with the bias generator on vcore, 27 C, 3.3 V; the resized cores are schematic netlists of the third cut's core, before its drive and stack changed; not rerun on the fourth cut), the model follows the transistors within 0.09 % at tt, ss (wcs passives) and ff (bcs passives). The errors of vcore, in %, with the law in W and L and, for comparison, with each law fitted at its designed size alone and scaled by W/L (`--single-size`, tt):
 
 | Sizing | tt | ss | ff | tt, W/L scaling |
 |---|---|---|---|---|

@@ -91,7 +91,7 @@ The model's terms leave out the mismatch of the buffer between vcore and vbuf, w
 
 All curves come from the same whole run, except the output against temperature, which comes from `make datasheet-temps` (the regulation bench at 2.5 V and 5 mA, at -20 C, 0 C, 27 C, 55 C and 85 C on each corner's process and passives, extracted core). `make plots` draws them with `doc/plots.py`.
 
-The untrimmed output at code 16 against temperature. The trim at 27 C removes each part's offset, so the curve's shape is what the trimmed part keeps. The fast corner falls by 2.7 % from 27 C to -20 C.
+The untrimmed output at code 16 against temperature. The trim at 27 C removes each part's offset, so the curve's shape is what the trimmed part keeps. From 27 C the fast part with bcs passives falls by 1.38 % at -20 C and rises by 1.17 % at 85 C, and the slow part with wcs passives falls by 0.90 % at 85 C.
 
 ![Output against temperature](output_temperature.png)
 
