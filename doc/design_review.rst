@@ -235,7 +235,7 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R50
      - Two wide diodes of 0.25 V each are too slow at ss and -20 C whatever their current, because a diode's own C/g depends only on its V_SG.
      - major
-     - Mended. vcore is a tap of a stack run at D1's density, so each diode keeps D1's V_SG; vcore's time constant at ss and -20 C is 0.23 ms and vtop's 0.15 ms.
+     - Mended. vcore is a tap of a stack run at D1's density, so each diode keeps D1's V_SG; vcore's time constant at ss and -20 C is 0.258 ms and vtop's 0.071 ms with the drawn wells.
      - Time-constant columns of ``make refcore-sweep``.
    * - R51
      - A drive made wholly as a ratio of rhigh resistors is proportional to vcore and closes a positive loop through vbuf of gain 0.14 to 0.63.
@@ -245,5 +245,5 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R53
      - Five corners would raise the whole run from about 145 to about 240 CPU minutes, past CI's 120 minutes on two cores.
      - major
-     - Mended. The power-ups write their ramp point by point and step coarsely after it, a still moving output is given a longer settling time with the same ramp, and the start-up and load-step benches hold short steps only where the output moves. No row lost samples or corners. ``.ci/run`` prints the CPU time of ``make check``.
+     - Mended. The power-ups write their ramp point by point and step coarsely after it, a still moving output is given a longer settling time with the same ramp, and the start-up and load-step benches hold short steps only where the output moves. No row lost samples or corners. The whole ``make signoff`` at five corners took 145 CPU minutes (1152 s on 8 cores), and ``.ci/run`` prints the CPU time of ``make check``.
      - Every CI run.
