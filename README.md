@@ -183,16 +183,16 @@ At core sizings that it was not fitted on (`make model-heldout`, the core with t
 | D1 2 um wide | 0.024 | 0.020 | 0.032 | 0.245 |
 | D1 4 um wide | 0.084 | 0.077 | 0.089 | 0.147 |
 
-`make model-spread` (outside CI, about 13 minutes on 2 cores) runs the model bench at tt, ss with wcs passives and ff with bcs passives, each at -20 C, 27 C and 85 C and at 1.8 V, 2.5 V and 3.3 V. On the extracted core the model lies within 0.028 % of the transistors at all 27 points. It then takes the mismatch spreads from 30 samples at tt, 27 C, 2.5 V (the core's vcore 0.391 %, the amplifier's offset 0.734 mV, the divider's gain 0.041 %; schematic netlists, because the mismatch deck includes the leaves directly) and the reading noise from the noise bench (95.1 uVrms), and trims 2000 seeded parts with `yarlo.trim` at the tester point. It treats the ss and ff corners as three sigma of process spread, which is an assumption of the model, not a figure of the kit. The predicted worst error of each part, in %:
+`make model-spread` (outside CI, about 15 minutes on 2 cores) runs the model bench at tt, ss with wcs passives and ff with bcs passives, each at -20 C, 27 C and 85 C and at 1.8 V, 2.5 V and 3.3 V. On the fourth cut's extracted core the model lies within 0.049 % of the transistors at all 27 points. It then takes the mismatch spreads from 30 samples at tt, 27 C, 2.5 V (the core's vcore 0.304 %, the amplifier's offset 0.819 mV, the divider's gain 0.041 %; schematic netlists, because the mismatch deck includes the leaves directly) and the reading noise from the noise bench (84.5 uVrms), and trims 2000 seeded parts with `yarlo.trim` at the tester point. It treats the ss and ff corners as three sigma of process spread, which is an assumption of the model, not a figure of the kit, and it leaves out the passives on the other side of the transistors. The predicted worst error of each part, in %:
 
 | Conditions | Mean | Sigma | 99th percentile | Worst | Parts beyond 2.5 % |
 |---|---|---|---|---|---|
-| -20 C | 0.976 | 0.474 | 2.340 | 2.825 | 6 |
-| 27 C | 0.123 | 0.056 | 0.224 | 0.239 | 0 |
-| 85 C | 0.770 | 0.359 | 1.514 | 1.840 | 0 |
-| -20 C to 85 C, 1.8 V to 3.3 V | 1.194 | 0.340 | 2.340 | 2.825 | 6 |
+| -20 C | 0.737 | 0.210 | 1.302 | 1.530 | 0 |
+| 27 C | 0.127 | 0.058 | 0.228 | 0.238 | 0 |
+| 85 C | 0.349 | 0.217 | 0.960 | 1.183 | 0 |
+| -20 C to 85 C, 1.8 V to 3.3 V | 0.754 | 0.198 | 1.302 | 1.530 | 0 |
 
-The six parts beyond 2.5 % are fast parts at -20 C, where the output falls 2.7 % from its 27 C value. The locked corners judge ff only at 85 C, so no row catches it, and it is listed as trim_ff_cold.
+No part is refused by the trim window in that run, because its process spread leaves out the crossed passives. On the transistors the crossed corners refuse 4 of 60 samples (Results). The third cut's fast parts at -20 C, which the model had put beyond 2.5 %, now fall by 1.38 % from 27 C, and the fast_cold corner judges them: its read samples stay within 1.25 %.
 
 ## How the benches reach an operating point
 

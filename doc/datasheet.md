@@ -69,23 +69,23 @@ A reading that is missing, not a plain number in volts, or outside 1.130 V to 1.
 
 ## Error budget
 
-The error model (`yarlo/model.py`) solves the reference core from device laws fitted in ngspice at each corner and agrees with the transistors to within 0.028 % over tt, ss and ff, -20 C to 85 C and 1.8 V to 3.3 V (`make model-spread`, extracted core). It adds the mismatch spreads, measured over 30 samples at tt, 27 C and 2.5 V, and the reading noise, and trims 2000 seeded parts with the procedure above. The ss and ff corners count as three sigma of process spread in that run, which is the model's assumption.
+The error model (`yarlo/model.py`) solves the reference core from device laws fitted in ngspice at each corner and agrees with the transistors to within 0.049 % over tt, ss and ff, -20 C to 85 C and 1.8 V to 3.3 V (`make model-spread`, extracted core). It adds the mismatch spreads, measured over 30 samples at tt, 27 C and 2.5 V, and the reading noise, and trims 2000 seeded parts with the procedure above. The ss and ff corners count as three sigma of process spread in that run, which is the model's assumption, and the passives follow the transistors' side.
 
 | Term | One sigma | Source |
 |---|---|---|
-| Reference (vcore) | 0.391 % | 30 mismatch samples, schematic netlists |
-| Amplifier offset | 0.734 mV at the feedback input | same samples |
+| Reference (vcore) | 0.304 % | 30 mismatch samples, schematic netlists |
+| Amplifier offset | 0.819 mV at the feedback input | same samples |
 | Divider gain | 0.041 % | same samples |
-| Reading noise | 95.1 uVrms | noise bench at tt, 2.5 V, extracted core |
+| Reading noise | 84.5 uVrms | noise bench at tt, 2.5 V, extracted core |
 
 | | Predicted by the model | Measured on transistors |
 |---|---|---|
-| Untrimmed spread, sigma/mean at tt | about 0.42 % from these terms | 0.589 % over 30 samples (extracted core) |
-| Error after trim at 27 C, worst | 0.239 % | 0.22 % at tt (30 samples, whole run) |
-| Error after trim at 85 C, worst | 1.840 % | 1.08 % at fast_hot (30 samples) |
-| Error after trim at -20 C, worst | 2.825 %, 6 of 2000 parts beyond 2.5 %, all fast | 0.27 % at slow_cold; ff at -20 C is not a sign-off corner |
+| Untrimmed spread, sigma/mean at tt | about 0.4 % from these terms | 0.735 % over 30 samples (extracted core) |
+| Error after trim at 27 C, worst | 0.238 % | 0.22 % at tt (30 samples, whole run) |
+| Error after trim at 85 C, worst | 1.183 % | 1.42 % at fast_hot (30 samples) |
+| Error after trim at -20 C, worst | 1.530 %, no part beyond 2.5 % | 1.25 % at fast_cold (29 read samples), 0.50 % at slow_cold |
 
-The model's terms leave out the mismatch of the buffer between vcore and vbuf, whose systematic part the model bench does fit, and its mismatch run draws other samples than the whole run. Either may explain why it predicts less untrimmed spread than the transistors show; neither has been checked. After trim each part's own offset is removed at 27 C, so this matters less for the trimmed error. A fast part trimmed at 27 C loses about 2.7 % when cooled to -20 C and 1.1 % at 0 C (`make datasheet-temps`, extracted core), so it can miss 2.5 % well below 0 C until this is mended.
+The model's terms leave out the mismatch of the buffer between vcore and vbuf, and its mismatch run draws other samples than the whole run. Either may explain why it predicts less untrimmed spread than the transistors show; neither has been checked. It also leaves out the passives on the other side of the transistors, where the whole run refuses 1 of 30 samples at fast_cold and 3 of 30 at slow_hot at the trim window.
 
 ## Curves
 
