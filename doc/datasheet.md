@@ -80,7 +80,7 @@ The error model (`yarlo/model.py`) solves the reference core from device laws fi
 
 | | Predicted by the model | Measured on transistors |
 |---|---|---|
-| Untrimmed spread, sigma/mean at tt | about 0.4 % from these terms | 0.735 % over 30 samples (extracted core) |
+| Untrimmed spread, sigma/mean at tt | about 0.35 % from these terms | 0.735 % over 30 samples (extracted core) |
 | Error after trim at 27 C, worst | 0.238 % | 0.22 % at tt (30 samples, whole run) |
 | Error after trim at 85 C, worst | 1.183 % | 1.42 % at fast_hot (30 samples) |
 | Error after trim at -20 C, worst | 1.530 %, no part beyond 2.5 % | 1.25 % at fast_cold (29 read samples), 0.50 % at slow_cold |
