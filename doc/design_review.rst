@@ -210,7 +210,7 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R39
      - The error model predicts that fast parts miss 2.5 % after trim at -20 C: the model drifts -2.7 % there from 27 C, and the locked corners judge ff only at 85 C.
      - major
-     - Not mended. The block bench gives the same drift (vcore -2.68 % at ff, -20 C). Listed as trim_ff_cold with the model's figure.
+     - Mended on the fourth cut. fast_cold (ff, -20 C) is now a locked corner, the fast part falls by 1.38 % from 27 C to -20 C (``make datasheet-temps``, extracted core), and its read samples stay within 1.25 % after trim; ``make model-spread`` puts no part beyond 2.5 %.
      - ``make model-spread`` outside CI; ``make crossings`` (ff_cold_high).
    * - R40
      - The reference followed rhigh. MB1 ran near strong inversion on I_B = vbuf/R_B, so vcore moved about 10 % per e-fold of I_B, and the untrimmed output was 8.71 % low at fast_cold (ff, wcs, -20 C) and 7.73 % high at slow_hot (ss, bcs, 85 C), outside the trim window.

@@ -129,7 +129,7 @@ A whole `make signoff` at the five corners took about 19 minutes and 145 CPU min
 | `make startup-cold` | `signoff/yarlo.toml` | the 10 us start-up at tt and -20 C |
 | `make model-spread` | `benches/model_spread.py` | the error model against the transistors at 27 points, and its error after trim |
 | `make model-heldout` | `benches/model_heldout.py` | the error model against the core at sizings it was not fitted on |
-| `make datasheet-temps` | `signoff/yarlo.toml` | the untrimmed output from -20 C to 85 C at the three corners, for the datasheet |
+| `make datasheet-temps` | `signoff/yarlo.toml` | the untrimmed output from -20 C to 85 C at the five corners, for the datasheet |
 | `make plots` | `doc/plots.py` | the datasheet's plots from the last whole run and the temperature sweep |
 
 ## Trim
@@ -198,7 +198,7 @@ No part is refused by the trim window in that run, because its process spread le
 
 Every macro bench is a command bench in `benches/macro.py` (the trim bench in `benches/trim.py`) that drives one ngspice session through `benches/bench.py`. It ramps the supply, lets the macro settle, keeps every node voltage as a nodeset, and runs its operating point from there. The first attempt writes a 100 us ramp point by point, which holds the step at 0.5 us through the ramp and for 300 us after it, then lets the step grow to 10 us and settles for 4 ms. When ngspice stops on a too small timestep, later attempts change the integration method, the ramp (10 us, 100 us or 1 ms) or hold the short step throughout, and when the output still moves at the end, the same ramp settles for 12 ms and then 25 ms. When the operating point fails from a settled state, the bench powers up again from the next attempt. The start-up benches hold the short step through their first 0.5 ms (10 us ramp) or 1.5 ms (1 ms ramp) and likewise retry with the other method and a shorter step throughout. A power-up whose output still moves after the longest attempt is a failure, and the bench gives no figure. A result whose operating point falls back to a transient one is refused.
 
-Plain ngspice decks were tried twice and are not built. The second attempt (second cut, three corners) found the regulation and psrr operating points at all three corners, but only with nodesets on 48 nodes, and at slow_cold only through dynamic gmin stepping (`doc/failures.md`).
+Plain ngspice decks were tried twice and are not built. The second attempt (second cut) found the regulation and psrr operating points at the three corners then locked, but only with nodesets on 48 nodes, and at slow_cold only through dynamic gmin stepping (`doc/failures.md`).
 
 Every macro bench prints its figures only when its operating point lies within 6 % of 1.20 V. The start-up benches compare the output 2 ms (or 20 ms) after a ramp from zero with the regulated operating point, and also print the peak output. DC loads are resistors of 1.2 V divided by the load current, because an ideal current sink drives vout negative while the loop is not regulating. The configuration sets gmin to 1e-15 S, under the filter's conductance of about 1e-10 S.
 

@@ -158,7 +158,7 @@ The third cut's sinks carried I_B = vbuf/R_B, and MB1 ran near strong inversion,
 
 ## Benches
 
-**The loop benches had the current-injection ratio's sign reversed.** The voltage and current injections are combined as T = (Tv·Ti - 1)/(Tv + Ti + 2), which needs Ti as the current into the return side over the current into the forward side. The bench took its negative. At the amplifier input, whose forward side draws almost no current, Ti is so large that its sign hardly matters, but at the bias loop's break, where the follower's gate is about four times the capacitance of the OTA output, the wrong sign made the loop gain lead and gave -126 degrees. A one-pole test circuit with a known loop gain showed the error, and with the sign mended the bias loop's margin is 68 to 70 degrees at the three corners (helper's scratch copy of the bench, same operating points). Holding the OTA's input or its tail on an ideal source had not changed the figure, and no circuit was changed for it.
+**The loop benches had the current-injection ratio's sign reversed.** The voltage and current injections are combined as T = (Tv·Ti - 1)/(Tv + Ti + 2), which needs Ti as the current into the return side over the current into the forward side. The bench took its negative. At the amplifier input, whose forward side draws almost no current, Ti is so large that its sign hardly matters, but at the bias loop's break, where the follower's gate is about four times the capacitance of the OTA output, the wrong sign made the loop gain lead and gave -126 degrees. A one-pole test circuit with a known loop gain showed the error, and with the sign mended the bias loop's margin is 68 to 70 degrees at the three corners then locked (a scratch copy of the bench, same operating points). Holding the OTA's input or its tail on an ideal source had not changed the figure, and no circuit was changed for it.
 
 **The loop bench read a healthy loop's DC sign as negative.** It took the sign from the real part of the loop gain at 1 Hz. At slow_cold and 10 uA the DC loop gain is 143 dB with its dominant pole near 0.01 Hz, so at 1 Hz the phase is already -90.3 degrees and the real part is slightly negative. The sign is now taken from a single point at 1 uHz, where the phase is -0.002 degrees, and the bench gives no sign and no margin when the phase there is more than 10 degrees from 0 or 180. At slow_cold, 10 uA and 1.8 V the margin is now 76.7 degrees.
 
