@@ -162,7 +162,7 @@ The third cut's sinks carried I_B = vbuf/R_B, and MB1 ran near strong inversion,
 
 **The loop bench read a healthy loop's DC sign as negative.** It took the sign from the real part of the loop gain at 1 Hz. At slow_cold and 10 uA the DC loop gain is 143 dB with its dominant pole near 0.01 Hz, so at 1 Hz the phase is already -90.3 degrees and the real part is slightly negative. The sign is now taken from a single point at 1 uHz, where the phase is -0.002 degrees, and the bench gives no sign and no margin when the phase there is more than 10 degrees from 0 or 180. At slow_cold, 10 uA and 1.8 V the margin is now 76.7 degrees.
 
-**Plain decks needed a nodeset on nearly every node (second attempt).** A deck for the regulation row and one for psrr (helper's scratch configuration, schematics of the second cut) found the operating point at all 12 regulation points and all 6 psrr points with no transient operating point, within 0.012 percentage points of the command bench. They needed nodesets on 48 nodes outside the divider, as functions of the supply and the load. With nodesets on vcore, vref, vbuf, vbp, gate and vout only, Newton, gmin and source stepping failed at tt and 1.8 V. At tt and fast_hot Newton converged directly, and at slow_cold only dynamic gmin stepping found the state, which starts every node from zero. Options (gminsteps, noopiter, itl1 up to 10000, gminfactor, pivrel, pivtol) did not help with few nodesets, and about 1,430 of the 1,741 unknowns are internal nodes of the MOS models, which take no nodeset. The decks were not adopted, because the core and the filter changed after they were made, and 48 typed nodesets is not a few.
+**Plain decks needed a nodeset on nearly every node (second attempt).** A deck for the regulation row and one for psrr (a scratch configuration, schematics of the second cut) found the operating point at all 12 regulation points and all 6 psrr points with no transient operating point, within 0.012 percentage points of the command bench. They needed nodesets on 48 nodes outside the divider, as functions of the supply and the load. With nodesets on vcore, vref, vbuf, vbp, gate and vout only, Newton, gmin and source stepping failed at tt and 1.8 V. At tt and fast_hot Newton converged directly, and at slow_cold only dynamic gmin stepping found the state, which starts every node from zero. Options (gminsteps, noopiter, itl1 up to 10000, gminfactor, pivrel, pivtol) did not help with few nodesets, and about 1,430 of the 1,741 unknowns are internal nodes of the MOS models, which take no nodeset. The decks were not adopted, because the core and the filter changed after they were made, and 48 typed nodesets is not a few.
 
 **Plain decks could not find the macro's operating point at every corner (first attempt).** A deck with nodesets on vcore, vref, vbp, gate and vout converged at tt and fast_hot, but at slow_cold the amplifier and pass device alone, with an ideal reference and an ideal divider, failed in Newton, gmin and source stepping from exact nodesets, and fell back to a transient operating point. Options (gmin, gminfactor, reltol, abstol, itl1, KLU, rshunt) did not change it. The macro benches stay command benches that power the macro up, and the plain decks are not built.
 
