@@ -27,7 +27,7 @@ The macro has no enable pin and no current limit. Do not drive vout from outside
 
 ## Electrical characteristics
 
-Every figure below comes from one whole `make signoff` run on the circuits of commit 457878e, unless its source says otherwise. In that run the reference core and the error amplifier are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads (source "extracted core"). "Model" marks a figure of the error model. The typical column is tt, 27 C, and the worst column is the worst over the five sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 1.8 V, -20 C, resistors and capacitors at their high corner), fast_hot (ff, 3.3 V, 85 C, resistors and capacitors at their low corner), fast_cold (ff, 3.3 V, -20 C, high corner) and slow_hot (ss, 1.8 V, 85 C, low corner). Rows marked stretch are estimates that gate nothing.
+Every figure below comes from one whole `make check` run (a fresh clone of commit 844397e) on the circuits of the fourth cut, unless its source says otherwise. In that run the reference core and the error amplifier are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads (source "extracted core"). "Model" marks a figure of the error model. The typical column is tt, 27 C, and the worst column is the worst over the five sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 1.8 V, -20 C, resistors and capacitors at their high corner), fast_hot (ff, 3.3 V, 85 C, resistors and capacitors at their low corner), fast_cold (ff, 3.3 V, -20 C, high corner) and slow_hot (ss, 1.8 V, 85 C, low corner). Rows marked stretch are estimates that gate nothing.
 
 | Parameter | Conditions | Limit | Typical | Worst (corner) | Source |
 |---|---|---|---|---|---|
