@@ -225,7 +225,7 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R47
      - The error model scaled each PMOS law by W/L from its designed size, and missed by 0.6 % a core with M4 twice as long.
      - major
-     - Mended. Each law has length and width terms (squares from W - dW and L - dL, threshold and slope factor in 1/L and 1/L², threshold in 1/W, barrier lowering in 1/L²), fitted at four sizes of each device. At 15 resized cores the model follows the transistors within 0.089 % at tt, ss and ff.
+     - Mended. Each law has length and width terms (squares from W - dW and L - dL, threshold and slope factor in 1/L and 1/L², threshold in 1/W, barrier lowering in 1/L²), fitted at four sizes of each device. At 15 resized cores of the fourth cut the model follows the transistors within 0.184 % at tt, ss and ff (0.089 % on the third cut).
      - ``make model-heldout``; model bench at five corners.
    * - R49
      - M1's forward-biased source is the emitter of a vertical PNP, and the MOS model's junction current goes wholly into vbody.

@@ -163,25 +163,27 @@ The bias chain closes through vcore, so the set is iterated until vcore moves by
 
 The model bench (`benches/model.py`) fits each PMOS law from DC sweeps of single kit devices at four sizes: the designed one, half and twice its length, and half its width. Where half the length would fall under 0.5 um (MB2, M4C and MC1), 1.5 times the length is swept instead, and where half the width would leave a finger under 0.3 um (M3), twice the width is swept. A first fit over the whole sweeps gives every term. Each law is then fitted again within half a decade of its operating current, with V_T0,0, ΔL and ΔW held, because a short stretch of weak inversion cannot tell them from I_spec and the threshold's geometry terms. The junction comes from M1's bulk current at its drawn junction and at twice its source area, and g_B, k_1, k_2, V_buf and V_os from one deck of the bias generator, the filter, the amplifier, the pass device and the divider on an ideal vcore. G_16 comes from the divider model. The bench then simulates the whole macro at code 16, the corner's supply and 5 mA, and prints model_agreement (table above). Where the output lies outside the 6 % regulation window, it prints no figure and fails, and gives the model's output beside the transistors' only as a comment. Each run takes 42 s to 57 s, of which the 33 device sweeps take about 12 s.
 
-At core sizings that it was not fitted on (`make model-heldout`, the core with the bias generator on vcore, 27 C, 3.3 V; the resized cores are schematic netlists of the third cut's core, before its drive and stack changed; not rerun on the fourth cut), the model follows the transistors within 0.09 % at tt, ss (wcs passives) and ff (bcs passives). The errors of vcore, in %, with the law in W and L and, for comparison, with each law fitted at its designed size alone and scaled by W/L (`--single-size`, tt):
+At core sizings that it was not fitted on (`make model-heldout`, the fourth cut's core with the bias generator on vcore, 27 C, 3.3 V; the resized cores are schematic netlists), the model follows the transistors within 0.184 % at tt, ss (wcs passives) and ff (bcs passives). The errors of vcore, in %:
 
-| Sizing | tt | ss | ff | tt, W/L scaling |
-|---|---|---|---|---|
-| as drawn | 0.006 | 0.008 | 0.001 | 0.001 |
-| M4 0.75 um long | 0.002 | 0.006 | 0.004 | 1.277 |
-| M4 3 um long | 0.007 | 0.008 | 0.001 | 0.604 |
-| M3 12 um long | 0.006 | 0.008 | 0.001 | 0.005 |
-| M3 32 um long | 0.007 | 0.008 | 0.002 | 0.000 |
-| M1 0.8 um long | 0.015 | 0.006 | 0.019 | 0.467 |
-| M1 1.6 um long | 0.016 | 0.022 | 0.006 | 0.838 |
-| MB1 20 um long | 0.030 | 0.015 | 0.040 | 0.052 |
-| MB1 48 um long | 0.013 | 0.003 | 0.025 | 0.026 |
-| D1 2.2 um long | 0.009 | 0.012 | 0.002 | 0.891 |
-| D1 5 um long | 0.005 | 0.007 | 0.000 | 0.487 |
-| M1 8 um wide | 0.034 | 0.035 | 0.028 | 0.104 |
-| M1 13 um wide | 0.032 | 0.028 | 0.037 | 0.045 |
-| D1 2 um wide | 0.024 | 0.020 | 0.032 | 0.245 |
-| D1 4 um wide | 0.084 | 0.077 | 0.089 | 0.147 |
+| Sizing | tt | ss | ff |
+|---|---|---|---|
+| as drawn | 0.058 | 0.059 | 0.050 |
+| M4 0.75 um long | 0.047 | 0.055 | 0.045 |
+| M4 3 um long | 0.058 | 0.059 | 0.050 |
+| M3 90 um long | 0.058 | 0.059 | 0.050 |
+| M3 180 um long | 0.058 | 0.059 | 0.050 |
+| M1 0.8 um long | 0.061 | 0.060 | 0.067 |
+| M1 1.6 um long | 0.066 | 0.071 | 0.056 |
+| MB1 4 um long | 0.055 | 0.056 | 0.049 |
+| MB1 16 um long | 0.060 | 0.069 | 0.054 |
+| D1 4 um long | 0.053 | 0.055 | 0.047 |
+| D1 9 um long | 0.053 | 0.061 | 0.052 |
+| M1 8 um wide | 0.084 | 0.084 | 0.077 |
+| M1 13 um wide | 0.016 | 0.025 | 0.013 |
+| D1 2.4 um wide | 0.016 | 0.023 | 0.013 |
+| D1 4 um wide | 0.184 | 0.182 | 0.183 |
+
+On the third cut, the same bench with each law fitted at its designed size alone and scaled by W/L (`--single-size`) missed by 1.277 % with M4 0.75 um long and 0.604 % with M4 3 um long.
 
 `make model-spread` (outside CI, about 15 minutes on 2 cores) runs the model bench at tt, ss with wcs passives and ff with bcs passives, each at -20 C, 27 C and 85 C and at 1.8 V, 2.5 V and 3.3 V. On the fourth cut's extracted core the model lies within 0.049 % of the transistors at all 27 points. It then takes the mismatch spreads from 30 samples at tt, 27 C, 2.5 V (the core's vcore 0.304 %, the amplifier's offset 0.819 mV, the divider's gain 0.041 %; schematic netlists, because the mismatch deck includes the leaves directly) and the reading noise from the noise bench (84.5 uVrms), and trims 2000 seeded parts with `yarlo.trim` at the tester point. It treats the ss and ff corners as three sigma of process spread, which is an assumption of the model, not a figure of the kit, and it leaves out the passives on the other side of the transistors. The predicted worst error of each part, in %:
 
