@@ -136,7 +136,7 @@ A whole `make check` at the five corners took about 21 minutes and 155 CPU minut
 
 The production reading is taken at code 16, 27 C, 2.5 V input and 5 mA load. `python3 -m yarlo.trim READING` prints the code whose predicted output lies nearest 1.20 V, from the step table `yarlo/steps.csv`. A missing, garbled or out-of-window reading (outside 1.130 V to 1.274 V, judged to 1 mV) is refused with a non-zero exit and no code. The step table is generated from the error model's divider by `python3 -m yarlo.model --vref 0.4861 --write-steps`. `python3 -m yarlo.divider --vref 0.4861 --write` types out `xschem/yarlo_divider.sch` from the same divider design and then runs that command. The value 0.4861 V lies 0.24 % above vref at tt (0.4850 V, derived from the regulation bench's output at code 16, tt, 2.5 V and 5 mA on the schematics), so the untrimmed output sits 0.22 % below 1.20 V at tt. That centres the 27 C readings of the crossed corners in the trim window: ff with wcs passives reads 4.6 % below tt and ss with bcs passives 5.4 % above it (`make refcore-sweep`).
 
-The tester waits 10 ms after power-up before the reading. In `make trim-wait` (a transient from zero at tt, 2.5 V and 5 mA, schematics) the output is then 0.043 % from its settled value, against the 0.1 % that the trim allows.
+The tester waits 10 ms after power-up before the reading. In `make trim-wait` on the fourth cut (a transient from zero at tt, 2.5 V and 5 mA, schematics) the output is then 0.040 % from its settled value, against the 0.1 % that the trim allows.
 
 ## Error model
 

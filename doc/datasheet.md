@@ -60,7 +60,7 @@ The output follows the input from power-up. While the bias generator starts, a c
 Trim each part once, at the tester point:
 
 1. Tie the trim pins to code 16 (or leave them open), apply 2.5 V to vin at 27 C, and load vout with 5 mA.
-2. Wait 10 ms after power-up. The reference filter settles slowly, and 10 ms leaves the reading within 0.043 % of the settled output at tt (`make trim-wait`, schematics).
+2. Wait 10 ms after power-up. The reference filter settles slowly, and 10 ms leaves the reading within 0.040 % of the settled output at tt (`make trim-wait`, schematics).
 3. Read vout in volts, to 0.1 mV or better.
 4. Run `python3 -m yarlo.trim READING`. It prints the code whose predicted output lies nearest 1.20 V.
 5. Tie the trim pins to that code.
