@@ -220,7 +220,7 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R41
      - The diode stack and the charge-injecting speed-up branch were not built, and vcore was 51 % low 1.5 ms after a 10 us ramp at ss and -20 C on the block bench.
      - major
-     - Mended. D1 is the lower diode of a two-diode stack (D2 over it at D1's density, a quarter of its area), vcore is the tap, and the stack is drawn interdigitated between dummies. CS couples the ramp onto MS2, which injects into the stack's top until MS1, gated by vcore, discharges its gate. Off, the branch passes under 2.4 fA into vtop at every point against 34 fA.
+     - Mended. D1 is the lower diode of a two-diode stack (D2, 1.4 um by 1.65 um, over it), vcore is the tap, and the stack is drawn interdigitated between dummies. CS couples the ramp onto MS2, which injects into the stack's top until MS1, gated by vcore, discharges its gate. Off, the branch passes under 2.4 fA into vtop at every point against 34 fA.
      - Settle columns with and without the branch in ``make refcore-sweep``; startup rows at five corners; ``signoff/yarlo_refcore.toml``.
    * - R47
      - The error model scaled each PMOS law by W/L from its designed size, and missed by 0.6 % a core with M4 twice as long.
@@ -235,7 +235,7 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R50
      - Two wide diodes of 0.25 V each are too slow at ss and -20 C whatever their current, because a diode's own C/g depends only on its V_SG.
      - major
-     - Mended. vcore is a tap of a stack run at D1's density, so each diode keeps D1's V_SG; vcore's time constant at ss and -20 C is 0.258 ms and vtop's 0.071 ms with the drawn wells.
+     - Mended. vcore is the tap of a two-diode stack, with each diode near 0.45 V of V_SG (D2 0.449 V and D1 0.483 V at tt); vcore's time constant at ss and -20 C is 0.258 ms and vtop's 0.071 ms with the drawn wells.
      - Time-constant columns of ``make refcore-sweep``.
    * - R51
      - A drive made wholly as a ratio of rhigh resistors is proportional to vcore and closes a positive loop through vbuf of gain 0.14 to 0.63.

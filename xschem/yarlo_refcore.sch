@@ -77,7 +77,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 380 100 0 0 {name=MSK2 w=0.3u l=80u ng=1 m=1 mode
 C {lab_pin.sym} 360 100 0 0 {name=l2 lab=vbn}
 N 400 100 400 130 {}
 N 400 130 400 240 {}
-T {second sink, about 7 nA} 500 80 0 0 0.2 0.2 {}
+T {second sink, 3 nA to 9 nA} 500 80 0 0 0.2 0.2 {}
 
 N 400 0 740 0 {}
 N 740 0 740 100 {}
@@ -111,7 +111,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 780 100 0 0 {name=M4C w=8u l=0.5u ng=1 m=1 model=
 N 800 70 800 100 {}
 N 800 130 800 240 {}
 T {cascode, wide so that M4 keeps
-0.18 V across it at every corner} 900 80 0 0 0.2 0.2 {}
+0.17 V across it at every corner} 900 80 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1220 -300 0 1 {name=M1 w=10.5u l=1.09u ng=1 m=1 as=60p ad=3.57p ps=32.43u pd=21.68u model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -144,8 +144,9 @@ N 1140 110 1200 110 {}
 N 1200 110 1200 140 {}
 N 1200 110 1460 110 {}
 N 1460 110 1500 110 {}
-T {upper diode at D1's density, a quarter
-of its area to keep vcore and vtop fast} 1290 30 0 0 0.2 0.2 {}
+T {upper diode, small to keep vcore and vtop
+fast; vtop near 0.93 V leaves M1 0.27 V and
+MC1 0.50 V of Vsd at 1.8 V} 1290 30 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1180 170 0 0 {name=D1 w=2.8u l=6u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 1200 140 1200 170 {}

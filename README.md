@@ -229,7 +229,7 @@ The reference core is run with the bias generator that sinks its bias chain (the
 | ff, 85 C, 1.8 V | 0.4765 | 0.9105 | 0.4356 | 15.74 | 10.08 | 15.71 | 0.0412 | 1.447 | 0.261 | -64.5 |
 | ff, 85 C, 3.3 V | 0.4769 | 0.9112 | 0.4361 | 15.96 | 10.15 | 15.93 | 0.04155 | 1.450 | 0.261 | -64.0 |
 
-This is the fourth cut. MB1 (16 um by 8 um) runs near weak inversion, so its Vsg moves about 50 mV per e-fold of I_B instead of about 144 mV, and R2 (rhigh, 0.5 um by 125 um, between MB1 and vg) adds I·R2, about 0.09 V, a ratio of rhigh that no resistor corner moves. M4 is 54 um wide, so the drive it needs is small, M4C is 8 um wide to keep M4 saturated, and M3 is 135 um long, so M1's junction carries the left branch at ff and -20 C. The output diode is a stack: D2 (1.4 um by 1.65 um, at D1's density with a quarter of its area) over D1 (two 1.4 um fingers, 6 um long), each in its own well with its bulk on its source, and vcore is the tap between them. D1's length sets the PTAT share that balances the drift at 85 C against -20 C. The speed-up branch couples the supply ramp through CS (54 fF) onto MS2's gate, so that MS2 charges vtop, and MS1, gated by vcore, discharges that gate once vcore nears its value and then holds it at vss.
+This is the fourth cut. MB1 (16 um by 8 um) runs near weak inversion, so its Vsg moves about 50 mV per e-fold of I_B instead of about 144 mV, and R2 (rhigh, 0.5 um by 125 um, between MB1 and vg) adds I·R2, about 0.09 V, a ratio of rhigh that no resistor corner moves. M4 is 54 um wide, so the drive it needs is small, M4C is 8 um wide to keep M4 saturated, and M3 is 135 um long, so M1's junction carries the left branch at ff and -20 C. The output diode is a stack: D2 (1.4 um by 1.65 um, small so that vtop stays fast) over D1 (two 1.4 um fingers, 6 um long), each in its own well with its bulk on its source, and vcore is the tap between them. D1's length sets the PTAT share that balances the drift at 85 C against -20 C. The speed-up branch couples the supply ramp through CS (54 fF) onto MS2's gate, so that MS2 charges vtop, and MS1, gated by vcore, discharges that gate once vcore nears its value and then holds it at vss.
 
 The bench also scales every rhigh of the core and the bias generator together by 0.75 and 1.25 (the length of each instance, in copies of the netlists), makes R2 1 % longer, and opens the loop through vbuf at the bias generator's reference input, which it drives at vcore's own value and then 2 mV higher:
 

@@ -177,7 +177,7 @@ The third cut's sinks carried I_B = vbuf/R_B, and MB1 ran near strong inversion,
 
 D1 became the lower diode of a two-diode stack, with vcore at the tap and vtop at the top, and a charge-injecting branch (CS, MS2, MS1) was added on vtop. The figures are from `make refcore-sweep` and `signoff sim` on the schematics, with the drawn wells counted.
 
-**An upper diode of D1's size made vcore too slow.** Its gate load put vcore's time constant at ss and -20 C at 0.303 ms. D2 is drawn at D1's density with a quarter of its area (1.4 um by 1.65 um), which gives 0.293 ms.
+**An upper diode of D1's size made vcore too slow.** Its gate load put vcore's time constant at ss and -20 C at 0.303 ms. D2 is drawn at the density that D1 then had (2.8 um by 3.3 um) with a quarter of its area (1.4 um by 1.65 um), which gives 0.293 ms. D1 was later lengthened to 6 um and D2 kept.
 
 **The first cut-off tripped below vtop's final value.** A single NMOS with its gate on vtop tripped at 0.65 V at ss and -20 C, because an hv NMOS already passes 1 nA at 0.53 V of Vgs. vtop stalled there, and vcore was 0.22 V at 1.5 ms. A diode-connected NMOS under it raised the trip, and that pair was then replaced (below).
 
