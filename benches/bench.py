@@ -199,6 +199,11 @@ class Macro:
         self.nodesets = nodesets
         self.session.command(f"option temp={self.temp:g}")
 
+    def drive_supply(self, source):
+        """Load the macro in its powered-up state with another supply source through the source resistance."""
+        self.session.load(self.deck(f"vsupply supply 0 dc {{supply_v}} {source}\nrsupply supply vin 1"))
+        self.session.command(f"option temp={self.temp:g}")
+
     def change(self, temp=None, **parameters):
         """Set parameters (and the temperature) for the next analysis."""
         for name, value in parameters.items():
@@ -216,3 +221,45 @@ class Macro:
 
 def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def keep_curve(macro, name, columns):
+    """Write a swept result into the run's folder, where the datasheet plots read it."""
+    names = list(columns)
+    lines = [",".join(names)]
+    lines += [",".join(f"{value:.6g}" for value in row) for row in zip(*columns.values())]
+    (macro.folder / f"{name}.csv").write_text("\n".join(lines) + "\n")
+
+
+def integration_attempts(macro, step_s, largest_s):
+    """Return the method, step and largest step of each try at a transient.
+
+    The other integration method, then a short step throughout, are tried when a run stops on a
+    too small timestep.
+    """
+    other = "trap" if macro.method == "gear" else "gear"
+    return [(macro.method, step_s, largest_s), (other, step_s, largest_s),
+            ("trap", step_s / 5, step_s / 5), ("gear", step_s / 5, step_s / 5)]
+
+
+def settle(macro, ramp_s, stop_s, step_s, hold_s, curve="startup_curve"):
+    """Start the macro from zero with a supply ramp and return vout at the end and its peak.
+
+    The ramp is written point by point until hold_s, which holds the step short through the ramp
+    and the start-up's peak, and the step may then grow to a hundredth of hold_s.
+    """
+    stops = []
+    for method, step, largest in integration_attempts(macro, step_s, hold_s / 100):
+        macro.method = method
+        ramp = (ramp_points(ramp_s, step, hold_s) if largest > step
+                else f"pwl(0 0 {ramp_s:g} {{supply_v}})")
+        macro.start_from_zero(ramp)
+        macro.command_checked(f"tran {step / 5:g} {stop_s:g} 0 {largest:g}")
+        time = macro.array("time")
+        if time[-1] >= 0.999 * stop_s:
+            vout = macro.array("vout")
+            keep_curve(macro, curve, {"time_s": time, "vin_v": macro.array("vin"), "vout_v": vout})
+            return vout[-1], max(vout)
+        stops.append(f"{method} with {step * 1e6:g} us steps stopped at {time[-1] * 1e3:.3f} ms")
+    macro.session.write_log()
+    raise SimulationError("the start-up transient did not finish: " + "; ".join(stops))

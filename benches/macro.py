@@ -6,7 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench import POWER_UP_ATTEMPTS, Macro, parameter, ramp_points, show  # noqa: E402
+from bench import (POWER_UP_ATTEMPTS, Macro, integration_attempts, keep_curve, parameter,  # noqa: E402
+                   ramp_points, settle, show)
 from spice import SimulationError  # noqa: E402
 
 TARGET_V = 1.2
@@ -14,17 +15,17 @@ REGULATION_LIMIT_PCT = 6.0
 DC_HZ = 1e-6
 DC_PHASE_DEG = 10.0
 
+# Supply dip from the regulated state and 3 ms after a power-up, with the largest step held
+DIP_V = 1.0
+DIP_SETTLED_AT_S = 20e-6
+DIP_POWERED_AT_S = 3e-3
+DIP_EDGE_S = 10e-6
+DIP_LOW_S = 100e-6
+DIP_STEP_S = 2e-6
+
 # Pins at code 16 and a resistive load, since an ideal current sink defeats the operating point
 CODE16 = "xdut vin 0 vout 0 0 0 0 vin yarlo\n"
 LOAD = "rload vout 0 {1.2 / max(load_a, 1e-12)}\n"
-
-
-def keep_curve(macro, name, columns):
-    """Write a swept result into the run's folder, where the datasheet plots read it."""
-    names = list(columns)
-    lines = [",".join(names)]
-    lines += [",".join(f"{value:.6g}" for value in row) for row in zip(*columns.values())]
-    (macro.folder / f"{name}.csv").write_text("\n".join(lines) + "\n")
 
 
 def powered(body, parameters, **changes):
@@ -167,34 +168,6 @@ def noise():
     return macro
 
 
-def settle(macro, ramp_s, stop_s, step_s, hold_s):
-    """Start the macro from zero with a supply ramp and return vout at the end and its peak.
-
-    The ramp is written point by point until hold_s, which holds the step short through the ramp
-    and the start-up's peak, and the step may then grow to a hundredth of hold_s.
-    """
-    stops = []
-    coarse_s = hold_s / 100
-    other = "trap" if macro.method == "gear" else "gear"
-    # Try the other integration method, then a short step throughout, when a run stops on a too small timestep
-    attempts = [(macro.method, step_s, coarse_s), (other, step_s, coarse_s),
-                ("trap", step_s / 5, step_s / 5), ("gear", step_s / 5, step_s / 5)]
-    for method, step, largest in attempts:
-        macro.method = method
-        ramp = (ramp_points(ramp_s, step, hold_s) if largest > step
-                else f"pwl(0 0 {ramp_s:g} {{supply_v}})")
-        macro.start_from_zero(ramp)
-        macro.command_checked(f"tran {step / 5:g} {stop_s:g} 0 {largest:g}")
-        time = macro.array("time")
-        if time[-1] >= 0.999 * stop_s:
-            vout = macro.array("vout")
-            keep_curve(macro, "startup_curve", {"time_s": time, "vin_v": macro.array("vin"),
-                                                "vout_v": vout})
-            return vout[-1], max(vout)
-        stops.append(f"{method} with {step * 1e6:g} us steps stopped at {time[-1] * 1e3:.3f} ms")
-    raise SimulationError("the start-up transient did not finish: " + "; ".join(stops))
-
-
 def judge_start(macro, final, settled, peak):
     show("final_v", final)
     show("settled_v", settled)
@@ -222,6 +195,66 @@ def startup_slow():
     macro, final = powered(body, {"supply_v": parameter("vdd"), "supply_ac": 0})
     settled, peak = settle(macro, 1e-3, 20e-3, 1e-6, 1.5e-3)
     judge_start(macro, final, settled, peak)
+    return macro
+
+
+def startup_10ms():
+    # Final value at 1.8 V and 10 mA, then a 10 ms ramp to 1.8 V from zero, judged 2 ms after it
+    macro, final = powered(CODE16 + LOAD, {"supply_v": 1.8, "supply_ac": 0, "load_a": 10e-3})
+    settled, peak = settle(macro, 10e-3, 12e-3, 5e-6, 10e-3)
+    judge_start(macro, final, settled, peak)
+    return macro
+
+
+def dip_run(macro, final, dip_s, from_zero):
+    """Dip the supply at dip_s and return vout 2 ms after its return and its peak from the dip on.
+
+    From zero the macro first powers up in 10 us, so the dip finds the delay capacitor partly
+    charged; otherwise the run starts from the regulated operating point.
+    """
+    fall_s = dip_s + DIP_EDGE_S
+    rise_s = fall_s + DIP_LOW_S
+    back_s = rise_s + DIP_EDGE_S
+    stop_s = back_s + 2e-3
+    before = (ramp_points(10e-6, 0.5e-6, 0.5e-3)[4:-1] if from_zero else "0 {supply_v}")
+    before += f" {dip_s:g} {{supply_v}}"
+    dip = f"pwl({before} {fall_s:g} {DIP_V:g} {rise_s:g} {DIP_V:g} {back_s:g} {{supply_v}})"
+    stops = []
+    for method, step, largest in integration_attempts(macro, DIP_STEP_S, DIP_STEP_S):
+        macro.method = method
+        if from_zero:
+            macro.start_from_zero(dip)
+        else:
+            macro.drive_supply(dip)
+        macro.command_checked(f"tran {step / 5:g} {stop_s:g} 0 {largest:g}")
+        time = macro.array("time")
+        if time[-1] >= 0.999 * stop_s:
+            break
+        stops.append(f"{method} with {step * 1e6:g} us steps stopped at {time[-1] * 1e3:.3f} ms")
+    else:
+        macro.session.write_log()
+        raise SimulationError("the dip transient did not finish: " + "; ".join(stops))
+
+    # Refuse a run that did not start from the regulated state
+    vout = macro.array("vout")
+    if not from_zero and abs(vout[0] - final) > macro.tolerance_v:
+        raise SimulationError(f"the dip run started at {vout[0]:.4f} V, not at the regulated {final:.4f} V")
+    keep_curve(macro, "dip_curve" if not from_zero else "dip_powered_curve",
+               {"time_s": time, "vin_v": macro.array("vin"), "vout_v": vout})
+    peak = max(value for moment, value in zip(time, vout) if moment >= dip_s)
+    return vout[-1], peak
+
+
+def supply_dip():
+    # Regulated at 3.3 V and 10 mA, then vin falls to 1.0 V in 10 us, stays 100 us and returns in 10 us
+    macro, final = powered(CODE16 + LOAD, {"supply_v": 3.3, "supply_ac": 0, "load_a": 10e-3})
+    settled, peak = dip_run(macro, final, DIP_SETTLED_AT_S, from_zero=False)
+    early, early_peak = dip_run(macro, final, DIP_POWERED_AT_S, from_zero=True)
+    show("early_v", early)
+    show("early_peak_v", early_peak)
+    # Judge the worse of the two returns
+    worse = max((settled, early), key=lambda value: abs(value - final))
+    judge_start(macro, final, worse, max(peak, early_peak))
     return macro
 
 
@@ -276,8 +309,8 @@ def load_steps():
 
 
 BENCHES = {function.__name__: function for function in
-           (regulation, untrimmed, psrr, loop, bias_loop, noise, startup, startup_slow, iq, load_step,
-            load_steps)}
+           (regulation, untrimmed, psrr, loop, bias_loop, noise, startup, startup_slow, startup_10ms, supply_dip,
+            iq, load_step, load_steps)}
 
 
 def main(argv):

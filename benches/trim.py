@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from yarlo import trim  # noqa: E402
-from bench import Macro, show  # noqa: E402
+from bench import Macro, settle, show  # noqa: E402
 from spice import SimulationError  # noqa: E402
 
 READING_TEMP_C = 27.0
@@ -16,9 +16,13 @@ TESTER_LOAD_A = 5e-3
 SUPPLIES_V = (1.8, 3.3)
 LOADS_A = (0.0, 10e-3)
 
-# Tester power-up: a 100 us ramp, and the transient runs on past the wait to show the trend
+# Tester power-up: a 100 us ramp unless told, and the transient runs on past the wait to show the
+# trend. The step is held short through the ramp and at least 0.5 ms, and a slow ramp lets it grow
+# to a 4000th of the ramp.
 TESTER_RAMP_S = 100e-6
 TESTER_STEP_S = 0.5e-6
+TESTER_HOLD_S = 0.5e-3
+RAMP_STEPS = 4000
 WAIT_STOP_SHARE = 1.5
 
 # Trim pins driven from the supply, and a resistive load, since an ideal current sink defeats
@@ -48,16 +52,17 @@ def output(macro, temp, supply, load, code):
         return macro.operating_point(near=macro.powered_vout)["v(vout)"]
 
 
-def tester_wait(macro, settled, wait_s):
-    """Power up from zero as the tester does and compare the reading after the wait with the settled output."""
-    macro.start_from_zero(f"pwl(0 0 {TESTER_RAMP_S:g} {TESTER_SUPPLY_V:g})")
-    stop_s = WAIT_STOP_SHARE * wait_s
-    macro.command_checked(f"tran {TESTER_STEP_S / 5:g} {stop_s:g} 0 {TESTER_STEP_S:g}")
+def tester_wait(macro, settled, wait_s, ramp_s):
+    """Power up from zero as the tester does and compare the reading, taken the wait after the ramp ends,
+    with the settled output."""
+    read_s = ramp_s + wait_s
+    step_s = max(TESTER_STEP_S, ramp_s / RAMP_STEPS)
+    settle(macro, ramp_s, ramp_s + WAIT_STOP_SHARE * wait_s, step_s, max(ramp_s, TESTER_HOLD_S),
+           curve="tester_curve")
     time = macro.array("time")
-    if time[-1] < 0.999 * stop_s:
-        raise SimulationError(f"the tester transient stopped at {time[-1] * 1e3:.3f} ms")
     vout = macro.array("vout")
-    index = next(index for index, moment in enumerate(time) if moment >= wait_s)
+    index = next(index for index, moment in enumerate(time) if moment >= read_s)
+    show("ramp_ms", ramp_s * 1e3)
     show("wait_ms", wait_s * 1e3)
     show("tester_reading_v", vout[index])
     show("wait_error_pct", abs(vout[index] - settled) / settled * 100)
@@ -66,8 +71,17 @@ def tester_wait(macro, settled, wait_s):
 
 def main():
     parser = argparse.ArgumentParser(description="Trim one part, or time the tester's wait with --wait-ms")
-    parser.add_argument("--wait-ms", type=float, help="power up from zero and read the output after this wait")
+    parser.add_argument("--wait-ms", type=float, help="power up from zero and read the output this long after the ramp")
+    parser.add_argument("--ramp-ms", type=float,
+                        help=f"the tester's supply ramp from zero to 2.5 V, with --wait-ms (default {TESTER_RAMP_S * 1e3:g})")
     arguments = parser.parse_args()
+    if arguments.ramp_ms is not None and arguments.wait_ms is None:
+        parser.error("--ramp-ms needs --wait-ms")
+    for name in ("wait_ms", "ramp_ms"):
+        value = getattr(arguments, name)
+        if value is not None and not value > 0:
+            parser.error(f"--{name.replace('_', '-')} must be a positive number of milliseconds")
+    ramp_s = TESTER_RAMP_S if arguments.ramp_ms is None else arguments.ramp_ms * 1e-3
     corner_temp = float(Macro.corner_temp())
     macro = Macro(BODY, {"supply_v": TESTER_SUPPLY_V, "supply_ac": 0, "load_a": TESTER_LOAD_A,
                          **bits(trim.MID_CODE)})
@@ -79,7 +93,7 @@ def main():
     show("reading_temp_c", READING_TEMP_C)
     show("reading_v", reading)
     if arguments.wait_ms is not None:
-        tester_wait(macro, reading, arguments.wait_ms * 1e-3)
+        tester_wait(macro, reading, arguments.wait_ms * 1e-3, ramp_s)
         macro.finish()
         return
 
