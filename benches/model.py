@@ -214,7 +214,7 @@ def blocks_deck(header, netlist, vin, vcore, nodesets):
         f".options method=gear reltol=1e-5 abstol={ABSTOL_A:g}",
         f"vsupply vin 0 dc {vin:.6g}",
         f"vcore vcore 0 dc {vcore:.9g}",
-        "xrefout vin 0 vcore vref vbuf vbp vbn ready yarlo_refout",
+        "xrefout vin 0 vcore vref vbuf vbp vbn ready fb yarlo_refout",
         "xbias vin 0 vbuf vbp vbpc vbnc vbn og og yarlo_bias",
         "",
         "* Sink chain of single devices at the core's sizes, gated by vbn",

@@ -13,6 +13,7 @@ C {opin.sym} 480 40 0 0 {name=p5 lab=vbuf}
 C {ipin.sym} -200 -340 0 0 {name=p6 lab=vbp}
 C {ipin.sym} -200 -290 0 0 {name=p7 lab=vbn}
 C {opin.sym} 2750 -200 0 0 {name=p8 lab=ready}
+C {ipin.sym} 4300 -180 0 0 {name=p9 lab=fb}
 N -400 -440 120 -440 {}
 N 120 -440 700 -440 {}
 N 700 -440 1800 -440 {}
@@ -22,7 +23,9 @@ N -400 300 0 300 {}
 N 0 300 240 300 {}
 N 240 300 1400 300 {}
 N 1400 300 1800 300 {}
-N 1800 300 2200 300 {}
+N 1800 300 1960 300 {}
+N 1960 300 2080 300 {}
+N 2080 300 2200 300 {}
 N 2200 300 2600 300 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -340 0 0 {name=BT w=1u l=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -131,39 +134,60 @@ and noise} 1510 190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 -340 0 0 {name=DC w=1u l=150u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1760 -340 0 0 {name=l7 lab=vbp}
-N 1800 -440 1800 -370 {}
+N 1800 -370 1800 -400 {}
+N 1800 -400 1740 -400 {}
+C {lab_pin.sym} 1740 -400 0 0 {name=l18 lab=ready}
 N 1800 -370 1800 -340 {}
 N 1800 -310 1800 -240 {}
 N 1800 -240 1800 -180 {}
-T {delay current from vbp,
-about 3 nA into CD} 1890 -370 0 0 0.2 0.2 {}
+T {delay current from vbp, about 3 nA
+into CD, drawn from ready so that the
+delay starts once the clamp lets go.
+Own well on ready} 1890 -400 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1800 -150 0 0 {name=CD w=57.7u l=57.7u m=1 model=cap_cmim spiceprefix=X}
 N 1800 -120 1800 300 {}
-N 1800 -240 2140 -240 {}
+N 1800 -240 2080 -240 {}
+N 2080 -240 2140 -240 {}
+N 2080 -240 2080 60 {}
+N 2080 60 2080 90 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 120 0 0 {name=DR w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 2040 120 0 0 {name=l20 lab=uu}
+N 2080 120 2080 150 {}
+N 2080 150 2080 300 {}
+T {reset the delay while the supply
+detector holds ready low (DR) or
+the output is out of regulation (DR2)} 1840 190 0 0 0.2 0.2 {}
+N 2080 60 1960 60 {}
+N 1960 60 1960 90 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1940 120 0 0 {name=DR2 w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 120 0 0 {name=l21 lab=drop}
+N 1960 120 1960 150 {}
+N 1960 150 1960 300 {}
 C {lab_wire.sym} 1950 -240 0 0 {name=l8 lab=vdel}
 T {delay capacitor, 5 pF, bypass opens
-1.2 ms to 1.9 ms after power-up} 1840 -100 0 0 0.2 0.2 {}
+0.5 ms (fast_hot) to 1.6 ms (slow_cold)
+after the output regulates} 1840 -100 0 0 0.2 0.2 {}
 
-C {sg13g2_pr/sg13_hv_pmos.sym} 2180 -300 0 0 {name=DL w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2180 -300 0 0 {name=DL w=1u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 2200 -440 2200 -330 {}
 N 2200 -330 2200 -300 {}
 N 2200 -270 2200 -200 {}
 N 2200 -200 2200 -130 {}
-T {inverter pull-up, gate on vdel,
-no current once the delay ends} 2290 -330 0 0 0.2 0.2 {}
+T {inverter pull-up, I_B/40 from vbp,
+so the trip sits at DN's threshold
+and does not follow vin} 2290 -350 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 2180 -100 0 0 {name=DN w=1u l=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 2200 -100 2200 -70 {}
 N 2200 -70 2200 300 {}
-N 2140 -300 2160 -300 {}
-N 2140 -300 2140 -240 {}
+C {lab_pin.sym} 2160 -300 0 0 {name=l19 lab=vbp}
 N 2140 -240 2140 -100 {}
 N 2140 -100 2160 -100 {}
 N 2200 -200 2290 -200 {}
 C {lab_pin.sym} 2290 -200 0 1 {name=l9 lab=n1}
-T {delay inverter, trips when vdel
-passes its threshold} 2290 -130 0 0 0.2 0.2 {}
+T {delay inverter, trips when vdel passes
+0.45 V (fast_hot) to 0.63 V (slow_cold)} 2290 -130 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2580 -300 0 0 {name=RP w=1u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2560 -300 0 0 {name=l10 lab=vbp}
@@ -183,9 +207,13 @@ lets go about 0.1 ms after the bias starts} 2700 -130 0 0 0.2 0.2 {}
 
 N 2600 -440 3300 -440 {}
 N 3300 -440 3600 -440 {}
+N 3600 -440 4600 -440 {}
 N 2600 300 3300 300 {}
 N 3300 300 3600 300 {}
-N 3600 300 3900 300 {}
+N 3600 300 3720 300 {}
+N 3720 300 3900 300 {}
+N 3900 300 4500 300 {}
+N 4500 300 4700 300 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 3280 -300 0 0 {name=UP w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3300 -440 3300 -330 {}
@@ -222,11 +250,25 @@ T {pull-up, about I_B/40} 3690 -330 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3580 -100 0 0 {name=UN w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3600 -100 3600 -70 {}
 N 3600 -70 3600 300 {}
-T {trips once vin passes Vsg + Vt,
-1.41 V at ss and -20 C, 1.23 V at
-tt, 1.0 V at ff and 85 C} 3640 -60 0 0 0.2 0.2 {}
+T {trips once vin passes Vsg + Vt. Once
+ready is up, UHS adds UN2, three times
+UN's width, so vin must fall about 50 mV
+further before the detector resets and
+the clamp cannot chatter on a slow ramp} 3340 140 0 0 0.2 0.2 {}
 
-N 3600 -200 3800 -200 {}
+N 3720 -200 3720 10 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 40 0 0 {name=UN2 w=6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 40 0 0 {name=l25 lab=uw}
+N 3720 40 3760 40 {}
+C {lab_pin.sym} 3760 40 0 1 {name=l27 lab=vss}
+N 3720 70 3720 140 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 170 0 0 {name=UHS w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 170 0 0 {name=l26 lab=ready}
+N 3720 170 3720 200 {}
+N 3720 200 3720 300 {}
+
+N 3600 -200 3720 -200 {}
+N 3720 -200 3800 -200 {}
 N 3800 -200 3800 -100 {}
 N 3800 -100 3860 -100 {}
 C {lab_wire.sym} 3700 -200 0 0 {name=l16 lab=uu}
@@ -241,3 +283,51 @@ clamp, low while vin is under
 the threshold, so that the output
 never follows a high vref in a
 slow ramp} 3940 -60 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 4580 -340 0 0 {name=RT w=1u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4560 -340 0 0 {name=l22 lab=vbp}
+N 4600 -440 4600 -370 {}
+N 4600 -370 4600 -340 {}
+N 4600 -310 4600 -240 {}
+T {regulation detector tail,
+I_B/8 from vbp} 4690 -370 0 0 0.2 0.2 {}
+
+N 4500 -240 4600 -240 {}
+N 4600 -240 4700 -240 {}
+N 4500 -240 4500 -210 {}
+N 4700 -240 4700 -210 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 4480 -180 0 0 {name=RA w=4u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 4500 -210 4500 -180 {}
+N 4300 -180 4460 -180 {}
+N 4500 -150 4500 0 {}
+N 4500 0 4500 70 {}
+T {fb side, pair in one
+n-well on its tail} 4300 -140 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 4720 -180 0 1 {name=RB w=6u l=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 4740 -180 0 1 {name=l23 lab=vbuf}
+N 4700 -210 4700 -180 {}
+N 4700 -150 4700 40 {}
+N 4700 40 4700 70 {}
+T {1.5 times RA's width, so drop falls
+once fb is within 17 mV (ss, -20 C) to
+27 mV (ff, 85 C) of vbuf, 3.5 % to 5.6 %
+of the output. Mismatch sigma 3.2 mV, so
+a regulating part never reads as low} 4780 -160 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 4520 100 0 1 {name=RN2 w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 4680 100 0 0 {name=RN1 w=2u l=8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 4700 40 4600 40 {}
+N 4600 40 4600 100 {}
+N 4540 100 4600 100 {}
+N 4600 100 4660 100 {}
+N 4500 100 4500 130 {}
+N 4500 130 4500 300 {}
+N 4700 100 4700 130 {}
+N 4700 130 4700 300 {}
+T {mirror, long for matching} 4780 90 0 0 0.2 0.2 {}
+
+N 4500 0 4350 0 {}
+C {lab_pin.sym} 4350 0 0 0 {name=l24 lab=drop}
+T {drop is high while the output is
+low, during start-up and dropout} 4260 30 0 0 0.2 0.2 {}
