@@ -32,11 +32,15 @@ class StillMoving(SimulationError):
     pass
 
 
+def ramp_pairs(ramp_s, step_s, hold_s):
+    """Return the time and value pairs of a ramp from zero to supply_v, a point every step until hold_s."""
+    moments = [step_s * index for index in range(round(max(hold_s, ramp_s) / step_s) + 1)]
+    return " ".join(f"{moment:.6g} {{supply_v * {min(moment / ramp_s, 1.0):.6g}}}" for moment in moments)
+
+
 def ramp_points(ramp_s, step_s, hold_s):
     """Return a PWL ramp from zero to supply_v with a point every step until hold_s."""
-    moments = [step_s * index for index in range(round(max(hold_s, ramp_s) / step_s) + 1)]
-    points = " ".join(f"{moment:.6g} {{supply_v * {min(moment / ramp_s, 1.0):.6g}}}" for moment in moments)
-    return f"pwl({points})"
+    return f"pwl({ramp_pairs(ramp_s, step_s, hold_s)})"
 
 
 def environment(name):
@@ -221,6 +225,13 @@ class Macro:
 
 def show(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def farthest(reference, values):
+    """Return the value that lies farthest from the reference."""
+    if not values:
+        raise SimulationError("no value to judge")
+    return max(values, key=lambda value: abs(value - reference))
 
 
 def keep_curve(macro, name, columns):

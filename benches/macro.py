@@ -6,8 +6,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from bench import (POWER_UP_ATTEMPTS, Macro, integration_attempts, keep_curve, parameter,  # noqa: E402
-                   ramp_points, settle, show)
+from bench import (POWER_UP_ATTEMPTS, Macro, farthest, integration_attempts, keep_curve,  # noqa: E402
+                   parameter, ramp_pairs, settle, show)
 from spice import SimulationError  # noqa: E402
 
 TARGET_V = 1.2
@@ -21,7 +21,7 @@ DIP_SETTLED_AT_S = 20e-6
 DIP_POWERED_AT_S = 3e-3
 DIP_EDGE_S = 10e-6
 DIP_LOW_S = 100e-6
-DIP_STEP_S = 2e-6
+DIP_STEP_S = 4e-6
 
 # Pins at code 16 and a resistive load, since an ideal current sink defeats the operating point
 CODE16 = "xdut vin 0 vout 0 0 0 0 vin yarlo\n"
@@ -201,7 +201,7 @@ def startup_slow():
 def startup_10ms():
     # Final value at 1.8 V and 10 mA, then a 10 ms ramp to 1.8 V from zero, judged 2 ms after it
     macro, final = powered(CODE16 + LOAD, {"supply_v": 1.8, "supply_ac": 0, "load_a": 10e-3})
-    settled, peak = settle(macro, 10e-3, 12e-3, 5e-6, 10e-3)
+    settled, peak = settle(macro, 10e-3, 12e-3, 10e-6, 10e-3)
     judge_start(macro, final, settled, peak)
     return macro
 
@@ -216,7 +216,7 @@ def dip_run(macro, final, dip_s, from_zero):
     rise_s = fall_s + DIP_LOW_S
     back_s = rise_s + DIP_EDGE_S
     stop_s = back_s + 2e-3
-    before = (ramp_points(10e-6, 0.5e-6, 0.5e-3)[4:-1] if from_zero else "0 {supply_v}")
+    before = ramp_pairs(10e-6, 0.5e-6, 0.5e-3) if from_zero else "0 {supply_v}"
     before += f" {dip_s:g} {{supply_v}}"
     dip = f"pwl({before} {fall_s:g} {DIP_V:g} {rise_s:g} {DIP_V:g} {back_s:g} {{supply_v}})"
     stops = []
@@ -252,9 +252,7 @@ def supply_dip():
     early, early_peak = dip_run(macro, final, DIP_POWERED_AT_S, from_zero=True)
     show("early_v", early)
     show("early_peak_v", early_peak)
-    # Judge the worse of the two returns
-    worse = max((settled, early), key=lambda value: abs(value - final))
-    judge_start(macro, final, worse, max(peak, early_peak))
+    judge_start(macro, final, farthest(final, [settled, early]), max(peak, early_peak))
     return macro
 
 

@@ -16,14 +16,12 @@ TESTER_LOAD_A = 5e-3
 SUPPLIES_V = (1.8, 3.3)
 LOADS_A = (0.0, 10e-3)
 
-# Tester power-up: a 100 us ramp unless told, and the transient runs on past the wait to show the
-# trend. The step is held short through the ramp and at least 0.5 ms, and a slow ramp lets it grow
-# to a 4000th of the ramp.
+# Tester power-up: a 100 us ramp unless told. The step is held short through the ramp and at
+# least 0.5 ms, and a slow ramp lets it grow to a thousandth of the ramp.
 TESTER_RAMP_S = 100e-6
 TESTER_STEP_S = 0.5e-6
 TESTER_HOLD_S = 0.5e-3
-RAMP_STEPS = 4000
-WAIT_STOP_SHARE = 1.5
+RAMP_STEPS = 1000
 
 # Trim pins driven from the supply, and a resistive load, since an ideal current sink defeats
 # the operating point
@@ -57,16 +55,11 @@ def tester_wait(macro, settled, wait_s, ramp_s):
     with the settled output."""
     read_s = ramp_s + wait_s
     step_s = max(TESTER_STEP_S, ramp_s / RAMP_STEPS)
-    settle(macro, ramp_s, ramp_s + WAIT_STOP_SHARE * wait_s, step_s, max(ramp_s, TESTER_HOLD_S),
-           curve="tester_curve")
-    time = macro.array("time")
-    vout = macro.array("vout")
-    index = next(index for index, moment in enumerate(time) if moment >= read_s)
+    reading, _ = settle(macro, ramp_s, read_s, step_s, max(ramp_s, TESTER_HOLD_S), curve="tester_curve")
     show("ramp_ms", ramp_s * 1e3)
     show("wait_ms", wait_s * 1e3)
-    show("tester_reading_v", vout[index])
-    show("wait_error_pct", abs(vout[index] - settled) / settled * 100)
-    show("end_error_pct", abs(vout[-1] - settled) / settled * 100)
+    show("tester_reading_v", reading)
+    show("wait_error_pct", abs(reading - settled) / settled * 100)
 
 
 def main():

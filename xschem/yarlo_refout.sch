@@ -134,16 +134,12 @@ and noise} 1510 190 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 1780 -340 0 0 {name=DC w=1u l=150u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1760 -340 0 0 {name=l7 lab=vbp}
-N 1800 -370 1800 -400 {}
-N 1800 -400 1740 -400 {}
-C {lab_pin.sym} 1740 -400 0 0 {name=l18 lab=ready}
+N 1800 -440 1800 -370 {}
 N 1800 -370 1800 -340 {}
 N 1800 -310 1800 -240 {}
 N 1800 -240 1800 -180 {}
-T {delay current from vbp, about 3 nA
-into CD, drawn from ready so that the
-delay starts once the clamp lets go.
-Own well on ready} 1890 -400 0 0 0.2 0.2 {}
+T {delay current from vbp,
+about 3 nA into CD} 1890 -370 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 1800 -150 0 0 {name=CD w=57.7u l=57.7u m=1 model=cap_cmim spiceprefix=X}
 N 1800 -120 1800 300 {}
@@ -166,7 +162,7 @@ N 1960 120 1960 150 {}
 N 1960 150 1960 300 {}
 C {lab_wire.sym} 1950 -240 0 0 {name=l8 lab=vdel}
 T {delay capacitor, 5 pF, bypass opens
-0.5 ms (fast_hot) to 1.6 ms (slow_cold)
+0.4 ms (fast_hot) to 1.4 ms (slow_cold)
 after the output regulates} 1840 -100 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 2180 -300 0 0 {name=DL w=1u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -252,15 +248,15 @@ N 3600 -100 3600 -70 {}
 N 3600 -70 3600 300 {}
 T {trips once vin passes Vsg + Vt. Once
 ready is up, UHS adds UN2, three times
-UN's width, so vin must fall about 50 mV
-further before the detector resets and
+UN's width, so vin must fall 53 mV to
+90 mV further before the detector resets and
 the clamp cannot chatter on a slow ramp} 3340 140 0 0 0.2 0.2 {}
 
 N 3720 -200 3720 10 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 40 0 0 {name=UN2 w=6u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3680 40 0 0 {name=l25 lab=uw}
-N 3720 40 3760 40 {}
-C {lab_pin.sym} 3760 40 0 1 {name=l27 lab=vss}
+N 3720 40 3800 40 {}
+C {lab_pin.sym} 3800 40 0 1 {name=l27 lab=vss}
 N 3720 70 3720 140 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 170 0 0 {name=UHS w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3680 170 0 0 {name=l26 lab=ready}

@@ -150,6 +150,20 @@ The third cut's sinks carried I_B = vbuf/R_B, and MB1 ran near strong inversion,
 
 **The output followed a high vref in the slow ramp at slow_cold.** When the bias starts, at about 0.9 V of vin, the buffer's input gate and the cascode's charge lift vcore to 0.59 V to 0.65 V. It falls back over about 0.3 ms, and vref follows through the buffer and the bypass. The clamp had already let go, so vout tracked vin in dropout up to 1.39 V to 1.41 V. Two changes bring it to 1.308 V. The buffer's input pair is 4 um by 4 um instead of 20 um by 4 um, so it lifts vcore less. A supply detector (a PMOS diode over an NMOS sink on vbn, then an NMOS inverter) holds ready low while vin is below Vsg + Vt, 1.41 V at ss and -20 C, 1.23 V at tt and 1.0 V at ff and 85 C in 1 ms ramps of the macro, so the clamp lets go only once vcore has come back. The detector alone gave 1.339 V.
 
+## Sequencer
+
+The figures of the first two entries come from `signoff sim` of the rows startup_10ms, supply_dip and trim_slow_ramp on the previous sequencer (extracted core and amplifier, other leaves schematic), and the others from `signoff sim` and scratch runs of the macro on the same netlists, outside CI.
+
+**The bypass opened before the loop ran on a slow ramp.** The delay capacitor charged from vin from power-up on, and the delay inverter's threshold followed vin, so on a 10 ms ramp to 1.8 V the bypass opened at 1.075 V of vin (tt, a scratch run), 0.9 ms before the supply detector let the clamp go at 1.23 V. The amplifier then started with vref floating on Cf, and its input coupled charge onto it, which left vref 64.9 mV above vbuf 2 ms after the ramp and which Mf bleeds away over tens of milliseconds. 2 ms after a 10 ms ramp to 1.8 V at 10 mA the output was 13.4 % (tt), 13.5 % (slow_cold), 4.68 % (fast_hot) and 3.62 % (slow_hot) above its settled value, and the fast_cold run stopped on a too small timestep at 6.71 ms. Read 10 ms after a 20 ms tester ramp, the output was 5.42 % (tt), 8.75 % (slow_cold), 2.33 % (fast_hot), 10.66 % (fast_cold) and 1.23 % (slow_hot) off its settled value, so the trim picked a wrong code or refused a good part. The delay now starts only once resets on measured conditions let it go (the next entries), and the inverter's pull-up (DL) is I_B/40 from vbp, so it trips at DN's threshold (0.45 V at fast_hot to 0.63 V at slow_cold) and not at a share of vin. That weak pull-up opens the switch slowly, which left vref 5 mV low in an earlier cut (Filter and start-up), but the switch now opens after the core has settled: 3 ms after a 10 us power-up vref lies 0.18 mV (slow_hot) to 0.63 mV (fast_cold) below vbuf.
+
+**A dip left vref high, because the delay had no reset.** After a dip from 3.3 V to 1.0 V for 100 us, the delay capacitor stayed charged and the bypass stayed open while the loop started again from dropout. 2 ms after the return the output was 34.2 % high at slow_cold. DR now discharges the delay capacitor while the supply detector holds ready low.
+
+**Drawing the delay current from ready broke the model's blocks deck.** In a first mend the delay current came from ready instead of vin. A power-up ends with the delay capacitor still charging (1.38 V against 3.29 V on ready at fast_cold), and from those nodesets the blocks deck of the model bench found no operating point at fast_cold, at any of its five vcore values. With DC back on vin it converges, and the resets below alone decide when the delay starts.
+
+**Starting the delay from ready still opened the bypass in dropout.** The supply detector lets the clamp go at 1.0 V (fast_hot) to 1.43 V (slow_cold), below the dropout edge at 10 mA, and at fast_hot the 0.5 ms delay ran out with vin at 1.13 V and vout at 0.94 V. When the output came into regulation the amplifier's input pair moved from one side to balance, and its tail coupled 8.8 mV onto the floating vref. 2 ms after the 10 ms ramp the output was 1.83 % high at fast_hot and 1.12 % at slow_hot, and a 30 ms ramp left fast_hot 1.9 % high. A regulation detector now compares fb with vbuf (RA and RB, 4 um and 6 um wide, on a tail of I_B/8), and DR2 holds the delay capacitor at vss while fb lies more than 17 mV (slow_cold) to 27 mV (fast_hot) below vbuf, so the delay starts once the output is within about 4 % to 6 % of its value. On 100 ms ramps to 1.8 V at 120 Ohm vref still ends 1.31 mV (fast_hot) and 1.67 mV (slow_hot) above vbuf 2 ms after the ramp, because the bypass can open just inside that band while vin climbs out of dropout.
+
+**The clamp chattered on a slow ramp.** On 100 ms ramps to 1.8 V at 120 Ohm, once the clamp let go at fast_hot and slow_hot, the output drew 8 mA through the supply's 1 Ohm, vin fell 8 mV back under the detector's trip, uu rose and pulled ready down again, and ngspice stopped at 56.0 ms and 69.0 ms. UN2, three times UN's width in series with UHS on ready, now lowers the detector's threshold once ready is up, by 53 mV (slow_cold) to 90 mV (fast_hot) in 8 ms ramps without load, and both runs finish. A supply that falls slowly through the threshold still stops ngspice when ready falls, at tt and slow_hot, and did so with the previous sequencer too. That case is listed in `signoff/pending` (slow_supply_fall).
+
 ## Crossings
 
 **The untrimmed output leaves the trim window when the resistors cross the transistors.** In `make crossings` the output at code 16 is 7.14 % high at ss with bcs passives (-20 C, 1.8 V) and 6.96 % low at ff with wcs passives (85 C, 3.3 V). The core's sinks carry I_B = vbuf/R_B, so R_B's corner moves M4's drive, and vcore moves by +5.0 % and -6.8 % against the same transistors with the locked passives. The third cut's shorter M4 made this larger (the second cut gave about 6.04 % and 5.98 %). It is not mended and is listed.
