@@ -150,7 +150,7 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R27
      - A one-way speed-up locks in vcore's power-up overshoot.
      - blocker
-     - Two-way bypass from the buffer, opened by the delay 1.2 ms to 1.9 ms after power-up with a 0.1 mV to 0.2 mV handover error. With the third cut's core the core has settled at handover at every corner.
+     - Two-way bypass from the buffer, opened by the delay 1.2 ms to 1.9 ms after power-up with a 0.1 mV to 0.2 mV handover error. With the third cut's core the core has settled at handover at every corner. Since R42 the bypass opens 0.4 ms to 1.4 ms after the output regulates instead.
      - startup and startup_slow benches.
    * - R28
      - A flat 10 pA floor breaks the 0.3 ms rule at ss, -20 C.

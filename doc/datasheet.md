@@ -27,40 +27,49 @@ The macro has no enable pin and no current limit. Do not drive vout from outside
 
 ## Electrical characteristics
 
-Every figure below comes from one whole `make check` run (a fresh clone of commit 844397e) on the circuits of the fourth cut, unless its source says otherwise. In that run the reference core and the error amplifier are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads (source "extracted core"). "Model" marks a figure of the error model. The typical column is tt, 27 C, and the worst column is the worst over the five sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 1.8 V, -20 C, resistors and capacitors at their high corner), fast_hot (ff, 3.3 V, 85 C, resistors and capacitors at their low corner), fast_cold (ff, 3.3 V, -20 C, high corner) and slow_hot (ss, 1.8 V, 85 C, low corner). Rows marked stretch are estimates that gate nothing.
+Every figure below comes from one whole `make check` run (a fresh clone of commit 47a9c30) on the circuits of the fourth cut with the mended sequencer, unless its source says otherwise. In that run the reference core and the error amplifier are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads (source "extracted core"). "Model" marks a figure of the error model. The typical column is tt, 27 C, and the worst column is the worst over the five sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 1.8 V, -20 C, resistors and capacitors at their high corner), fast_hot (ff, 3.3 V, 85 C, resistors and capacitors at their low corner), fast_cold (ff, 3.3 V, -20 C, high corner) and slow_hot (ss, 1.8 V, 85 C, low corner). Rows marked stretch are estimates that gate nothing.
 
 | Parameter | Conditions | Limit | Typical | Worst (corner) | Source |
 |---|---|---|---|---|---|
-| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA, tt | 2.5 % | 0.229 % | | extracted core |
-| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA | 6 % | 0.229 % | 5.86 % (fast_cold) | extracted core |
-| Untrimmed spread, sigma/mean | 30 mismatch samples, 2.5 V, 5 mA, code 16, tt | 1.5 % | 0.735 % | | extracted core |
-| Output error after trim | each of 30 samples, 1.8 V and 3.3 V, 0 and 10 mA | 2.5 % | 0.22 % | 1.42 % (fast_hot); 1 sample at fast_cold and 3 at slow_hot refused | extracted core |
-| Output at 1.8 V and 10 mA against the trimmed value | each corner | 1 % | 0.032 % | 0.043 % (slow_hot) | extracted core |
-| Phase margin | 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 64.5 deg | 56.1 deg (fast_hot) | extracted core |
-| Bias loop phase margin | 1 mA | 45 deg | 68.5 deg | 66.8 deg (fast_cold) | extracted core |
+| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA, tt | 2.5 % | 0.228 % | | extracted core |
+| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA | 6 % | 0.228 % | 5.86 % (fast_cold) | extracted core |
+| Untrimmed spread, sigma/mean | 30 mismatch samples, 2.5 V, 5 mA, code 16, tt | 1.5 % | 0.913 % | | extracted core |
+| Output error after trim | each of 30 samples, 1.8 V and 3.3 V, 0 and 10 mA | 2.5 % | 0.22 % | 1.52 % (fast_hot); 2 samples at fast_cold and 5 at slow_hot refused | extracted core |
+| Output at 1.8 V and 10 mA against the trimmed value | each corner | 1 % | 0.028 % | 0.046 % (slow_hot) | extracted core |
+| Phase margin | 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 64.1 deg | 55.5 deg (fast_hot) | extracted core |
+| Bias loop phase margin | 1 mA | 45 deg | 69.2 deg | 67.4 deg (fast_cold) | extracted core |
 | PSRR at 1 kHz | 10 mA, 1.8 V and 3.3 V | 45 dB | 51.9 dB | 48.9 dB (fast_cold) | extracted core |
-| Settling after a 10 us ramp to 3.3 V | 2 ms after the ramp, no load and 120 Ohm | 2 % | 0.070 % | 0.070 % (tt) | extracted core |
-| Settling after a 1 ms ramp to the supply | 20 ms after the start of the ramp, no load | 2 % | 0.042 % | 0.050 % (fast_cold) | extracted core |
-| Peak output, 10 us ramp (project row) | no load and 120 Ohm | 1.32 V | 1.268 V | 1.313 V (slow_hot, 120 Ohm) | extracted core |
-| Peak output, 1 ms ramp (project row) | no load | 1.32 V | 1.230 V | 1.269 V (slow_hot) | extracted core |
-| Settling after a load step (project row) | a tenth of 10 uA, 1 mA and 10 mA, into 1 mV | 100 us | 2.3 us | 2.5 us (fast_cold) | extracted core |
-| Quiescent current | zero load, 3.3 V, tt | 70 uA | 36.8 uA | | extracted core |
-| Model against transistors | untrimmed output at code 16, each corner | 0.5 % | 0.038 % | 0.044 % (slow_cold) | model and extracted core |
+| Settling after a 10 us ramp to 3.3 V | 2 ms after the ramp, no load and 120 Ohm | 2 % | 0.128 % | 0.157 % (fast_cold) | extracted core |
+| Settling after a 1 ms ramp to the supply | 20 ms after the start of the ramp, no load | 2 % | 0.063 % | 0.063 % (tt) | extracted core |
+| Peak output, 10 us ramp (project row) | no load and 120 Ohm | 1.32 V | 1.267 V | 1.312 V (slow_hot, 120 Ohm) | extracted core |
+| Peak output, 1 ms ramp (project row) | no load | 1.32 V | 1.232 V | 1.269 V (slow_hot) | extracted core |
+| Settling after a load step (project row) | a tenth of 10 uA, 1 mA and 10 mA, into 1 mV | 100 us | 2.2 us | 2.5 us (slow_cold) | extracted core |
+| Settling after a 10 ms ramp to 1.8 V (project row) | 2 ms after the ramp, 10 mA, against the settled output | 2.5 % | 0.014 % | 0.159 % (fast_hot) | extracted core |
+| Settling after a supply dip (project row) | 3.3 V to 1.0 V for 100 us, 10 us edges, 10 mA, 2 ms after the return | 2.5 % | 0.119 % | 0.120 % (fast_hot) | extracted core |
+| Tester reading after a 20 ms ramp (project row) | 27 C, 2.5 V, 5 mA, code 16, 10 ms after the ramp, against the settled output | 0.1 % | 0.021 % | 0.041 % (fast_hot) | extracted core |
+| Quiescent current | zero load, 3.3 V, tt | 70 uA | 37.0 uA | | extracted core |
+| Model against transistors | untrimmed output at code 16, each corner | 0.5 % | 0.035 % | 0.041 % (slow_cold) | model and extracted core |
 | Output noise (stretch) | 10 Hz to 100 kHz, 10 mA, estimate from .noise | 300 uVrms | 84.2 uVrms | 102.9 uVrms (slow_hot) | extracted core |
-| Undershoot (stretch) | 0.1 mA to 5 mA in 1 us | 300 mV | 234.6 mV | 259.9 mV (slow_hot) | extracted core |
+| Undershoot (stretch) | 0.1 mA to 5 mA in 1 us | 300 mV | 234.9 mV | 260.7 mV (slow_hot) | extracted core |
 
 The drawn blocks are also judged alone in their own configurations, from their extracted layouts: the amplifier's open-loop DC gain is 89.0 dB at tt and 76.3 dB at worst (slow_hot) against 72 dB, and the core's vcore lies between 0.4563 V (fast_cold) and 0.5075 V (slow_hot) against 0.45 V to 0.55 V. The amplifier occupies 13,663 um² and the core 6,363 um².
 
 ## Start-up
 
-The output follows the input from power-up. While the bias generator starts, a clamp holds the pass gate at vin, and a supply detector keeps that clamp on until vin passes about 1.41 V (ss, -20 C), 1.23 V (tt) or 1.0 V (ff, 85 C), as read from 1 ms supply ramps of the macro on the schematics, before the core was drawn. A delay then opens the bypass across the reference filter. After a 10 us input ramp to 3.3 V the output passes half its value between 68 us (slow_hot) and 190 us (fast_cold) with 120 Ohm of load, and lies within 0.07 % of its final value 2 ms after the ramp at every corner (startup curve below). The peak output during start-up is held to 1.32 V by a project row. A 100 us ramp to 1.8 V at slow_cold with a 120 Ohm load is not covered by a row and peaks at 1.381 V (schematics, before the core was drawn).
+The output follows the input from power-up. While the bias generator starts, a clamp holds the pass gate at vin, and a supply detector keeps that clamp on until vin passes about 1.43 V (slow_cold), 1.24 V (tt and slow_hot), 1.21 V (fast_cold) or 1.01 V (fast_hot). Once the clamp has let go, the detector's threshold falls by 53 mV (slow_cold) to 90 mV (fast_hot), so the output's own current through the supply's resistance cannot turn the clamp on again. These thresholds come from 8 ms supply ramps without load (scratch runs of the macro, extracted core).
+
+The bypass across the reference filter stays closed until the output regulates. A detector compares the divider's feedback with the buffered reference. While the feedback lies more than 17 mV (slow_cold) to 27 mV (fast_hot) below it, about 4 % to 6 % of the output, or while the supply detector holds the clamp, a delay capacitor is held discharged. Once both let go, a current from the bias generator charges it, and the bypass opens 0.4 ms (fast_hot) to 1.4 ms (slow_cold) later, at an NMOS threshold that does not follow vin. A dip of the supply under the detector's threshold, or of the output out of the detector's band, discharges the capacitor and closes the bypass, so the filter never keeps a reference taken while the loop was not regulating.
+
+After a 10 us input ramp to 3.3 V the output passes half its value between 69 us (slow_hot) and 191 us (fast_cold) with 120 Ohm of load, the bypass opens 0.5 ms to 1.5 ms after the ramp (scratch runs), and the output lies within 0.157 % of its final value 2 ms after the ramp at every corner (startup curve below). 2 ms after a 10 ms ramp to 1.8 V at 10 mA it lies within 0.159 % of its settled value, and 2 ms after the input returns from a dip to 1.0 V for 100 us (10 us edges, 10 mA) within 0.120 % (project rows startup_10ms and supply_dip, every corner).
+
+On ramps slower than the rows' the bypass can open while vin still climbs out of dropout with the output just inside the detector's band. 2 ms after a 100 ms ramp to 1.8 V at 120 Ohm, vref sits 1.31 mV (fast_hot) and 1.67 mV (slow_hot) above the buffer's output, 0.27 % and 0.33 % of the output (scratch runs, extracted core). The peak output during the 10 us and 1 ms start-ups is held to 1.32 V by project rows. A 10 us ramp to 1.8 V at slow_cold with 120 Ohm is not covered by a row and peaks at 1.405 V (scratch run, extracted core), and a supply that falls slowly through the detector's threshold stops the simulator at tt and slow_hot, so that case has no figure. Both are listed in `signoff/pending`.
 
 ## Trim procedure
 
 Trim each part once, at the tester point:
 
 1. Tie the trim pins to code 16 (or leave them open), apply 2.5 V to vin at 27 C, and load vout with 5 mA.
-2. Wait 10 ms after power-up. The reference filter settles slowly, and 10 ms leaves the reading within 0.040 % of the settled output at tt (`make trim-wait`, schematics).
+2. Wait 10 ms after the supply ramp ends. The reference filter settles slowly, and 10 ms leaves the reading within 0.060 % of the settled output at tt after a 100 us ramp (`make trim-wait`, schematics) and within 0.041 % at every corner after a 20 ms ramp (project row trim_slow_ramp, extracted core). The tester's ramp may be slow, because the filter's bypass opens only once the output regulates.
 3. Read vout in volts, to 0.1 mV or better.
 4. Run `python3 -m yarlo.trim READING`. It prints the code whose predicted output lies nearest 1.20 V.
 5. Tie the trim pins to that code.
@@ -80,16 +89,16 @@ The error model (`yarlo/model.py`) solves the reference core from device laws fi
 
 | | Predicted by the model | Measured on transistors |
 |---|---|---|
-| Untrimmed spread, sigma/mean at tt | about 0.35 % from these terms | 0.735 % over 30 samples (extracted core) |
+| Untrimmed spread, sigma/mean at tt | about 0.35 % from these terms | 0.913 % over 30 samples (extracted core) |
 | Error after trim at 27 C, worst | 0.238 % | 0.22 % at tt (30 samples, whole run) |
-| Error after trim at 85 C, worst | 1.183 % | 1.42 % at fast_hot (30 samples) |
-| Error after trim at -20 C, worst | 1.530 %, no part beyond 2.5 % | 1.25 % at fast_cold (29 read samples), 0.50 % at slow_cold |
+| Error after trim at 85 C, worst | 1.183 % | 1.52 % at fast_hot (30 samples) |
+| Error after trim at -20 C, worst | 1.530 %, no part beyond 2.5 % | 1.28 % at fast_cold (28 read samples), 0.49 % at slow_cold |
 
-The model's terms leave out the mismatch of the buffer between vcore and vbuf, and its mismatch run draws other samples than the whole run. Either may explain why it predicts less untrimmed spread than the transistors show; neither has been checked. It also leaves out the passives on the other side of the transistors, where the whole run refuses 1 of 30 samples at fast_cold and 3 of 30 at slow_hot at the trim window.
+The model's terms leave out the mismatch of the buffer between vcore and vbuf, and its mismatch run draws other samples than the whole run. Either may explain why it predicts less untrimmed spread than the transistors show; neither has been checked. It also leaves out the passives on the other side of the transistors, where the whole run refuses 2 of 30 samples at fast_cold and 5 of 30 at slow_hot at the trim window.
 
 ## Curves
 
-All curves come from the same whole run, except the output against temperature, which comes from `make datasheet-temps` (the regulation bench at 2.5 V and 5 mA, at -20 C, 0 C, 27 C, 55 C and 85 C on each corner's process and passives, extracted core). `make plots` draws them with `doc/plots.py`.
+The curves were drawn from the whole run of the previous cut (a fresh clone of commit 844397e), before the sequencer was mended, and have not been redrawn since. They come from that run, except the output against temperature, which comes from `make datasheet-temps` (the regulation bench at 2.5 V and 5 mA, at -20 C, 0 C, 27 C, 55 C and 85 C on each corner's process and passives, extracted core). `make plots` draws them with `doc/plots.py`.
 
 The untrimmed output at code 16 against temperature. The trim at 27 C removes each part's offset, so the curve's shape is what the trimmed part keeps. From 27 C the fast part with bcs passives falls by 1.38 % at -20 C and rises by 1.17 % at 85 C, and the slow part with wcs passives falls by 0.90 % at 85 C.
 
@@ -124,8 +133,9 @@ The reference core (138.8 um by 45.8 um, 6,363 um²) and the error amplifier (14
 
 These points are open and listed in `signoff/pending`:
 
-- Where the resistors sit at the opposite corner to the transistors, the reference's process shift at 27 C is -4.6 % (ff with wcs resistors) and +5.4 % (ss with bcs), and with mismatch some parts read outside the trim window and cannot be trimmed: 1 of 30 samples at fast_cold and 3 of 30 at slow_hot in the whole run.
+- Where the resistors sit at the opposite corner to the transistors, the reference's process shift at 27 C is -4.6 % (ff with wcs resistors) and +5.4 % (ss with bcs), and with mismatch some parts read outside the trim window and cannot be trimmed: 2 of 30 samples at fast_cold and 5 of 30 at slow_hot in the whole run.
 - The reference moves by up to 1.56 % when every rhigh resistor moves by 25 %, and drifts by up to -1.32 % (ff, -20 C) from 27 C, against budgets of 1 % and 0.9 %.
-- A 100 us ramp to 1.8 V at slow_cold with 120 Ohm peaks at 1.381 V (third cut, schematics).
+- A 100 us ramp to 1.8 V at slow_cold with 120 Ohm peaks at 1.381 V (third cut, schematics), and a 10 us ramp to 1.8 V there at 1.405 V (scratch run, extracted core).
+- A supply that falls slowly through the detector's threshold stops the simulator at tt and slow_hot, so its behaviour there is not known.
 - The reference's bias chain is sunk from the bias generator, so the reference is not loop-free (loop gain 0.105 through the buffer).
 - The settling of the reference depends on M1's junction area: a junction a third or half its drawn size did not settle within 25 ms in simulation.
