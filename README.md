@@ -121,7 +121,7 @@ make          # netlists the leaves and prints the typical results, bench by ben
 make check    # what CI runs: the Python tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-A whole `make check` at the five corners took 41 minutes and 267.8 CPU minutes on 8 cores (2411 s for the macro's configuration, 22 s and 10 s for the two drawn blocks'), with another six-process simulation sharing the machine for its first 22 minutes. That is over the 200 CPU minutes that keep CI within 120 minutes on 2 cores, and it is listed in `signoff/pending` (cpu_budget); `.ci/run` prints the CPU time. These runs are outside CI:
+A whole `make check` at the five corners took 1970 s and 250.2 CPU minutes on 8 cores with nothing else running (`.ci/run` on a fresh clone of 1fd2f60, whose figures equal those of the run above to the last digit; 1926 s for the macro's configuration, 23 s and 8 s for the two drawn blocks'). That is over the 200 CPU minutes that keep CI within 120 minutes on 2 cores, and it is listed in `signoff/pending` (cpu_budget); `.ci/run` prints the CPU time. These runs are outside CI:
 
 | Target | Bench | What it prints |
 |---|---|---|
