@@ -58,9 +58,9 @@ The drawn blocks are also judged alone in their own configurations, from their e
 
 The output follows the input from power-up. While the bias generator starts, a clamp holds the pass gate at vin, and a supply detector keeps that clamp on until vin passes about 1.43 V (slow_cold), 1.24 V (tt and slow_hot), 1.21 V (fast_cold) or 1.01 V (fast_hot). Once the clamp has let go, the detector's threshold falls by 53 mV (slow_cold) to 90 mV (fast_hot), so the output's own current through the supply's resistance cannot turn the clamp on again. These thresholds come from 8 ms supply ramps without load (scratch runs of the macro, extracted core).
 
-The bypass across the reference filter stays closed until the output regulates. A detector compares the divider's feedback with the buffered reference. While the feedback lies more than 17 mV (slow_cold) to 27 mV (fast_hot) below it, about 4 % to 6 % of the output, or while the supply detector holds the clamp, a delay capacitor is held discharged. Once both let go, a current from the bias generator charges it, and the bypass opens 0.4 ms (fast_hot) to 1.4 ms (slow_cold) later, at an NMOS threshold that does not follow vin. A dip of the supply under the detector's threshold, or of the output out of the detector's band, discharges the capacitor and closes the bypass, so the filter never keeps a reference taken while the loop was not regulating.
+The bypass across the reference filter stays closed until the output regulates. A detector compares the divider's feedback with the buffered reference. While the feedback lies more than 17 mV (slow_cold) to 27 mV (fast_hot) below it, about 4 % to 6 % of the output (DC sweeps of the detector's devices alone, with a mismatch sigma of 3.2 mV over 40 seeds at tt; scratch runs), or while the supply detector holds the clamp, a delay capacitor is held discharged. Once both let go, a current from the bias generator charges it, and the bypass opens 0.4 ms (fast_hot) to 1.4 ms (slow_cold) later (10 us ramps, scratch runs of the macro, extracted core), at an NMOS threshold that does not follow vin. A dip of the supply under the detector's threshold, or of the output out of the detector's band, discharges the capacitor and closes the bypass, so the filter never keeps a reference taken while the loop was not regulating.
 
-After a 10 us input ramp to 3.3 V the output passes half its value between 69 us (slow_hot) and 191 us (fast_cold) with 120 Ohm of load, the bypass opens 0.5 ms to 1.5 ms after the ramp (scratch runs), and the output lies within 0.157 % of its final value 2 ms after the ramp at every corner (startup curve below). 2 ms after a 10 ms ramp to 1.8 V at 10 mA it lies within 0.159 % of its settled value, and 2 ms after the input returns from a dip to 1.0 V for 100 us (10 us edges, 10 mA) within 0.120 % (project rows startup_10ms and supply_dip, every corner).
+After a 10 us input ramp to 3.3 V the output passes half its value between 69 us (slow_hot) and 191 us (fast_cold) with 120 Ohm of load and lies within 0.157 % of its final value 2 ms after the ramp at every corner (whole run, extracted core), and the bypass opens 0.5 ms to 1.5 ms after the ramp (scratch runs, extracted core). The start-up curve below is from the previous cut's run. 2 ms after a 10 ms ramp to 1.8 V at 10 mA it lies within 0.159 % of its settled value, and 2 ms after the input returns from a dip to 1.0 V for 100 us (10 us edges, 10 mA) within 0.120 % (project rows startup_10ms and supply_dip, every corner, whole run, extracted core).
 
 On ramps slower than the rows' the bypass can open while vin still climbs out of dropout with the output just inside the detector's band. 2 ms after a 100 ms ramp to 1.8 V at 120 Ohm, vref sits 1.31 mV (fast_hot) and 1.67 mV (slow_hot) above the buffer's output, 0.27 % and 0.33 % of the output (scratch runs, extracted core). The peak output during the 10 us and 1 ms start-ups is held to 1.32 V by project rows. A 10 us ramp to 1.8 V at slow_cold with 120 Ohm is not covered by a row and peaks at 1.405 V (scratch run, extracted core), and a supply that falls slowly through the detector's threshold stops the simulator at tt and slow_hot, so that case has no figure. Both are listed in `signoff/pending`.
 
