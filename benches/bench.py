@@ -234,6 +234,19 @@ def farthest(reference, values):
     return max(values, key=lambda value: abs(value - reference))
 
 
+def time_below(time, values, level, after_s):
+    """Return the time after after_s that the values spend below level, judged on each interval's mean."""
+    return sum(time[index] - time[index - 1] for index in range(1, len(time))
+               if time[index] > after_s and values[index - 1] + values[index] < 2 * level)
+
+
+def time_to_band(time, values, centre, band_pct, after_s):
+    """Return the time from after_s until the values stay within band_pct of centre, zero if never outside."""
+    outside = [moment for moment, value in zip(time, values)
+               if moment > after_s and abs(value - centre) / centre * 100 > band_pct]
+    return outside[-1] - after_s if outside else 0.0
+
+
 def keep_curve(macro, name, columns):
     """Write a swept result into the run's folder, where the datasheet plots read it."""
     names = list(columns)

@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from bench import (POWER_UP_ATTEMPTS, Macro, farthest, integration_attempts, keep_curve,  # noqa: E402
-                   parameter, ramp_pairs, settle, show)
+                   parameter, ramp_pairs, settle, show, time_below, time_to_band)
 from spice import SimulationError  # noqa: E402
 
 TARGET_V = 1.2
@@ -22,6 +22,15 @@ DIP_POWERED_AT_S = 3e-3
 DIP_EDGE_S = 10e-6
 DIP_LOW_S = 100e-6
 DIP_STEP_S = 4e-6
+
+# Supply step inside the input range from the regulated state, and the output's band after it
+STEP_FROM_V = 1.8
+STEP_TO_V = 3.3
+STEP_AT_S = 20e-6
+STEP_EDGES_S = (10e-6, 1e-6)
+STEP_AFTER_S = 300e-6
+STEP_STEP_S = 0.2e-6
+STEP_BAND_PCT = 2.5
 
 # Pins at code 16 and a resistive load, since an ideal current sink defeats the operating point
 CODE16 = "xdut vin 0 vout 0 0 0 0 vin yarlo\n"
@@ -206,6 +215,35 @@ def startup_10ms():
     return macro
 
 
+def supply_run(macro, final, source, stop_s, step_s, from_zero, curve):
+    """Drive the supply with a PWL source until stop_s and return the time and vout arrays.
+
+    From zero every node starts at zero; otherwise the run starts from the regulated operating
+    point, whose output is final, and a run that did not start there is refused.
+    """
+    stops = []
+    for method, step, largest in integration_attempts(macro, step_s, step_s):
+        macro.method = method
+        if from_zero:
+            macro.start_from_zero(source)
+        else:
+            macro.drive_supply(source)
+        macro.command_checked(f"tran {step / 5:g} {stop_s:g} 0 {largest:g}")
+        time = macro.array("time")
+        if time[-1] >= 0.999 * stop_s:
+            break
+        stops.append(f"{method} with {step * 1e6:g} us steps stopped at {time[-1] * 1e3:.3f} ms")
+    else:
+        macro.session.write_log()
+        raise SimulationError("the supply transient did not finish: " + "; ".join(stops))
+
+    vout = macro.array("vout")
+    if not from_zero and abs(vout[0] - final) > macro.tolerance_v:
+        raise SimulationError(f"the supply run started at {vout[0]:.4f} V, not at the regulated {final:.4f} V")
+    keep_curve(macro, curve, {"time_s": time, "vin_v": macro.array("vin"), "vout_v": vout})
+    return time, vout
+
+
 def dip_run(macro, final, dip_s, from_zero):
     """Dip the supply at dip_s and return vout 2 ms after its return and its peak from the dip on.
 
@@ -215,32 +253,11 @@ def dip_run(macro, final, dip_s, from_zero):
     fall_s = dip_s + DIP_EDGE_S
     rise_s = fall_s + DIP_LOW_S
     back_s = rise_s + DIP_EDGE_S
-    stop_s = back_s + 2e-3
     before = ramp_pairs(10e-6, 0.5e-6, 0.5e-3) if from_zero else "0 {supply_v}"
     before += f" {dip_s:g} {{supply_v}}"
     dip = f"pwl({before} {fall_s:g} {DIP_V:g} {rise_s:g} {DIP_V:g} {back_s:g} {{supply_v}})"
-    stops = []
-    for method, step, largest in integration_attempts(macro, DIP_STEP_S, DIP_STEP_S):
-        macro.method = method
-        if from_zero:
-            macro.start_from_zero(dip)
-        else:
-            macro.drive_supply(dip)
-        macro.command_checked(f"tran {step / 5:g} {stop_s:g} 0 {largest:g}")
-        time = macro.array("time")
-        if time[-1] >= 0.999 * stop_s:
-            break
-        stops.append(f"{method} with {step * 1e6:g} us steps stopped at {time[-1] * 1e3:.3f} ms")
-    else:
-        macro.session.write_log()
-        raise SimulationError("the dip transient did not finish: " + "; ".join(stops))
-
-    # Refuse a run that did not start from the regulated state
-    vout = macro.array("vout")
-    if not from_zero and abs(vout[0] - final) > macro.tolerance_v:
-        raise SimulationError(f"the dip run started at {vout[0]:.4f} V, not at the regulated {final:.4f} V")
-    keep_curve(macro, "dip_curve" if not from_zero else "dip_powered_curve",
-               {"time_s": time, "vin_v": macro.array("vin"), "vout_v": vout})
+    time, vout = supply_run(macro, final, dip, back_s + 2e-3, DIP_STEP_S, from_zero,
+                            "dip_powered_curve" if from_zero else "dip_curve")
     peak = max(value for moment, value in zip(time, vout) if moment >= dip_s)
     return vout[-1], peak
 
@@ -253,6 +270,35 @@ def supply_dip():
     show("early_v", early)
     show("early_peak_v", early_peak)
     judge_start(macro, final, farthest(final, [settled, early]), max(peak, early_peak))
+    return macro
+
+
+def step_run(macro, final, edge_s):
+    """Step the supply in edge_s and return the time vout spends below half its regulated value, the
+    time from the edge until it stays within the band, vout at the end and its peak."""
+    source = (f"pwl(0 {STEP_FROM_V:g} {STEP_AT_S:g} {STEP_FROM_V:g} {STEP_AT_S + edge_s:g} {STEP_TO_V:g})")
+    time, vout = supply_run(macro, final, source, STEP_AT_S + edge_s + STEP_AFTER_S, STEP_STEP_S,
+                            from_zero=False, curve=f"step_{edge_s * 1e6:g}us_curve")
+    return (time_below(time, vout, final / 2, STEP_AT_S), time_to_band(time, vout, final, STEP_BAND_PCT, STEP_AT_S),
+            vout[-1], max(vout))
+
+
+def supply_step():
+    # Regulated at 1.8 V and 10 mA, then vin rises to 3.3 V in 10 us and, in a second run, in 1 us
+    macro, final = powered(CODE16 + LOAD, {"supply_v": STEP_FROM_V, "supply_ac": 0, "load_a": 10e-3})
+    runs = [step_run(macro, final, edge_s) for edge_s in STEP_EDGES_S]
+    for edge_s, (below_s, outside_s, end_v, peak_v) in zip(STEP_EDGES_S, runs):
+        print(f"# {edge_s * 1e6:g} us edge: {below_s * 1e6:.2f} us below half, {outside_s * 1e6:.2f} us "
+              f"outside the band, peak {peak_v:.4f} V, {end_v:.4f} V at the end", flush=True)
+    show("final_v", final)
+    # Print no figure when the output does not regulate, so that the row cannot pass
+    if abs(final - TARGET_V) / TARGET_V * 100 > REGULATION_LIMIT_PCT:
+        print(f"# output {final:.4f} V is off regulation, the step not judged", flush=True)
+        return macro
+    show("end_v", farthest(final, [run[2] for run in runs]))
+    show("below_half_us", max(run[0] for run in runs) * 1e6)
+    show("outside_us", max(run[1] for run in runs) * 1e6)
+    show("peak_v", max(run[3] for run in runs))
     return macro
 
 
@@ -308,7 +354,7 @@ def load_steps():
 
 BENCHES = {function.__name__: function for function in
            (regulation, untrimmed, psrr, loop, bias_loop, noise, startup, startup_slow, startup_10ms, supply_dip,
-            iq, load_step, load_steps)}
+            supply_step, iq, load_step, load_steps)}
 
 
 def main(argv):

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the regulator was read before any circuit was drawn, by readers who had only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and the published reference paper, and reported only faults that they could show with a failing case. A second reading of the plan, also by hand, added case S1. No circuit was simulated in either reading. Cases R17 to R30 came from a review of the first cut's circuits, which did simulate them, and of the plan revised after it. Cases R31 to R33 were met while closing the rows on the second and third cuts, and R34 to R39 while drawing the core and building the error model. Cases R40 to R53 came from a review of the drawn core, the model and the datasheet, which simulated the landed design beyond its rows (the reference with its resistors scaled, two corners with the passives against the transistors, slow ramps, supply steps, brown-outs and full-range load steps), and from a reading of the plan revised after it. R42 concerns the sequencer and is mended. R43 to R46, R48 and R52 concern the sequencer and the transients and are not mended yet. The table keeps each case, its severity (blocker, major or minor), the fix in the plan or the reason for none, and the bench or run that covers it. A run named here as not yet run has no result behind it.
+The plan of the regulator was read before any circuit was drawn, by readers who had only the requirements and the plan. They worked concrete cases through it by hand from the kit's model cards and the published reference paper, and reported only faults that they could show with a failing case. A second reading of the plan, also by hand, added case S1. No circuit was simulated in either reading. Cases R17 to R30 came from a review of the first cut's circuits, which did simulate them, and of the plan revised after it. Cases R31 to R33 were met while closing the rows on the second and third cuts, and R34 to R39 while drawing the core and building the error model. Cases R40 to R53 came from a review of the drawn core, the model and the datasheet, which simulated the landed design beyond its rows (the reference with its resistors scaled, two corners with the passives against the transistors, slow ramps, supply steps, brown-outs and full-range load steps), and from a reading of the plan revised after it. R42 and R43 concern the sequencer and are mended. R44 to R46, R48 and R52 concern the sequencer and the transients and are not mended yet. The table keeps each case, its severity (blocker, major or minor), the fix in the plan or the reason for none, and the bench or run that covers it. A run named here as not yet run has no result behind it.
 
 .. list-table::
    :header-rows: 1
@@ -225,8 +225,13 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
    * - R42
      - A 10 ms supply ramp left vref high. The bypass opened on an RC delay from power-up whose inverter threshold followed vin, before the clamp let go, and the loop's start coupled charge onto the floating vref. The output 2 ms after a 10 ms ramp to 1.8 V at 10 mA was 13.4 % (tt) to 13.5 % (slow_cold) high, a dip to 1.0 V left slow_cold 34.2 % high, and a part read 10 ms after a 20 ms tester ramp was up to 10.7 % off (fast_cold), so it was mis-trimmed or refused.
      - blocker
-     - Mended. A regulation detector (fb against vbuf) and the supply detector both hold the delay capacitor at vss, and the delay inverter trips at an NMOS threshold with a pull-up from vbp, not at a share of vin. The bypass opens 0.4 ms to 1.4 ms after the output is within about 4 % to 6 % of its value and closes again on a dip. The supply detector has 53 mV to 90 mV of hysteresis once ready is up, so the clamp does not chatter with the supply's resistance. A slow ramp that keeps the output just inside the detector's band still leaves vref up to 1.67 mV high (0.33 %, 100 ms ramps, scratch runs).
+     - Mended. A regulation detector (fb against vbuf) and the supply detector both hold the delay capacitor at vss, and the delay inverter trips at an NMOS threshold with a pull-up from vbp, not at a share of vin. The bypass opens 0.4 ms to 1.4 ms after the output is within about 4 % to 6 % of its value and closes again on a dip. The supply detector has 53 mV to 90 mV of hysteresis once settled is up, so the clamp does not chatter with the supply's resistance. A slow ramp that keeps the output just inside the detector's band still leaves vref up to 1.67 mV high (0.33 %, 100 ms ramps, scratch runs).
      - Project rows startup_10ms, supply_dip and trim_slow_ramp at five corners; startup and startup_slow_ramp.
+   * - R43
+     - A rise from 1.8 V to 3.3 V in 10 us turned the pass clamp on, and the output fell to 0 V.
+     - blocker
+     - Mended. ready sits on 1 pF to vin and is pulled low only while settled is.
+     - Project row supply_step_off.
    * - R47
      - The error model scaled each PMOS law by W/L from its designed size, and missed by 0.6 % a core with M4 twice as long.
      - major

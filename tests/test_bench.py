@@ -29,6 +29,27 @@ def test_farthest_refuses_no_values():
         bench.farthest(1.20, [])
 
 
+# Output that falls to zero for 2 us and is back inside the band 5 us after the edge at 1 us
+STEP_TIME = [0.0, 1e-6, 2e-6, 3e-6, 4e-6, 5e-6, 6e-6, 7e-6, 8e-6]
+STEP_VOUT = [1.2, 1.2, 0.0, 0.0, 0.0, 1.0, 1.25, 1.21, 1.2]
+
+
+def test_time_below_known_answer():
+    assert bench.time_below(STEP_TIME, STEP_VOUT, 0.6, 1e-6) == pytest.approx(3e-6)
+
+
+def test_time_below_ignores_the_time_before():
+    assert bench.time_below(STEP_TIME, STEP_VOUT, 0.6, 5e-6) == pytest.approx(0.0)
+
+
+def test_time_to_band_known_answer():
+    assert bench.time_to_band(STEP_TIME, STEP_VOUT, 1.2, 2.5, 1e-6) == pytest.approx(5e-6)
+
+
+def test_time_to_band_zero_when_never_outside():
+    assert bench.time_to_band(STEP_TIME, [1.2] * len(STEP_TIME), 1.2, 2.5, 1e-6) == 0.0
+
+
 def pairs(text):
     return [(float(moment), float(share)) for moment, share in re.findall(r"(\S+) \{supply_v \* (\S+)\}", text)]
 

@@ -12,7 +12,7 @@ C {opin.sym} 1550 140 0 0 {name=p4 lab=vref}
 C {opin.sym} 480 40 0 0 {name=p5 lab=vbuf}
 C {ipin.sym} -200 -340 0 0 {name=p6 lab=vbp}
 C {ipin.sym} -200 -290 0 0 {name=p7 lab=vbn}
-C {opin.sym} 2750 -200 0 0 {name=p8 lab=ready}
+C {opin.sym} 6500 -200 0 0 {name=p8 lab=ready}
 C {ipin.sym} 4300 -180 0 0 {name=p9 lab=fb}
 N -400 -440 120 -440 {}
 N 120 -440 700 -440 {}
@@ -152,7 +152,7 @@ C {lab_pin.sym} 2040 120 0 0 {name=l20 lab=uu}
 N 2080 120 2080 150 {}
 N 2080 150 2080 300 {}
 T {reset the delay while the supply
-detector holds ready low (DR) or
+detector holds settled low (DR) or
 the output is out of regulation (DR2)} 1840 190 0 0 0.2 0.2 {}
 N 2080 60 1960 60 {}
 N 1960 60 1960 90 {}
@@ -192,24 +192,29 @@ N 2600 -330 2600 -300 {}
 N 2600 -270 2600 -200 {}
 N 2600 -200 2600 -130 {}
 N 2600 -200 2750 -200 {}
-T {ready pull-up, about I_B/40 once the
+C {lab_pin.sym} 2750 -200 0 1 {name=l28 lab=settled}
+T {settled pull-up, about I_B/40 once the
 bias has started, long for a slow edge} 2700 -330 0 0 0.2 0.2 {}
 
 C {sg13g2_pr/cap_cmim.sym} 2600 -100 0 0 {name=CR w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
 N 2600 -70 2600 300 {}
-T {CR, 1 pF, holds ready and so the pass clamp
-low through a 10 us supply ramp. The clamp
-lets go about 0.1 ms after the bias starts} 2700 -130 0 0 0.2 0.2 {}
+T {CR, 1 pF, holds settled and so the pass
+clamp low through a 10 us supply ramp} 2700 -130 0 0 0.2 0.2 {}
 
 N 2600 -440 3300 -440 {}
 N 3300 -440 3600 -440 {}
 N 3600 -440 4600 -440 {}
+N 4600 -440 5400 -440 {}
+N 5400 -440 5700 -440 {}
+N 5700 -440 6350 -440 {}
 N 2600 300 3300 300 {}
 N 3300 300 3600 300 {}
 N 3600 300 3720 300 {}
 N 3720 300 3900 300 {}
 N 3900 300 4500 300 {}
 N 4500 300 4700 300 {}
+N 4700 300 5400 300 {}
+N 5400 300 5700 300 {}
 
 C {sg13g2_pr/sg13_hv_pmos.sym} 3280 -300 0 0 {name=UP w=1u l=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 N 3300 -440 3300 -330 {}
@@ -247,7 +252,7 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 3580 -100 0 0 {name=UN w=2u l=1u ng=1 m=1 model=s
 N 3600 -100 3600 -70 {}
 N 3600 -70 3600 300 {}
 T {trips once vin passes Vsg + Vt. Once
-ready is up, UHS adds UN2, three times
+settled is up, UHS adds UN2, three times
 UN's width, so vin must fall 53 mV to
 90 mV further before the detector resets and
 the clamp cannot chatter on a slow ramp} 3340 140 0 0 0.2 0.2 {}
@@ -259,7 +264,7 @@ N 3720 40 3800 40 {}
 C {lab_pin.sym} 3800 40 0 1 {name=l27 lab=vss}
 N 3720 70 3720 140 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 170 0 0 {name=UHS w=2u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 3680 170 0 0 {name=l26 lab=ready}
+C {lab_pin.sym} 3680 170 0 0 {name=l26 lab=settled}
 N 3720 170 3720 200 {}
 N 3720 200 3720 300 {}
 
@@ -271,10 +276,10 @@ C {lab_wire.sym} 3700 -200 0 0 {name=l16 lab=uu}
 
 C {sg13g2_pr/sg13_hv_nmos.sym} 3880 -100 0 0 {name=RU w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 3900 -130 3900 -200 {}
-C {lab_pin.sym} 3900 -200 0 1 {name=l17 lab=ready}
+C {lab_pin.sym} 3900 -200 0 1 {name=l17 lab=settled}
 N 3900 -100 3900 -70 {}
 N 3900 -70 3900 300 {}
-T {holds ready, and so the pass
+T {holds settled, and so the pass
 clamp, low while vin is under
 the threshold, so that the output
 never follows a high vref in a
@@ -327,3 +332,53 @@ N 4500 0 4350 0 {}
 C {lab_pin.sym} 4350 0 0 0 {name=l24 lab=drop}
 T {drop is high while the output is
 low, during start-up and dropout} 4260 30 0 0 0.2 0.2 {}
+
+C {lab_pin.sym} 5300 -200 0 0 {name=l29 lab=settled}
+N 5300 -200 5340 -200 {}
+N 5340 -300 5340 -200 {}
+N 5340 -200 5340 -100 {}
+N 5340 -300 5360 -300 {}
+N 5340 -100 5360 -100 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 5380 -300 0 0 {name=NP w=1u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+N 5400 -440 5400 -330 {}
+N 5400 -330 5400 -300 {}
+N 5400 -270 5400 -200 {}
+N 5400 -200 5400 -130 {}
+T {weak pull-up, so that settled
+lagging a fast supply rise
+cannot lift unsettled} 5180 -400 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 5380 -100 0 0 {name=NN w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5400 -100 5400 -70 {}
+N 5400 -70 5400 300 {}
+T {inverter, trips once settled
+passes about Vt} 5180 0 0 0 0.2 0.2 {}
+
+N 5400 -200 5600 -200 {}
+C {lab_wire.sym} 5520 -200 0 0 {name=l30 lab=unsettled}
+N 5600 -200 5600 -100 {}
+N 5600 -100 5660 -100 {}
+
+C {sg13g2_pr/sg13_hv_pmos.sym} 5680 -300 0 0 {name=HP w=1u l=20u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 5660 -300 0 0 {name=l31 lab=vbp}
+N 5700 -440 5700 -330 {}
+N 5700 -330 5700 -300 {}
+N 5700 -270 5700 -200 {}
+N 5700 -200 5700 -130 {}
+T {ready pull-up, about I_B/40, so
+the clamp lets go slowly} 5740 -400 0 0 0.2 0.2 {}
+
+C {sg13g2_pr/sg13_hv_nmos.sym} 5680 -100 0 0 {name=HN w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+N 5700 -100 5700 -70 {}
+N 5700 -70 5700 300 {}
+T {holds ready, and so the pass
+clamp, at vss until settled is up} 5740 0 0 0 0.2 0.2 {}
+
+N 5700 -200 6350 -200 {}
+C {sg13g2_pr/cap_cmim.sym} 6350 -300 0 0 {name=CH w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
+N 6350 -440 6350 -330 {}
+N 6350 -270 6350 -200 {}
+N 6350 -200 6500 -200 {}
+T {CH, 1 pF to vin, so ready follows
+a supply step and the clamp stays
+off once the output regulates} 6390 -160 0 0 0.2 0.2 {}
