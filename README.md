@@ -40,7 +40,7 @@ Figures come from `.ci/run` on a fresh clone of commit 47a9c30 (`make check`: th
 | regulation, untrimmed error at code 16 | 6 % | 0.229 % | 2.24 % | 1.34 % | 5.86 % | 5.03 % (met) |
 | untrimmed_spread, sigma/mean over 30 samples | 1.5 % | 0.913 % (met) | | | | |
 | trimmed_accuracy, error after trim, 30 samples | 2.5 % | 0.22 % | 0.49 % | 1.52 % | 1.28 %, 2 samples refused | 0.45 %, 5 samples refused (unmet) |
-| dropout_accuracy, 1.8 V and 10 mA against the trimmed value | 1 % | 0.028 % | 0.026 % | 0.041 % | 0.023 % | 0.046 % (met) |
+| dropout_accuracy, 1.8 V and 10 mA against the output at 2.5 V and 5 mA at the same corner and code | 1 % | 0.028 % | 0.026 % | 0.041 % | 0.023 % | 0.046 % (met) |
 | phase_margin, 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 64.1 deg | 70.9 deg | 55.5 deg | 70.2 deg | 55.7 deg (met) |
 | bias_loop_pm | 45 deg | 69.2 deg | 68.9 deg | 70.7 deg | 67.4 deg | 72.5 deg (met) |
 | psrr_1k, 10 mA, 1.8 V and 3.3 V | 45 dB | 51.9 dB | 49.8 dB | 53.6 dB | 48.9 dB | 52.6 dB (met) |
@@ -141,7 +141,7 @@ A whole `make check` at the five corners took 1970 s and 250.2 CPU minutes on 8 
 
 The production reading is taken at code 16, 27 C, 2.5 V input and 5 mA load. `python3 -m yarlo.trim READING` prints the code whose predicted output lies nearest 1.20 V, from the step table `yarlo/steps.csv`. A missing, garbled or out-of-window reading (outside 1.130 V to 1.274 V, judged to 1 mV) is refused with a non-zero exit and no code. The step table is generated from the error model's divider by `python3 -m yarlo.model --vref 0.4861 --write-steps`. `python3 -m yarlo.divider --vref 0.4861 --write` types out `xschem/yarlo_divider.sch` from the same divider design and then runs that command. The value 0.4861 V lies 0.24 % above vref at tt (0.4850 V, derived from the regulation bench's output at code 16, tt, 2.5 V and 5 mA on the schematics), so the untrimmed output sits 0.22 % below 1.20 V at tt. That centres the 27 C readings of the crossed corners in the trim window: ff with wcs passives reads 4.6 % below tt and ss with bcs passives 5.4 % above it (`make refcore-sweep`).
 
-The tester waits 10 ms after the end of its supply ramp before the reading. In `make trim-wait` (a 100 us ramp from zero at tt, 2.5 V and 5 mA, schematics) the output is then 0.060 % from its settled value, against the 0.1 % that the trim allows. After a 20 ms ramp it lies within 0.041 % at every corner (the trim_slow_ramp row, extracted core). The bypass of the reference filter opens only once the output regulates, so a slow tester ramp no longer leaves the reading high.
+The tester ramps vin from zero to 2.5 V within 20 ms and waits 10 ms after the end of the ramp before the reading. In `make trim-wait` (a 100 us ramp from zero at tt, 2.5 V and 5 mA, schematics) the output is then 0.060 % from its settled value, against the 0.1 % that the trim allows. After a 20 ms ramp it lies within 0.041 % at every corner (the trim_slow_ramp row, extracted core), and the trim bench has not been run with a slower ramp. The bypass of the reference filter opens only once the output regulates, so a ramp of up to 20 ms does not leave the reading high.
 
 ## Error model
 

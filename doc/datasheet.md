@@ -21,9 +21,9 @@ The reference is a nanoampere PMOS core in which the forward-biased source-bulk 
 | Temperature | -20 C to 85 C |
 | Load current | 0 to 10 mA, DC |
 | Trim pins | tied to vss or vin before power-up and held there |
-| Load capacitance | none needed; the benches load vout with resistors and current steps only |
+| Load capacitance | none beyond the macro's own 100 pF. The phase margin is given with resistive loads, and capacitance added on vout lowers it |
 
-The macro has no enable pin and no current limit. Do not drive vout from outside.
+With 100 pF added on vout, at 1.8 V and 10 uA, the phase margin falls to 49.6 deg at tt and to 40.8 deg (fast_hot) and 40.9 deg (slow_hot), under the 45 deg limit (scratch runs of the loop bench with the capacitor added, extracted core). The macro has no enable pin and no current limit. Do not drive vout from outside.
 
 ## Electrical characteristics
 
@@ -35,7 +35,7 @@ Every figure below comes from one whole `make check` run (a fresh clone of commi
 | Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA | 6 % | 0.228 % | 5.86 % (fast_cold) | extracted core |
 | Untrimmed spread, sigma/mean | 30 mismatch samples, 2.5 V, 5 mA, code 16, tt | 1.5 % | 0.913 % | | extracted core |
 | Output error after trim | each of 30 samples, 1.8 V and 3.3 V, 0 and 10 mA | 2.5 % | 0.22 % | 1.52 % (fast_hot); 2 samples at fast_cold and 5 at slow_hot refused | extracted core |
-| Output at 1.8 V and 10 mA against the trimmed value | each corner | 1 % | 0.028 % | 0.046 % (slow_hot) | extracted core |
+| Output at 1.8 V and 10 mA against the output at 2.5 V and 5 mA | same corner and code, each corner | 1 % | 0.028 % | 0.046 % (slow_hot) | extracted core |
 | Phase margin | 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 64.1 deg | 55.5 deg (fast_hot) | extracted core |
 | Bias loop phase margin | 1 mA | 45 deg | 69.2 deg | 67.4 deg (fast_cold) | extracted core |
 | PSRR at 1 kHz | 10 mA, 1.8 V and 3.3 V | 45 dB | 51.9 dB | 48.9 dB (fast_cold) | extracted core |
@@ -73,7 +73,7 @@ On ramps slower than the rows' the bypass can open while vin still climbs out of
 Trim each part once, at the tester point:
 
 1. Tie the trim pins to code 16 (or leave them open), apply 2.5 V to vin at 27 C, and load vout with 5 mA.
-2. Wait 10 ms after the supply ramp ends. The reference filter settles slowly, and 10 ms leaves the reading within 0.060 % of the settled output at tt after a 100 us ramp (`make trim-wait`, schematics) and within 0.041 % at every corner after a 20 ms ramp (project row trim_slow_ramp, extracted core). The tester's ramp may be slow, because the filter's bypass opens only once the output regulates.
+2. Ramp vin from zero to 2.5 V within 20 ms, then wait 10 ms after the ramp ends. The reference filter settles slowly, and 10 ms leaves the reading within 0.060 % of the settled output at tt after a 100 us ramp (`make trim-wait`, schematics) and within 0.041 % at every corner after a 20 ms ramp (project row trim_slow_ramp, extracted core). The trim bench has not been run with a slower ramp.
 3. Read vout in volts, to 0.1 mV or better.
 4. Run `python3 -m yarlo.trim READING`. It prints the code whose predicted output lies nearest 1.20 V.
 5. Tie the trim pins to that code.
