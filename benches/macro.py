@@ -237,6 +237,7 @@ def supply_run(macro, final, source, stop_s, step_s, from_zero, curve):
         macro.session.write_log()
         raise SimulationError("the supply transient did not finish: " + "; ".join(stops))
 
+    # Refuse a run that did not start from the regulated state
     vout = macro.array("vout")
     if not from_zero and abs(vout[0] - final) > macro.tolerance_v:
         raise SimulationError(f"the supply run started at {vout[0]:.4f} V, not at the regulated {final:.4f} V")
@@ -276,7 +277,7 @@ def supply_dip():
 def step_run(macro, final, edge_s):
     """Step the supply in edge_s and return the time vout spends below half its regulated value, the
     time from the edge until it stays within the band, vout at the end and its peak."""
-    source = (f"pwl(0 {STEP_FROM_V:g} {STEP_AT_S:g} {STEP_FROM_V:g} {STEP_AT_S + edge_s:g} {STEP_TO_V:g})")
+    source = f"pwl(0 {STEP_FROM_V:g} {STEP_AT_S:g} {STEP_FROM_V:g} {STEP_AT_S + edge_s:g} {STEP_TO_V:g})"
     time, vout = supply_run(macro, final, source, STEP_AT_S + edge_s + STEP_AFTER_S, STEP_STEP_S,
                             from_zero=False, curve=f"step_{edge_s * 1e6:g}us_curve")
     return (time_below(time, vout, final / 2, STEP_AT_S), time_to_band(time, vout, final, STEP_BAND_PCT, STEP_AT_S),
