@@ -2,7 +2,7 @@
 
 Yarlo is a trimmed 1.20 V, 10 mA low-dropout regulator hard macro for IHP SG13G2. It runs from a raw input of 1.8 V to 3.3 V, needs no external capacitor (100 pF of cap_cmim sits on the output), and is built only from sg13_hv devices, rppd and rhigh resistors and cap_cmim capacitors. Its reference is a nanoampere core in which the forward-biased bulk of the current-setting transistor M1 lowers its threshold. A 5-bit tap on the feedback divider is set once in production from a single reading of the output.
 
-The reference core (yarlo_refcore) and the error amplifier (yarlo_ea) are drawn, one short KLayout script each, and every bench simulates them from their extracted layouts. The other leaves are still schematics. The reference is a PMOS body-effect core that ends in a stack of two diode-connected PMOS, drawn interdigitated between dummies, with vcore at its tap and a charge-injecting speed-up branch on its top. M4's drive comes from a bias diode near weak inversion and a ratio of rhigh resistors, so that the resistor corner moves vcore by about 1.5 % instead of 5 %. A buffered Mf-Cf filter whose pseudo-resistor is held by a replica follows, with a bypass that opens on a delay once a regulation detector sees the output in regulation, and a pass-gate clamp held by a supply detector with hysteresis. A dip of the supply, or an output out of regulation, resets the delay and closes the bypass again. A Python error model predicts the untrimmed output from device laws in W and L fitted in ngspice, and gives the trim procedure its step table. Every locked row is met at five corners except trimmed_accuracy, where 2 of 30 samples at fast_cold and 5 of 30 at slow_hot read outside the trim window, so the macro's whole sign-off run does not end in SIGNOFF PASS. What is still open is listed in `signoff/pending` and below. The [datasheet](doc/datasheet.md) is written for users of the macro.
+The reference core (yarlo_refcore) and the error amplifier (yarlo_ea) are drawn, one short KLayout script each, and every bench simulates them from their extracted layouts. The other leaves are still schematics. The reference is a PMOS body-effect core that ends in a stack of two diode-connected PMOS, drawn interdigitated between dummies, with vcore at its tap and a charge-injecting speed-up branch on its top. M4's drive comes from a bias diode near weak inversion and a ratio of rhigh resistors, so that the resistor corner moves vcore by about 1.5 % instead of 5 %. A buffered Mf-Cf filter whose pseudo-resistor is held by a replica follows, with a bypass that opens on a delay once a regulation detector sees the output in regulation, and a pass-gate clamp held by a supply detector with hysteresis, whose control follows vin once released. A dip of the supply, or an output out of regulation, resets the delay and closes the bypass again. A Python error model predicts the untrimmed output from device laws in W and L fitted in ngspice, and gives the trim procedure its step table. Every locked row is met at five corners except trimmed_accuracy, where 2 of 30 samples at fast_cold and 3 of 30 at slow_hot read outside the trim window, so the macro's whole sign-off run does not end in SIGNOFF PASS. What is still open is listed in `signoff/pending` and below. The [datasheet](doc/datasheet.md) is written for users of the macro.
 
 ## Block diagram
 
@@ -32,39 +32,41 @@ The pass stage inverts, so fb drives the amplifier's non-inverting input and vre
 
 ## Results
 
-Figures come from `.ci/run` on a fresh clone of commit 47a9c30 (`make check`: the tests, the rules script and `signoff run` on each configuration in `signoff/`; 2457 s and 267.8 CPU minutes on 8 cores, with another six-process simulation on the same machine for the first 22 minutes). The macro's run ended in SIGNOFF OPEN: 17 of 18 rows passed, trimmed_accuracy gave no figure for 7 of its 150 samples and is listed in `signoff/pending`, and both planted circuit faults were caught. In the run yarlo_refcore and yarlo_ea are their extracted layouts (capacitance only) and the other leaves are xschem schematics with estimated wire loads in `spice/yarlo.spice`; signoff labels such a run "on the schematic" because not every leaf is drawn. The model_agreement row compares the error model with that netlist. The corners are tt (3.3 V, 27 C), slow_cold (ss, 1.8 V, -20 C, wcs passives), fast_hot (ff, 3.3 V, 85 C, bcs), fast_cold (ff, 3.3 V, -20 C, wcs) and slow_hot (ss, 1.8 V, 85 C, bcs). A figure over several samples or conditions is the worst of them.
+Figures come from `.ci/run` on a fresh clone of commit 40676e8 (`make check`: the tests, the rules script and `signoff run` on each configuration in `signoff/`; 1423 s and 180.3 CPU minutes on 8 cores, with nothing else running). The macro's run ended in SIGNOFF OPEN: 18 of 20 rows passed, trimmed_accuracy gave no figure for 5 of its 150 samples, supply_step_settle missed at slow_cold and fast_cold, both are listed in `signoff/pending`, and both planted circuit faults were caught. In the run yarlo_refcore and yarlo_ea are their extracted layouts (capacitance only) and the other leaves are xschem schematics with estimated wire loads in `spice/yarlo.spice`; signoff labels such a run "on the schematic" because not every leaf is drawn. The model_agreement row compares the error model with that netlist. The corners are tt (3.3 V, 27 C), slow_cold (ss, 1.8 V, -20 C, wcs passives), fast_hot (ff, 3.3 V, 85 C, bcs), fast_cold (ff, 3.3 V, -20 C, wcs) and slow_hot (ss, 1.8 V, 85 C, bcs). A figure over several samples or conditions is the worst of them.
 
 | Row | Limit | tt | slow_cold | fast_hot | fast_cold | slow_hot |
 |---|---|---|---|---|---|---|
 | regulation_tt, untrimmed error at code 16, tt | 2.5 % | 0.229 % (met) | | | | |
 | regulation, untrimmed error at code 16 | 6 % | 0.229 % | 2.24 % | 1.34 % | 5.86 % | 5.03 % (met) |
-| untrimmed_spread, sigma/mean over 30 samples | 1.5 % | 0.913 % (met) | | | | |
-| trimmed_accuracy, error after trim, 30 samples | 2.5 % | 0.22 % | 0.49 % | 1.52 % | 1.28 %, 2 samples refused | 0.45 %, 5 samples refused (unmet) |
-| dropout_accuracy, 1.8 V and 10 mA against the output at 2.5 V and 5 mA at the same corner and code | 1 % | 0.028 % | 0.026 % | 0.041 % | 0.023 % | 0.046 % (met) |
+| untrimmed_spread, sigma/mean over 30 samples | 1.5 % | 0.849 % (met) | | | | |
+| trimmed_accuracy, error after trim, 30 samples | 2.5 % | 0.22 % | 0.49 % | 1.44 % | 1.29 %, 2 samples refused | 0.45 %, 3 samples refused (unmet) |
+| dropout_accuracy, 1.8 V and 10 mA against the output at 2.5 V and 5 mA at the same corner and code | 1 % | 0.029 % | 0.026 % | 0.042 % | 0.026 % | 0.043 % (met) |
 | phase_margin, 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 64.1 deg | 70.9 deg | 55.5 deg | 70.2 deg | 55.7 deg (met) |
-| bias_loop_pm | 45 deg | 69.2 deg | 68.9 deg | 70.7 deg | 67.4 deg | 72.5 deg (met) |
+| bias_loop_pm | 45 deg | 69.1 deg | 68.8 deg | 70.6 deg | 67.4 deg | 72.4 deg (met) |
 | psrr_1k, 10 mA, 1.8 V and 3.3 V | 45 dB | 51.9 dB | 49.8 dB | 53.6 dB | 48.9 dB | 52.6 dB (met) |
-| startup, 2 ms after a 10 us ramp to 3.3 V | 2 % | 0.128 % | 0.130 % | 0.105 % | 0.157 % | 0.106 % (met) |
-| startup_slow_ramp, 20 ms after a 1 ms ramp | 2 % | 0.063 % | 0.039 % | 0.041 % | 0.004 % | 0.019 % (met) |
+| startup, 2 ms after a 10 us ramp to 3.3 V | 2 % | 0.118 % | 0.121 % | 0.105 % | 0.164 % | 0.113 % (met) |
+| startup_slow_ramp, 20 ms after a 1 ms ramp | 2 % | 0.061 % | 0.042 % | 0.044 % | 0.010 % | 0.019 % (met) |
 | quiescent, zero load, 3.3 V | 70 uA | 37.0 uA (met) | | | | |
-| model_agreement, the error model against the transistors at code 16 | 0.5 % | 0.035 % | 0.041 % | 0.031 % | 0.027 % | 0.013 % (met) |
+| model_agreement, the error model against the transistors at code 16 | 0.5 % | 0.037 % | 0.041 % | 0.031 % | 0.027 % | 0.015 % (met) |
 | noise, 10 Hz to 100 kHz (stretch, estimate from .noise) | 300 uVrms | 84.2 uVrms | 76.3 uVrms | 95.1 uVrms | 70.8 uVrms | 102.9 uVrms |
 | load_step_undershoot, 0.1 to 5 mA in 1 us (stretch) | 300 mV | 234.9 mV | 228.6 mV | 250.9 mV | 224.9 mV | 260.7 mV |
 
-The samples that trimmed_accuracy refuses read outside the trim window at 27 C (1.1238 V and 1.1291 V at fast_cold; 1.2759 V, 1.2768 V, 1.2786 V, 1.2862 V and 1.2938 V at slow_hot, against 1.130 V to 1.274 V), because the crossed corners' process shift of the reference (-4.6 % and +5.4 %) and the mismatch (0.91 % sigma) together exceed the window. The 143 samples that were read stay within 1.52 %. The mismatch draws follow the order of the devices in the netlist, so the samples of this run are other parts than those of the previous cut's run (4 of 150 refused, 0.735 % sigma), because the sequencer gained devices.
+The samples that trimmed_accuracy refuses read outside the trim window at 27 C (1.1251 V and 1.1284 V at fast_cold; 1.2801 V, 1.2830 V and 1.2881 V at slow_hot, against 1.130 V to 1.274 V), because the crossed corners' process shift of the reference (-4.6 % and +5.4 %) and the mismatch (0.85 % sigma) together exceed the window. The 145 samples that were read stay within 1.44 %. The mismatch draws follow the order of the devices in the netlist, so the samples of this run are other parts than those of the previous sequencer's run (7 of 150 refused, 0.913 % sigma), because the sequencer gained devices.
 
-The project adds six rows of its own in `signoff/yarlo.toml`. The last three hold the output through a slow supply ramp, a supply dip and a slow tester ramp, each against the same part's settled operating point:
+The project adds eight rows of its own in `signoff/yarlo.toml`. startup_10ms, supply_dip and trim_slow_ramp hold the output through a slow supply ramp, a supply dip and a slow tester ramp, each against the same part's settled operating point, and the supply_step rows judge a rise of the input from 1.8 V to 3.3 V from regulation at 10 mA, the worse of a 10 us and a 1 us edge:
 
 | Row | Limit | tt | slow_cold | fast_hot | fast_cold | slow_hot |
 |---|---|---|---|---|---|---|
-| startup_overshoot, peak output in the 10 us start-up, no load and 120 Ohm | 1.32 V | 1.267 V | 1.306 V | 1.228 V | 1.130 V | 1.312 V (met) |
-| startup_slow_overshoot, peak output in the 1 ms start-up | 1.32 V | 1.232 V | 1.263 V | 1.190 V | 1.155 V | 1.269 V (met) |
+| startup_overshoot, peak output in the 10 us start-up, no load and 120 Ohm | 1.32 V | 1.261 V | 1.275 V | 1.222 V | 1.130 V | 1.304 V (met) |
+| startup_slow_overshoot, peak output in the 1 ms start-up | 1.32 V | 1.262 V | 1.255 V | 1.193 V | 1.155 V | 1.275 V (met) |
 | load_step_settle, settling into 1 mV after a load step at 10 uA, 1 mA and 10 mA | 100 us | 2.2 us | 2.5 us | 2.0 us | 2.5 us | 2.0 us (met) |
-| startup_10ms, 2 ms after a 10 ms ramp from zero to 1.8 V, 10 mA | 2.5 % | 0.014 % | 0.148 % | 0.159 % | 0.156 % | 0.159 % (met) |
-| supply_dip, 2 ms after a dip from 3.3 V to 1.0 V for 100 us with 10 us edges, 10 mA, from the settled state and 3 ms after a 10 us power-up | 2.5 % | 0.119 % | 0.105 % | 0.120 % | 0.097 % | 0.094 % (met) |
-| trim_slow_ramp, tester reading at 27 C, 2.5 V, 5 mA, code 16, 10 ms after a 20 ms ramp | 0.1 % | 0.021 % | 0.024 % | 0.041 % | 0.023 % | 0.012 % (met) |
+| startup_10ms, 2 ms after a 10 ms ramp from zero to 1.8 V, 10 mA | 2.5 % | 0.013 % | 0.152 % | 0.159 % | 0.155 % | 0.160 % (met) |
+| supply_dip, 2 ms after a dip from 3.3 V to 1.0 V for 100 us with 10 us edges, 10 mA, from the settled state and 3 ms after a 10 us power-up | 2.5 % | 0.101 % | 0.100 % | 0.116 % | 0.094 % | 0.096 % (met) |
+| trim_slow_ramp, tester reading at 27 C, 2.5 V, 5 mA, code 16, 10 ms after a 20 ms ramp | 0.1 % | 0.021 % | 0.025 % | 0.042 % | 0.026 % | 0.013 % (met) |
+| supply_step_off, time with the output below half its value | 0 us | 0 us | 0 us | 0 us | 0 us | 0 us (met) |
+| supply_step_settle, time from the start of the rise until the output stays within 2.5 % | 20 us | 10.2 us | 86.0 us | 10.1 us | 201.0 us | 10.1 us (unmet) |
 
-On the previous sequencer the same three rows failed: startup_10ms read 13.4 % (tt), 13.5 % (slow_cold), 4.68 % (fast_hot) and 3.62 % (slow_hot) and stopped on a too small timestep at fast_cold, supply_dip read 34.2 % at slow_cold, and trim_slow_ramp read 5.42 %, 8.75 %, 2.33 %, 10.66 % and 1.23 % (`signoff sim` of the rows on that design, extracted core; `doc/failures.md`, Sequencer).
+On the first sequencer startup_10ms, supply_dip and trim_slow_ramp failed: startup_10ms read 13.4 % (tt), 13.5 % (slow_cold), 4.68 % (fast_hot) and 3.62 % (slow_hot) and stopped on a too small timestep at fast_cold, supply_dip read 34.2 % at slow_cold, and trim_slow_ramp read 5.42 %, 8.75 %, 2.33 %, 10.66 % and 1.23 % (`signoff sim` of the rows on that design, extracted core; `doc/failures.md`, Sequencer). On the sequencer before the supply-step mend, supply_step_off read 30.6 us (tt), 38.6 us (slow_cold), 20.3 us (fast_hot), 51.6 us (fast_cold) and 15.6 us (slow_hot), because the pass clamp turned on in the rise. supply_step_settle stays listed: at the cold corners the rise lifts vcore by 49 mV (slow_cold) and 30 mV (fast_cold), the regulation detector then closes the filter's bypass, and vref follows vcore while it recovers.
 
 Each drawn block has a configuration of its own, of kind analog, in which signoff runs the kit's DRC, LVS (Magic and netgen) and capacitance extraction and judges one row on the extracted block at the same five corners. Both ended in SIGNOFF PASS in the same run:
 
@@ -121,7 +123,7 @@ make          # netlists the leaves and prints the typical results, bench by ben
 make check    # what CI runs: the Python tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-A whole `make check` at the five corners took 1970 s and 250.2 CPU minutes on 8 cores with nothing else running (`.ci/run` on a fresh clone of 1fd2f60, whose figures equal those of the run above to the last digit; 1926 s for the macro's configuration, 23 s and 8 s for the two drawn blocks'). That is over the 200 CPU minutes that keep CI within 120 minutes on 2 cores, and it is listed in `signoff/pending` (cpu_budget); `.ci/run` prints the CPU time. These runs are outside CI:
+A whole `make check` at the five corners took 1423 s and 180.3 CPU minutes on 8 cores with nothing else running (`.ci/run` on a fresh clone of 40676e8, the run above; 1386 s for the macro's configuration, 16 s and 7 s for the two drawn blocks'). That is within the 200 CPU minutes that keep CI within 120 minutes on 2 cores, but the same benches less the supply_step row took 218.2 and 250.2 CPU minutes in earlier runs (7013503, 1fd2f60), so the budget is not held with margin and stays listed in `signoff/pending` (cpu_budget). `.ci/run` prints the CPU time. These runs are outside CI:
 
 | Target | Bench | What it prints |
 |---|---|---|
@@ -199,7 +201,7 @@ On the third cut, the same bench with each law fitted at its designed size alone
 | 85 C | 0.349 | 0.217 | 0.960 | 1.183 | 0 |
 | -20 C to 85 C, 1.8 V to 3.3 V | 0.754 | 0.198 | 1.302 | 1.530 | 0 |
 
-No part is refused by the trim window in that run, because its process spread leaves out the crossed passives. On the transistors the crossed corners refuse 7 of 60 samples (Results). The third cut's fast parts at -20 C, which the model had put beyond 2.5 %, now fall by 1.38 % from 27 C, and the fast_cold corner judges them: its read samples stay within 1.25 %.
+No part is refused by the trim window in that run, because its process spread leaves out the crossed passives. On the transistors the crossed corners refuse 5 of 60 samples (Results). The third cut's fast parts at -20 C, which the model had put beyond 2.5 %, now fall by 1.38 % from 27 C, and the fast_cold corner judges them: its read samples stay within 1.29 %.
 
 ## How the benches reach an operating point
 

@@ -27,30 +27,30 @@ With 100 pF added on vout, at 1.8 V and 10 uA, the phase margin falls to 49.6 de
 
 ## Electrical characteristics
 
-Every figure below comes from one whole `make check` run (a fresh clone of commit 47a9c30) on the circuits of the fourth cut with the mended sequencer, unless its source says otherwise. In that run the reference core and the error amplifier are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads (source "extracted core"). "Model" marks a figure of the error model. The typical column is tt, 27 C, and the worst column is the worst over the five sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 1.8 V, -20 C, resistors and capacitors at their high corner), fast_hot (ff, 3.3 V, 85 C, resistors and capacitors at their low corner), fast_cold (ff, 3.3 V, -20 C, high corner) and slow_hot (ss, 1.8 V, 85 C, low corner). Rows marked stretch are estimates that gate nothing.
+Every figure below comes from one whole `make check` run (a fresh clone of commit 40676e8) on the circuits of the fourth cut with the sequencer of the supply-step mend, unless its source says otherwise. In that run the reference core and the error amplifier are their extracted layouts (capacitance only), and the other blocks are schematics with estimated wire loads (source "extracted core"). "Model" marks a figure of the error model. The typical column is tt, 27 C, and the worst column is the worst over the five sign-off corners: tt (3.3 V, 27 C), slow_cold (ss, 1.8 V, -20 C, resistors and capacitors at their high corner), fast_hot (ff, 3.3 V, 85 C, resistors and capacitors at their low corner), fast_cold (ff, 3.3 V, -20 C, high corner) and slow_hot (ss, 1.8 V, 85 C, low corner). Rows marked stretch are estimates that gate nothing.
 
 | Parameter | Conditions | Limit | Typical | Worst (corner) | Source |
 |---|---|---|---|---|---|
-| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA, tt | 2.5 % | 0.228 % | | extracted core |
-| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA | 6 % | 0.228 % | 5.86 % (fast_cold) | extracted core |
-| Untrimmed spread, sigma/mean | 30 mismatch samples, 2.5 V, 5 mA, code 16, tt | 1.5 % | 0.913 % | | extracted core |
-| Output error after trim | each of 30 samples, 1.8 V and 3.3 V, 0 and 10 mA | 2.5 % | 0.22 % | 1.52 % (fast_hot); 2 samples at fast_cold and 5 at slow_hot refused | extracted core |
-| Output at 1.8 V and 10 mA against the output at 2.5 V and 5 mA | same corner and code, each corner | 1 % | 0.028 % | 0.046 % (slow_hot) | extracted core |
+| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA, tt | 2.5 % | 0.229 % | | extracted core |
+| Output error, untrimmed | code 16, 1.8 V and 3.3 V, 0 and 10 mA | 6 % | 0.229 % | 5.86 % (fast_cold) | extracted core |
+| Untrimmed spread, sigma/mean | 30 mismatch samples, 2.5 V, 5 mA, code 16, tt | 1.5 % | 0.849 % | | extracted core |
+| Output error after trim | each of 30 samples, 1.8 V and 3.3 V, 0 and 10 mA | 2.5 % | 0.22 % | 1.44 % (fast_hot); 2 samples at fast_cold and 3 at slow_hot refused | extracted core |
+| Output at 1.8 V and 10 mA against the output at 2.5 V and 5 mA | same corner and code, each corner | 1 % | 0.029 % | 0.043 % (slow_hot) | extracted core |
 | Phase margin | 10 uA to 10 mA, 1.8 V and 3.3 V | 45 deg | 64.1 deg | 55.5 deg (fast_hot) | extracted core |
-| Bias loop phase margin | 1 mA | 45 deg | 69.2 deg | 67.4 deg (fast_cold) | extracted core |
+| Bias loop phase margin | 1 mA | 45 deg | 69.1 deg | 67.4 deg (fast_cold) | extracted core |
 | PSRR at 1 kHz | 10 mA, 1.8 V and 3.3 V | 45 dB | 51.9 dB | 48.9 dB (fast_cold) | extracted core |
-| Settling after a 10 us ramp to 3.3 V | 2 ms after the ramp, no load and 120 Ohm | 2 % | 0.128 % | 0.157 % (fast_cold) | extracted core |
-| Settling after a 1 ms ramp to the supply | 20 ms after the start of the ramp, no load | 2 % | 0.063 % | 0.063 % (tt) | extracted core |
-| Peak output, 10 us ramp (project row) | no load and 120 Ohm | 1.32 V | 1.267 V | 1.312 V (slow_hot, 120 Ohm) | extracted core |
-| Peak output, 1 ms ramp (project row) | no load | 1.32 V | 1.232 V | 1.269 V (slow_hot) | extracted core |
+| Settling after a 10 us ramp to 3.3 V | 2 ms after the ramp, no load and 120 Ohm | 2 % | 0.118 % | 0.164 % (fast_cold) | extracted core |
+| Settling after a 1 ms ramp to the supply | 20 ms after the start of the ramp, no load | 2 % | 0.061 % | 0.061 % (tt) | extracted core |
+| Peak output, 10 us ramp (project row) | no load and 120 Ohm | 1.32 V | 1.261 V | 1.304 V (slow_hot, 120 Ohm) | extracted core |
+| Peak output, 1 ms ramp (project row) | no load | 1.32 V | 1.262 V | 1.275 V (slow_hot) | extracted core |
 | Settling after a load step (project row) | a tenth of 10 uA, 1 mA and 10 mA, into 1 mV | 100 us | 2.2 us | 2.5 us (slow_cold) | extracted core |
-| Settling after a 10 ms ramp to 1.8 V (project row) | 2 ms after the ramp, 10 mA, against the settled output | 2.5 % | 0.014 % | 0.159 % (fast_hot) | extracted core |
-| Settling after a supply dip (project row) | 3.3 V to 1.0 V for 100 us, 10 us edges, 10 mA, 2 ms after the return | 2.5 % | 0.119 % | 0.120 % (fast_hot) | extracted core |
-| Tester reading after a 20 ms ramp (project row) | 27 C, 2.5 V, 5 mA, code 16, 10 ms after the ramp, against the settled output | 0.1 % | 0.021 % | 0.041 % (fast_hot) | extracted core |
+| Settling after a 10 ms ramp to 1.8 V (project row) | 2 ms after the ramp, 10 mA, against the settled output | 2.5 % | 0.013 % | 0.160 % (slow_hot) | extracted core |
+| Settling after a supply dip (project row) | 3.3 V to 1.0 V for 100 us, 10 us edges, 10 mA, 2 ms after the return | 2.5 % | 0.101 % | 0.116 % (fast_hot) | extracted core |
+| Tester reading after a 20 ms ramp (project row) | 27 C, 2.5 V, 5 mA, code 16, 10 ms after the ramp, against the settled output | 0.1 % | 0.021 % | 0.042 % (fast_hot) | extracted core |
 | Output below half after a supply rise (project row) | 1.8 V to 3.3 V in 10 us and in 1 us, 10 mA, from regulation | 0 us | 0 us | 0 us | extracted core |
 | Back within 2.5 % after that rise (project row) | from the start of the rise | 20 us | 10.2 us | 201.0 us (fast_cold), not met | extracted core |
 | Quiescent current | zero load, 3.3 V, tt | 70 uA | 37.0 uA | | extracted core |
-| Model against transistors | untrimmed output at code 16, each corner | 0.5 % | 0.035 % | 0.041 % (slow_cold) | model and extracted core |
+| Model against transistors | untrimmed output at code 16, each corner | 0.5 % | 0.037 % | 0.041 % (slow_cold) | model and extracted core |
 | Output noise (stretch) | 10 Hz to 100 kHz, 10 mA, estimate from .noise | 300 uVrms | 84.2 uVrms | 102.9 uVrms (slow_hot) | extracted core |
 | Undershoot (stretch) | 0.1 mA to 5 mA in 1 us | 300 mV | 234.9 mV | 260.7 mV (slow_hot) | extracted core |
 
@@ -62,9 +62,9 @@ The output follows the input from power-up. While the bias generator starts, a c
 
 The bypass across the reference filter stays closed until the output regulates. A detector compares the divider's feedback with the buffered reference. While the feedback lies more than 17 mV (slow_cold) to 27 mV (fast_hot) below it, about 4 % to 6 % of the output (DC sweeps of the detector's devices alone, with a mismatch sigma of 3.2 mV over 40 seeds at tt; scratch runs), or while the supply detector holds the clamp, a delay capacitor is held discharged. Once both let go, a current from the bias generator charges it, and the bypass opens 0.4 ms (fast_hot) to 1.4 ms (slow_cold) later (10 us ramps, scratch runs of the macro, extracted core), at an NMOS threshold that does not follow vin. A dip of the supply under the detector's threshold, or of the output out of the detector's band, discharges the capacitor and closes the bypass, so the filter never keeps a reference taken while the loop was not regulating.
 
-After a 10 us input ramp to 3.3 V the output passes half its value between 83 us (slow_hot) and 236 us (fast_cold) with 120 Ohm of load and lies within 0.157 % of its final value 2 ms after the ramp at every corner (whole run, extracted core), and the bypass opens 0.5 ms to 1.5 ms after the ramp (scratch runs, extracted core). The start-up curve below is from the previous cut's run. 2 ms after a 10 ms ramp to 1.8 V at 10 mA it lies within 0.159 % of its settled value, and 2 ms after the input returns from a dip to 1.0 V for 100 us (10 us edges, 10 mA) within 0.120 % (project rows startup_10ms and supply_dip, every corner, whole run, extracted core).
+After a 10 us input ramp to 3.3 V the output passes half its value between 83 us (slow_hot) and 236 us (fast_cold) with 120 Ohm of load and lies within 0.164 % of its final value 2 ms after the ramp at every corner (whole run, extracted core), and the bypass opens 0.52 ms (fast_hot) to 1.64 ms (slow_cold) after the ramp (scratch reruns of the whole run's start-up decks at 120 Ohm, extracted core). The start-up curve below is from the previous cut's run. 2 ms after a 10 ms ramp to 1.8 V at 10 mA it lies within 0.160 % of its settled value, and 2 ms after the input returns from a dip to 1.0 V for 100 us (10 us edges, 10 mA) within 0.116 % (project rows startup_10ms and supply_dip, every corner, whole run, extracted core).
 
-A rise of the input from 1.8 V to 3.3 V in 10 us or in 1 us at 10 mA leaves the output above half its value throughout (project row supply_step_off, every corner, whole run, extracted core). The output rises with the edge, to 1.250 V in the 10 us rise and 1.726 V in the 1 us rise at tt, and is back within 2.5 % 10.2 us after the start of the rise at tt, fast_hot and slow_hot. At the cold corners the rise lifts vcore by 49 mV (slow_cold) and 30 mV (fast_cold). The feedback then lies below vbuf by more than the regulation detector's margin, the detector closes the bypass, and vref follows vcore while it recovers, so the output stays more than 2.5 % high for 86 us (slow_cold) and 201 us (fast_cold) against the 20 us of project row supply_step_settle, which is listed in `signoff/pending`. A fall from 3.3 V to 1.8 V in 1 us dips the output to between 0.27 V (fast_cold) and 0.79 V (slow_hot) for less than 1 us, and a fall in 10 us by 3.8 % to 6.9 % (scratch runs of the same bench with the edges reversed, extracted core).
+A rise of the input from 1.8 V to 3.3 V in 10 us or in 1 us at 10 mA leaves the output above half its value throughout (project row supply_step_off, every corner, whole run, extracted core). The output rises with the edge, to 1.250 V in the 10 us rise and 1.726 V in the 1 us rise at tt, and is back within 2.5 % 10.1 us to 10.2 us after the start of the rise at tt, fast_hot and slow_hot. At the cold corners the rise lifts vcore by 49 mV (slow_cold) and 30 mV (fast_cold). The feedback then lies below vbuf by more than the regulation detector's margin, the detector closes the bypass, and vref follows vcore while it recovers, so the output stays more than 2.5 % high for 86 us (slow_cold) and 201 us (fast_cold) against the 20 us of project row supply_step_settle, which is listed in `signoff/pending`. A fall from 3.3 V to 1.8 V in 1 us dips the output to between 0.27 V (fast_cold) and 0.79 V (slow_hot) for less than 1 us, and a fall in 10 us by 3.8 % to 6.9 % (scratch runs of the same bench with the edges reversed, extracted core).
 
 On ramps slower than the rows' the bypass can open while vin still climbs out of dropout with the output just inside the detector's band. 2 ms after a 100 ms ramp to 1.8 V at 120 Ohm, vref sits 1.31 mV (fast_hot) and 1.67 mV (slow_hot) above the buffer's output, 0.27 % and 0.33 % of the output (scratch runs, extracted core). The peak output during the 10 us and 1 ms start-ups is held to 1.32 V by project rows. A 10 us ramp to 1.8 V at slow_cold with 120 Ohm is not covered by a row and peaks at 1.405 V (scratch run, extracted core), and a supply that falls slowly through the detector's threshold stops the simulator at tt and slow_hot, so that case has no figure. Both are listed in `signoff/pending`.
 
@@ -93,12 +93,12 @@ The error model (`yarlo/model.py`) solves the reference core from device laws fi
 
 | | Predicted by the model | Measured on transistors |
 |---|---|---|
-| Untrimmed spread, sigma/mean at tt | about 0.35 % from these terms | 0.913 % over 30 samples (extracted core) |
+| Untrimmed spread, sigma/mean at tt | about 0.35 % from these terms | 0.849 % over 30 samples (extracted core) |
 | Error after trim at 27 C, worst | 0.238 % | 0.22 % at tt (30 samples, whole run) |
-| Error after trim at 85 C, worst | 1.183 % | 1.52 % at fast_hot (30 samples) |
-| Error after trim at -20 C, worst | 1.530 %, no part beyond 2.5 % | 1.28 % at fast_cold (28 read samples), 0.49 % at slow_cold |
+| Error after trim at 85 C, worst | 1.183 % | 1.44 % at fast_hot (30 samples) |
+| Error after trim at -20 C, worst | 1.530 %, no part beyond 2.5 % | 1.29 % at fast_cold (28 read samples), 0.49 % at slow_cold |
 
-The model's terms leave out the mismatch of the buffer between vcore and vbuf, and its mismatch run draws other samples than the whole run. Either may explain why it predicts less untrimmed spread than the transistors show; neither has been checked. It also leaves out the passives on the other side of the transistors, where the whole run refuses 2 of 30 samples at fast_cold and 5 of 30 at slow_hot at the trim window.
+The model's terms leave out the mismatch of the buffer between vcore and vbuf, and its mismatch run draws other samples than the whole run. Either may explain why it predicts less untrimmed spread than the transistors show; neither has been checked. It also leaves out the passives on the other side of the transistors, where the whole run refuses 2 of 30 samples at fast_cold and 3 of 30 at slow_hot at the trim window.
 
 ## Curves
 
@@ -137,7 +137,7 @@ The reference core (138.8 um by 45.8 um, 6,363 um²) and the error amplifier (14
 
 These points are open and listed in `signoff/pending`:
 
-- Where the resistors sit at the opposite corner to the transistors, the reference's process shift at 27 C is -4.6 % (ff with wcs resistors) and +5.4 % (ss with bcs), and with mismatch some parts read outside the trim window and cannot be trimmed: 2 of 30 samples at fast_cold and 5 of 30 at slow_hot in the whole run.
+- Where the resistors sit at the opposite corner to the transistors, the reference's process shift at 27 C is -4.6 % (ff with wcs resistors) and +5.4 % (ss with bcs), and with mismatch some parts read outside the trim window and cannot be trimmed: 2 of 30 samples at fast_cold and 3 of 30 at slow_hot in the whole run.
 - The reference moves by up to 1.56 % when every rhigh resistor moves by 25 %, and drifts by up to -1.32 % (ff, -20 C) from 27 C, against budgets of 1 % and 0.9 %.
 - A 100 us ramp to 1.8 V at slow_cold with 120 Ohm peaks at 1.381 V (third cut, schematics), and a 10 us ramp to 1.8 V there at 1.405 V (scratch run, extracted core).
 - After a rise of the input from 1.8 V to 3.3 V in 10 us the output stays more than 2.5 % high for 86 us at slow_cold and 201 us at fast_cold, because the reference core follows the step and the bypass passes it to vref. Supply edges of 1.5 V in 1 us move the output by up to 0.69 V up and 0.86 V down.
