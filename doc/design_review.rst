@@ -228,10 +228,10 @@ The plan of the regulator was read before any circuit was drawn, by readers who 
      - Mended. A regulation detector (fb against vbuf) and the supply detector both hold the delay capacitor at vss, and the delay inverter trips at an NMOS threshold with a pull-up from vbp, not at a share of vin. The bypass opens 0.4 ms to 1.4 ms after the output is within about 4 % to 6 % of its value and closes again on a dip. The supply detector has 53 mV to 90 mV of hysteresis once settled is up, so the clamp does not chatter with the supply's resistance. A slow ramp that keeps the output just inside the detector's band still leaves vref up to 1.67 mV high (0.33 %, 100 ms ramps, scratch runs).
      - Project rows startup_10ms, supply_dip and trim_slow_ramp at five corners; startup and startup_slow_ramp.
    * - R43
-     - A rise from 1.8 V to 3.3 V in 10 us turned the pass clamp on, and the output fell to 0 V.
+     - A rise from 1.8 V to 3.3 V in 10 us turned the clamp on and the output off.
      - blocker
-     - Mended. ready sits on 1 pF to vin and is pulled low only while settled is.
-     - Project row supply_step_off.
+     - Mended. ready sits on 1 pF to vin, held low only while settled is.
+     - Row supply_step_off.
    * - R47
      - The error model scaled each PMOS law by W/L from its designed size, and missed by 0.6 % a core with M4 twice as long.
      - major

@@ -164,7 +164,7 @@ The figures of the first two entries come from `signoff sim` of the rows startup
 
 **The clamp chattered on a slow ramp.** On 100 ms ramps to 1.8 V at 120 Ohm, once the clamp let go at fast_hot and slow_hot, the output drew 8 mA through the supply's 1 Ohm, vin fell 8 mV back under the detector's trip, uu rose and pulled ready down again, and ngspice stopped at 56.0 ms and 69.0 ms. UN2, three times UN's width in series with UHS on ready, now lowers the detector's threshold once ready is up, by 53 mV (slow_cold) to 90 mV (fast_hot) in 8 ms ramps without load, and both runs finish. A supply that falls slowly through the threshold still stops ngspice when ready falls, at tt and slow_hot, and did so with the previous sequencer too. That case is listed in `signoff/pending` (slow_supply_fall).
 
-**A supply rise switched the output off.** ready sat on CR (1 pF) to vss with a pull-up of I_B/40 from vbp, so it followed vin at about 25 mV/us. When vin rose from 1.8 V to 3.3 V at 10 mA, vin - ready reached about 1.5 V, the clamp (MST in yarlo_pass) pulled the pass gate to vin, and the output stayed below half its value for 30.6 us (tt), 38.6 us (slow_cold), 20.3 us (fast_hot), 51.6 us (fast_cold) and 15.6 us (slow_hot), the worse of a 10 us and a 1 us rise (`signoff sim` of supply_step on the previous netlist). No bench had stepped the supply from a regulated state. Returning CR to vin alone kept the clamp off through the rise, but at power-up ready then rose with vin, and at slow_hot, where the supply detector never trips in a 10 us ramp, the clamp stayed off and the output peaked at 1.98 V without load (startup_overshoot). The detector's node (now settled) keeps CR to vss, and an inverter (NP, NN) from it drives HN, which holds ready at vss until settled is up. ready sits on CH (1 pF) to vin with a pull-up of I_B/40 (HP), so the clamp still lets go slowly and a supply step moves ready with vin. Both rises now keep the output above half at every corner, and the peak in the 10 us start-up is 1.304 V (slow_hot). With the later release a 10 us ramp to 1.8 V at slow_cold peaks at 1.335 V (was 1.405 V), and the slow supply fall finishes at tt but still stops at slow_hot (scratch runs).
+**A supply rise switched the output off.** ready sat on CR (1 pF) to vss with a pull-up of I_B/40 from vbp, so it followed vin at about 24 mV/us at tt. When vin rose from 1.8 V to 3.3 V in 10 us at 10 mA, vin - ready reached 1.27 V at tt (a scratch probe of the row's deck), the clamp (MST in yarlo_pass) pulled the pass gate to vin, and the output stayed below half its value for 30.6 us (tt), 38.6 us (slow_cold), 20.3 us (fast_hot), 51.6 us (fast_cold) and 15.6 us (slow_hot), the worse of a 10 us and a 1 us rise (`signoff sim` of supply_step on the previous netlist). No bench had stepped the supply from a regulated state. Returning CR to vin alone kept the clamp off through the rise, but at power-up ready then rose with vin, and at slow_hot, where the supply detector never trips in a 10 us ramp, the clamp stayed off and the output peaked at 1.98 V without load (startup_overshoot). The detector's node (now settled) keeps CR to vss, and an inverter (NP, NN) from it drives HN, which holds ready at vss until settled is up. ready sits on CH (1 pF) to vin with a pull-up of I_B/40 (HP), so the clamp still lets go slowly and a supply step moves ready with vin. Both rises now keep the output above half at every corner, and the peak in the 10 us start-up is 1.304 V (slow_hot). With the later release a 10 us ramp to 1.8 V at slow_cold peaks at 1.335 V (was 1.405 V), and the slow supply fall finishes at tt but still stops at slow_hot (scratch runs).
 
 ## Crossings
 
