@@ -241,10 +241,15 @@ def time_below(time, values, level, after_s):
 
 
 def time_to_band(time, values, centre, band_pct, after_s):
-    """Return the time from after_s until the values stay within band_pct of centre, zero if never outside."""
+    """Return the time from after_s until the values stay within band_pct of centre.
+
+    Zero if they never leave it, and None if they are still outside at the last sample.
+    """
     outside = [moment for moment, value in zip(time, values)
                if moment > after_s and abs(value - centre) / centre * 100 > band_pct]
-    return outside[-1] - after_s if outside else 0.0
+    if not outside:
+        return 0.0
+    return None if outside[-1] == time[-1] else outside[-1] - after_s
 
 
 def keep_curve(macro, name, columns):

@@ -177,12 +177,19 @@ def noise():
     return macro
 
 
+def off_regulation(value, what):
+    """Say so and return True when an output lies off regulation, so that its figures are not printed."""
+    if abs(value - TARGET_V) / TARGET_V * 100 > REGULATION_LIMIT_PCT:
+        print(f"# output {value:.4f} V is off regulation, {what} not judged", flush=True)
+        return True
+    return False
+
+
 def judge_start(macro, final, settled, peak):
     show("final_v", final)
     show("settled_v", settled)
     # Print no figure when the operating point does not regulate, so that the row cannot pass
-    if abs(final - TARGET_V) / TARGET_V * 100 > REGULATION_LIMIT_PCT:
-        print(f"# final value {final:.4f} V is off regulation, start-up not judged", flush=True)
+    if off_regulation(final, "start-up"):
         return
     show("settle_pct", abs(settled - final) / final * 100)
     show("peak_v", peak)
@@ -289,17 +296,21 @@ def supply_step():
     macro, final = powered(CODE16 + LOAD, {"supply_v": STEP_FROM_V, "supply_ac": 0, "load_a": 10e-3})
     runs = [step_run(macro, final, edge_s) for edge_s in STEP_EDGES_S]
     for edge_s, (below_s, outside_s, end_v, peak_v) in zip(STEP_EDGES_S, runs):
-        print(f"# {edge_s * 1e6:g} us edge: {below_s * 1e6:.2f} us below half, {outside_s * 1e6:.2f} us "
-              f"outside the band, peak {peak_v:.4f} V, {end_v:.4f} V at the end", flush=True)
+        band = "still outside the band" if outside_s is None else f"{outside_s * 1e6:.2f} us outside the band"
+        print(f"# {edge_s * 1e6:g} us edge: {below_s * 1e6:.2f} us below half, {band}, peak {peak_v:.4f} V, "
+              f"{end_v:.4f} V at the end", flush=True)
     show("final_v", final)
     # Print no figure when the output does not regulate, so that the row cannot pass
-    if abs(final - TARGET_V) / TARGET_V * 100 > REGULATION_LIMIT_PCT:
-        print(f"# output {final:.4f} V is off regulation, the step not judged", flush=True)
+    if off_regulation(final, "the step"):
         return macro
     show("end_v", farthest(final, [run[2] for run in runs]))
     show("below_half_us", max(run[0] for run in runs) * 1e6)
-    show("outside_us", max(run[1] for run in runs) * 1e6)
     show("peak_v", max(run[3] for run in runs))
+    # Leave the settling undecided when a run ends outside the band, since its window ran out
+    if any(run[1] is None for run in runs):
+        print("# the output is still outside the band at the end of a run, settling not judged", flush=True)
+        return macro
+    show("outside_us", max(run[1] for run in runs) * 1e6)
     return macro
 
 
@@ -312,8 +323,7 @@ def iq():
     vout_end = macro.session.value("vout_end")
     show("vout_end", vout_end)
     # Print no figure unless the output regulates, so that a dead macro cannot pass
-    if abs(vout_end - TARGET_V) / TARGET_V * 100 > REGULATION_LIMIT_PCT:
-        print(f"# output {vout_end:.4f} V is off regulation, current not judged", flush=True)
+    if off_regulation(vout_end, "current"):
         return macro
     show("iq_ua", -macro.session.value("supply_current") * 1e6)
     return macro
@@ -344,8 +354,7 @@ def load_steps():
     time = macro.array("time")
     vout = macro.array("vout")
     final = vout[-1]
-    if abs(final - TARGET_V) / TARGET_V * 100 > REGULATION_LIMIT_PCT:
-        print(f"# output {final:.4f} V is off regulation, settling not judged", flush=True)
+    if off_regulation(final, "settling"):
         return macro
     outside = [moment for moment, value in zip(time, vout) if moment > 20e-6 and abs(value - final) > 1e-3]
     show("step_ua", step * 1e6)

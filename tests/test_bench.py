@@ -46,6 +46,10 @@ def test_time_to_band_known_answer():
     assert bench.time_to_band(STEP_TIME, STEP_VOUT, 1.2, 2.5, 1e-6) == pytest.approx(5e-6)
 
 
+def test_time_to_band_undecided_when_outside_at_the_end():
+    assert bench.time_to_band(STEP_TIME, STEP_VOUT[:-2] + [1.25, 1.25], 1.2, 2.5, 1e-6) is None
+
+
 def test_time_to_band_zero_when_never_outside():
     assert bench.time_to_band(STEP_TIME, [1.2] * len(STEP_TIME), 1.2, 2.5, 1e-6) == 0.0
 
