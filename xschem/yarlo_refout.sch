@@ -351,8 +351,9 @@ cannot lift unsettled} 5180 -400 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 5380 -100 0 0 {name=NN w=1u l=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 N 5400 -100 5400 -70 {}
 N 5400 -70 5400 300 {}
-T {inverter, trips once settled
-passes about Vt} 5180 0 0 0 0.2 0.2 {}
+T {inverter, strong against NP, so it trips
+once settled passes 0.54 V (fast_hot) to
+0.83 V (slow_cold), DC sweeps} 5180 0 0 0 0.2 0.2 {}
 
 N 5400 -200 5600 -200 {}
 C {lab_wire.sym} 5520 -200 0 0 {name=l30 lab=unsettled}
@@ -372,7 +373,8 @@ C {sg13g2_pr/sg13_hv_nmos.sym} 5680 -100 0 0 {name=HN w=1u l=1u ng=1 m=1 model=s
 N 5700 -100 5700 -70 {}
 N 5700 -70 5700 300 {}
 T {holds ready, and so the pass
-clamp, at vss until settled is up} 5740 0 0 0 0.2 0.2 {}
+clamp, at vss until settled is up,
+and sinks CH's 0.33 uA in a 10 us ramp} 5740 0 0 0 0.2 0.2 {}
 
 N 5700 -200 6350 -200 {}
 C {sg13g2_pr/cap_cmim.sym} 6350 -300 0 0 {name=CH w=25.8u l=25.8u m=1 model=cap_cmim spiceprefix=X}
