@@ -66,7 +66,7 @@ The project adds eight rows of its own in `signoff/yarlo.toml`. startup_10ms, su
 | supply_step_off, time with the output below half its value | 0 us | 0 us | 0 us | 0 us | 0 us | 0 us (met) |
 | supply_step_settle, time from the start of the rise until the output stays within 2.5 % | 20 us | 10.2 us | 86.0 us | 10.1 us | 201.0 us | 10.1 us (unmet) |
 
-On the first sequencer startup_10ms, supply_dip and trim_slow_ramp failed: startup_10ms read 13.4 % (tt), 13.5 % (slow_cold), 4.68 % (fast_hot) and 3.62 % (slow_hot) and stopped on a too small timestep at fast_cold, supply_dip read 34.2 % at slow_cold, and trim_slow_ramp read 5.42 %, 8.75 %, 2.33 %, 10.66 % and 1.23 % (`signoff sim` of the rows on that design, extracted core; `doc/failures.md`, Sequencer). On the sequencer before the supply-step mend, supply_step_off read 30.6 us (tt), 38.6 us (slow_cold), 20.3 us (fast_hot), 51.6 us (fast_cold) and 15.6 us (slow_hot), because the pass clamp turned on in the rise. supply_step_settle stays listed: at the cold corners the rise lifts vcore by 49 mV (slow_cold) and 30 mV (fast_cold), the regulation detector then closes the filter's bypass, and vref follows vcore while it recovers.
+On the first sequencer startup_10ms, supply_dip and trim_slow_ramp failed: startup_10ms read 13.4 % (tt), 13.5 % (slow_cold), 4.68 % (fast_hot) and 3.62 % (slow_hot) and stopped on a too small timestep at fast_cold, supply_dip read 34.2 % at slow_cold, and trim_slow_ramp read 5.42 %, 8.75 %, 2.33 %, 10.66 % and 1.23 % (`signoff sim` of the rows on that design, extracted core; `doc/failures.md`, Sequencer). On the sequencer before the supply-step mend, supply_step_off read 30.6 us (tt), 38.6 us (slow_cold), 20.3 us (fast_hot), 51.6 us (fast_cold) and 15.6 us (slow_hot), because the pass clamp turned on in the rise (`signoff sim` of the row on that netlist, extracted core). supply_step_settle stays listed: at the cold corners the rise lifts vcore by 49 mV (slow_cold) and 30 mV (fast_cold), the regulation detector then closes the filter's bypass, and vref follows vcore while it recovers (scratch reruns of the row's decks from the run above, extracted core).
 
 Each drawn block has a configuration of its own, of kind analog, in which signoff runs the kit's DRC, LVS (Magic and netgen) and capacitance extraction and judges one row on the extracted block at the same five corners. Both ended in SIGNOFF PASS in the same run:
 

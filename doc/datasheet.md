@@ -64,7 +64,7 @@ The bypass across the reference filter stays closed until the output regulates. 
 
 After a 10 us input ramp to 3.3 V the output passes half its value between 83 us (slow_hot) and 236 us (fast_cold) with 120 Ohm of load and lies within 0.164 % of its final value 2 ms after the ramp at every corner (whole run, extracted core), and the bypass opens 0.52 ms (fast_hot) to 1.64 ms (slow_cold) after the ramp (scratch reruns of the whole run's start-up decks at 120 Ohm, extracted core). The start-up curve below is from the previous cut's run. 2 ms after a 10 ms ramp to 1.8 V at 10 mA it lies within 0.160 % of its settled value, and 2 ms after the input returns from a dip to 1.0 V for 100 us (10 us edges, 10 mA) within 0.116 % (project rows startup_10ms and supply_dip, every corner, whole run, extracted core).
 
-A rise of the input from 1.8 V to 3.3 V in 10 us or in 1 us at 10 mA leaves the output above half its value throughout (project row supply_step_off, every corner, whole run, extracted core). The output rises with the edge, to 1.250 V in the 10 us rise and 1.726 V in the 1 us rise at tt, and is back within 2.5 % 10.1 us to 10.2 us after the start of the rise at tt, fast_hot and slow_hot. At the cold corners the rise lifts vcore by 49 mV (slow_cold) and 30 mV (fast_cold) (scratch reruns of the row's decks). The feedback then lies below vbuf by more than the regulation detector's margin, the detector closes the bypass, and vref follows vcore while it recovers, so the output stays more than 2.5 % high for 86 us (slow_cold) and 201 us (fast_cold) against the 20 us of project row supply_step_settle, which is listed in `signoff/pending`. A fall from 3.3 V to 1.8 V in 1 us dips the output to between 0.27 V (fast_cold) and 0.79 V (slow_hot) for less than 1 us, and a fall in 10 us by 3.8 % to 6.9 % (scratch runs of the same bench with the edges reversed, extracted core).
+A rise of the input from 1.8 V to 3.3 V in 10 us or in 1 us at 10 mA leaves the output above half its value throughout (project row supply_step_off, every corner, whole run, extracted core). The output rises with the edge, to 1.250 V in the 10 us rise and 1.726 V in the 1 us rise at tt, and is back within 2.5 % 10.1 us to 10.2 us after the start of the rise at tt, fast_hot and slow_hot (the row's bench in the whole run, extracted core). At the cold corners the rise lifts vcore by 49 mV (slow_cold) and 30 mV (fast_cold) (scratch reruns of the row's decks). The feedback then lies below vbuf by more than the regulation detector's margin, the detector closes the bypass, and vref follows vcore while it recovers, so the output stays more than 2.5 % high for 86 us (slow_cold) and 201 us (fast_cold) against the 20 us of project row supply_step_settle (whole run, extracted core), which is listed in `signoff/pending`. A fall from 3.3 V to 1.8 V in 1 us dips the output to between 0.27 V (fast_cold) and 0.79 V (slow_hot) for less than 1 us, and a fall in 10 us by 3.8 % to 6.9 % (scratch runs of the same bench with the edges reversed, extracted core).
 
 On ramps slower than the rows' the bypass can open while vin still climbs out of dropout with the output just inside the detector's band. 2 ms after a 100 ms ramp to 1.8 V at 120 Ohm, vref sits 1.31 mV (fast_hot) and 1.67 mV (slow_hot) above the buffer's output, 0.27 % and 0.33 % of the output (scratch runs, extracted core). The peak output during the 10 us and 1 ms start-ups is held to 1.32 V by project rows. A 10 us ramp to 1.8 V at slow_cold with 120 Ohm is not covered by a row and peaks at 1.335 V (scratch run, extracted core), and a supply that falls slowly through the detector's threshold stops the simulator at slow_hot, so that case has no figure there. Both are listed in `signoff/pending`.
 
@@ -140,7 +140,7 @@ These points are open and listed in `signoff/pending`:
 - Where the resistors sit at the opposite corner to the transistors, the reference's process shift at 27 C is -4.6 % (ff with wcs resistors) and +5.4 % (ss with bcs), and with mismatch some parts read outside the trim window and cannot be trimmed: 2 of 30 samples at fast_cold and 3 of 30 at slow_hot in the whole run.
 - The reference moves by up to 1.56 % when every rhigh resistor moves by 25 %, and drifts by up to -1.32 % (ff, -20 C) from 27 C, against budgets of 1 % and 0.9 %.
 - A 10 us ramp to 1.8 V at slow_cold with 120 Ohm peaks at 1.335 V, over the 1.32 V that the start-up rows hold (scratch run, extracted core).
-- After a rise of the input from 1.8 V to 3.3 V in 10 us the output stays more than 2.5 % high for 86 us at slow_cold and 201 us at fast_cold, because the reference core follows the step and the bypass passes it to vref. Supply edges of 1.5 V in 1 us move the output by up to 0.69 V up and 0.86 V down.
+- After a rise of the input from 1.8 V to 3.3 V in 10 us the output stays more than 2.5 % high for 86 us at slow_cold and 201 us at fast_cold (whole run, extracted core), because the reference core follows the step and the bypass passes it to vref. Supply edges of 1.5 V in 1 us move the output by up to 0.69 V up (whole run) and 0.86 V down (scratch runs with the edge reversed), both at fast_cold on the extracted core.
 - A supply that falls slowly through the detector's threshold stops the simulator at slow_hot, so its behaviour there is not known.
 - The reference's bias chain is sunk from the bias generator, so the reference is not loop-free (loop gain 0.105 through the buffer).
 - The settling of the reference depends on M1's junction area: a junction a third or half its drawn size did not settle within 25 ms in simulation.
