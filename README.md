@@ -123,7 +123,7 @@ make          # netlists the leaves and prints the typical results, bench by ben
 make check    # what CI runs: the Python tests, the layout rules, then signoff run on every configuration in signoff/
 ```
 
-A whole `make check` at the five corners took 1423 s and 180.3 CPU minutes on 8 cores with nothing else running (`.ci/run` on a fresh clone of 40676e8, the run above; 1386 s for the macro's configuration, 16 s and 7 s for the two drawn blocks'). That is within the 200 CPU minutes that keep CI within 120 minutes on 2 cores, but the same benches less the supply_step row took 218.2 and 250.2 CPU minutes in earlier runs (7013503, 1fd2f60), so the budget is not held with margin and stays listed in `signoff/pending` (cpu_budget). `.ci/run` prints the CPU time. These runs are outside CI:
+A whole `make check` at the five corners took 1423 s and 180.3 CPU minutes on 8 cores with nothing else running (`.ci/run` on a fresh clone of 40676e8, the run above; 1386 s for the macro's configuration, 16 s and 7 s for the two drawn blocks'). That is within the 200 CPU minutes that keep CI within 120 minutes on 2 cores, but later runs of the same benches and netlists took 193.7 and 213.6 CPU minutes (79c215b, 735e53d, identical figures), so the budget is not held and stays listed in `signoff/pending` (cpu_budget). `.ci/run` prints the CPU time. These runs are outside CI:
 
 | Target | Bench | What it prints |
 |---|---|---|
